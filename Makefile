@@ -1,0 +1,59 @@
+# Hanvex build, simulation and test targets
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+TEMP ?= 27
+SEED ?= 7
+
+CELLS := npn_array res_array ota_trim ota mirror startup bias latch level_up level_down
+GENERATED := npn_array res_array mirror bias
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: build netlists cosim schematics typ unit blocks test corners mc layout pex model cal datasheet clean
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and parallel runs need the in-memory undo
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/cells \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# regular arrays are typed out by their generators, which are committed beside them
+schematics:
+	for cell in $(GENERATED); do tclsh cells/gen_$$cell.tcl || exit 1; done
+
+cosim: build/cosim/hanvex_cal.vvp
+
+build/cosim/hanvex_cal.vvp: rtl/hanvex_cal_cosim.sv rtl/hanvex_cal.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s hanvex_cal_cosim -o $@ rtl/hanvex_cal_cosim.sv rtl/hanvex_cal.sv
+
+typ: build
+	tclsh tools/typ.tcl $(TEMP)
+
+unit:
+	tclsh tests/unit/run.tcl
+
+blocks: build
+	tclsh tests/blocks/run.tcl
+
+test: build unit blocks
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+corners mc layout pex model cal datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+* tc: trim search at the corner, then VREF from -40 to 85 C with the code held
+.include spice/bgr.spice
+.include spice/hanvex.spice
+.include benches/search_drive.spice
+.include benches/loads.spice
+
+.control
+save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s)
+let t_stop = 140e-6
+set logic_node = vddd
+source benches/search.ng
+meas tran vref_cal_v find v(vref) at=139u
+dc temp -40 85 5
+wrdata tc.dat v(vref)
+.endc
+.end

@@ -1,0 +1,25 @@
+* Hanvex core: bipolar and resistor core, three loops, start-up, bias and latch
+
+.subckt bgr VDD VSS VREF IBN0 IBN1 IBN2 IBN3 IBP0 IBP1 PD CAL SEARCH EQ STROBE
++ T0 T1 T2 T3 T4 T5 BGOK DEC
+
+* bipolar and resistor core
+xnpn a c p k VSS npn_array
+xres b c d e k VREF VSS res_array
+
+* PMOS cascode bank: PTAT, CTAT and TlnT lines with their copies
+xmir VDD VSS vgp vgc vgt CAL a b d e p k VREF iref mirror
+
+* PTAT loop holds node b at node a, and reads node c at equal density while CAL is high
+xptat VDD VSS vgp vgc a b c vgp CAL SEARCH EQ T0 T1 T2 T3 T4 T5 nx ny ota_trim
+
+* CTAT loop holds the top of R2 at node a
+xctat VDD VSS vgp vgp d a vgc ota
+
+* TlnT loop holds the top of R3 at node p, and can only source
+xtlnt VDD VSS vgp vgp e p vgt ota
+
+xstart VDD VSS vgp vgc vgt PD BGOK startup
+xbias VDD VSS iref PD IBN0 IBN1 IBN2 IBN3 IBP0 IBP1 bias
+xlatch VDD VSS nx ny STROBE DEC latch
+.ends
