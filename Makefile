@@ -8,7 +8,7 @@ TEMP ?= 27
 SEED ?= 7
 
 CELLS := npn_array res_array ota_trim ota mirror startup bias latch level_up level_down
-GENERATED := npn_array res_array mirror bias
+GENERATED := npn_array res_array mirror
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -30,6 +30,7 @@ build/cells/%.spice: cells/%.sch
 # regular arrays are typed out by their generators, which are committed beside them
 schematics:
 	for cell in $(GENERATED); do tclsh cells/gen_$$cell.tcl || exit 1; done
+	python3 cells/gen_bias.py
 
 cosim: build/cosim/hanvex_cal.vvp
 

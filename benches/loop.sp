@@ -9,11 +9,11 @@
 + T0 T1 T2 T3 T4 T5 BGOK DEC
 xnpn a c p k VSS npn_array
 xres b c d e k VREF VSS res_array
-xmir VDD VSS vgp vgc vgt CAL a b d e p k VREF iref mirror
+xmir VDD VSS vgp vgc vgt CAL a b d e p k VREF iref vcp mirror
 xptat VDD VSS vgp vgc a_in b_in c vgp CAL SEARCH EQ T0 T1 T2 T3 T4 T5 nx ny ota_trim
 xctat VDD VSS vgp vgp d_in a vgc ota
 xtlnt VDD VSS vgp vgp e_in p vgt ota
-xstart VDD VSS vgp vgc vgt PD BGOK startup
+xstart VDD VSS vgp vgc vgt PD BGOK vcp startup
 xbias VDD VSS iref PD IBN0 IBN1 IBN2 IBN3 IBP0 IBP1 bias
 xlatch VDD VSS nx ny STROBE DEC latch
 

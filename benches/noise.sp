@@ -2,6 +2,7 @@
 .include spice/bgr.spice
 .include spice/hanvex.spice
 .include benches/search_drive.spice
+.include benches/nodeset.spice
 .include benches/loads.spice
 
 .control
@@ -9,10 +10,10 @@ save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s)
 let t_stop = 140e-6
 set logic_node = vddd
 source benches/search.ng
-noise v(vref) vsup dec 10 100 1meg
+alter @vsup[acmag] = 1
+noise v(vref) vsup lin 1 10k 10k
 setplot noise1
-meas noise vn_10k find onoise_spectrum at=10k
-let vn_10k_uv = vn_10k*1e6
+let vn_10k_uv = onoise_spectrum*1e6
 echo "vn_10k_uv = $&vn_10k_uv"
 .endc
 .end

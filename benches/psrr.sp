@@ -2,6 +2,7 @@
 .include spice/bgr.spice
 .include spice/hanvex.spice
 .include benches/search_drive.spice
+.include benches/nodeset.spice
 .include benches/loads.spice
 
 .control

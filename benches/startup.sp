@@ -27,7 +27,11 @@ tran 20n 90u
 meas tran final find v(vref) at=89u
 let band = abs(v(vref) - final) - 0.01*final
 meas tran settle when band=0 cross=last
+* VREF can settle before the ramp ends, which counts as zero
 let fast_us = 1e6*settle - 1
+if fast_us lt 0
+  let fast_us = 0
+end
 echo "fast_us = $&fast_us"
 
 alterparam ramp=1m
@@ -36,7 +40,12 @@ tran 100n 1.09m
 meas tran final find v(vref) at=1.089m
 let band = abs(v(vref) - final) - 0.01*final
 meas tran settle when band=0 cross=last
-let slow_us = 1e6*settle - 1000
+let slow_settle_us = 1e6*settle
+echo "slow_settle_us = $&slow_settle_us"
+let slow_us = slow_settle_us - 1000
+if slow_us lt 0
+  let slow_us = 0
+end
 echo "slow_us = $&slow_us"
 .endc
 .end

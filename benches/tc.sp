@@ -2,6 +2,7 @@
 .include spice/bgr.spice
 .include spice/hanvex.spice
 .include benches/search_drive.spice
+.include benches/nodeset.spice
 .include benches/loads.spice
 
 .control
@@ -10,7 +11,12 @@ let t_stop = 140e-6
 set logic_node = vddd
 source benches/search.ng
 meas tran vref_cal_v find v(vref) at=139u
-dc temp -40 85 5
-wrdata tc.dat v(vref)
+* Both sweeps start from room temperature, because a cold start of the DC solver can land in a
+* second, false operating point with VREF near 0.9 V or 2.6 V.
+dc temp 25 -40 -5
+wrdata tc_cold.dat v(vref)
+dc temp 30 85 5
+wrdata tc_hot.dat v(vref)
+shell cat tc_cold.dat tc_hot.dat > tc.dat
 .endc
 .end

@@ -12,6 +12,7 @@ C {devices/iopin.sym} 0 90 0 0 {name=p4 lab=VGC}
 C {devices/iopin.sym} 0 120 0 0 {name=p5 lab=VGT}
 C {devices/ipin.sym} 0 150 0 0 {name=p6 lab=PD}
 C {devices/opin.sym} 0 180 0 0 {name=p7 lab=BGOK}
+C {devices/iopin.sym} 0 210 0 0 {name=p8 lab=VCP}
 
 T {power-down inverter} 200 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=MPDP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -145,6 +146,15 @@ C {devices/lab_pin.sym} 1300 330 0 1 {name=l65 sig_type=std_logic lab=VGC}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l66 sig_type=std_logic lab=kickb}
 C {devices/lab_pin.sym} 1300 270 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l68 sig_type=std_logic lab=VDD}
+
+T {cascode line held low while kicking, so no branch waits for its cascode} 1100 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 520 0 0 {name=MK4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1160 490 0 1 {name=l97 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1120 520 0 0 {name=l98 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1160 550 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 520 0 1 {name=l100 sig_type=std_logic lab=VSS}
 
 T {bg_ok delay, one PTAT unit into 1.9 pF, about 13 us} 200 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 700 0 0 {name=MDC l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X

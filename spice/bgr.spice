@@ -8,7 +8,7 @@ xnpn a c p k VSS npn_array
 xres b c d e k VREF VSS res_array
 
 * PMOS cascode bank: PTAT, CTAT and TlnT lines with their copies
-xmir VDD VSS vgp vgc vgt CAL a b d e p k VREF iref mirror
+xmir VDD VSS vgp vgc vgt CAL a b d e p k VREF iref vcp mirror
 
 * PTAT loop holds node b at node a, and reads node c at equal density while CAL is high
 xptat VDD VSS vgp vgc a b c vgp CAL SEARCH EQ T0 T1 T2 T3 T4 T5 nx ny ota_trim
@@ -19,7 +19,7 @@ xctat VDD VSS vgp vgp d a vgc ota
 * TlnT loop holds the top of R3 at node p, and can only source
 xtlnt VDD VSS vgp vgp e p vgt ota
 
-xstart VDD VSS vgp vgc vgt PD BGOK startup
+xstart VDD VSS vgp vgc vgt PD BGOK vcp startup
 xbias VDD VSS iref PD IBN0 IBN1 IBN2 IBN3 IBP0 IBP1 bias
 xlatch VDD VSS nx ny STROBE DEC latch
 .ends

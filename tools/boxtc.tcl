@@ -10,53 +10,55 @@ proc is_number {text} {
     regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
 }
 
-if {[llength $argv] > 1} {
-    fail "usage: tclsh tools/boxtc.tcl ?FILE?"
-}
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
+# Every FILE given is pooled, so a sweep run in two halves reads as one.
+if {[llength $argv] >= 1} {
+    set paths $argv
 } elseif {[info exists env(SIGNOFF_DIR)]} {
-    set path [file join $env(SIGNOFF_DIR) tc.dat]
+    set paths [list [file join $env(SIGNOFF_DIR) tc.dat]]
 } else {
     fail "no FILE given and SIGNOFF_DIR is not set"
 }
-
-if {![file isfile $path]} {
-    fail "$path: no such file"
-}
-if {[catch {open $path r} channel]} {
-    fail "$path: $channel"
-}
-set text [read $channel]
-close $channel
 
 # Read temperature and value
 # wrdata repeats the sweep column before every further vector, so only the first pair is used.
 set temperatures {}
 set values {}
-set number 0
-foreach line [split $text \n] {
-    incr number
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 0} {
-        continue
+foreach path $paths {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
     }
-    if {[llength $fields] < 2} {
-        fail "$path line $number: expected temperature and value, got '[string trim $line]'"
+    if {[catch {open $path r} channel]} {
+        fail "$path: $channel"
     }
-    foreach field $fields {
-        if {![is_number $field]} {
-            fail "$path line $number: '$field' is not a number"
+    set text [read $channel]
+    close $channel
+    set number 0
+    set found 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
         }
+        if {[llength $fields] < 2} {
+            fail "$path line $number: expected temperature and value, got '[string trim $line]'"
+        }
+        foreach field $fields {
+            if {![is_number $field]} {
+                fail "$path line $number: '$field' is not a number"
+            }
+        }
+        lappend temperatures [expr {double([lindex $fields 0])}]
+        lappend values [expr {double([lindex $fields 1])}]
+        incr found
     }
-    lappend temperatures [expr {double([lindex $fields 0])}]
-    lappend values [expr {double([lindex $fields 1])}]
+    if {$found == 0} {
+        fail "$path: no data"
+    }
 }
+set path [join $paths {, }]
 
 set count [llength $values]
-if {$count == 0} {
-    fail "$path: no data"
-}
 if {$count < 3} {
     fail "$path: $count points, at least 3 needed"
 }

@@ -73,6 +73,13 @@ test fails_without_file_or_signoff_dir {
     assert_fails [run_tool boxtc] {SIGNOFF_DIR is not set}
 }
 
-test fails_on_two_arguments {
-    assert_fails [run_tool boxtc [case boxtc_parabola.dat] extra] {usage}
+test parabola_in_two_halves {
+    set result [run_tool boxtc [case boxtc_parabola_cold.dat] [case boxtc_parabola_hot.dat]]
+    assert_close [figure $result tc_ppm] $::parabola_tc 1e-5
+    assert_close [figure $result vref_min_v] $::parabola_min 1e-7
+    assert_close [figure $result vref_max_v] $::parabola_max 1e-7
+}
+
+test fails_on_a_missing_second_file {
+    assert_fails [run_tool boxtc [case boxtc_parabola.dat] [case boxtc_missing.dat]] {no such file}
 }

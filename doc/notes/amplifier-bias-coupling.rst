@@ -1,0 +1,23 @@
+Amplifier bias lines couple the PTAT and CTAT loops
+===================================================
+
+The loop bench gives phase margins of 12 to 18 degrees for the PTAT loop and 6 to 32 degrees for
+the CTAT loop at typical, and psrr shows a gain of 5 dB near 100 kHz. The single-break loop
+gains look wrong at low frequency: the PTAT loop's gain rises at 20 dB per decade from 1 Hz,
+and the CTAT loop's is 28 dB with 180 degrees of phase. Neither loop is on its own.
+
+The cause is the bias of the amplifiers. ota_trim's tail and DAC come from its own output (the
+PTAT line) and its second-stage load from the CTAT line. The CTAT and TlnT amplifiers take tail
+and load from the PTAT line. A change of tail current moves the mirror's diode node, so out1
+moves with it, and the second stage, whose load does not follow, turns that into a change at the
+output with a gain of about five. Through ota_trim's own tail this is a positive local loop, and
+through the other line it couples the two loops.
+
+Runs in the prototype: with ota_trim's tail and DAC on a fixed bias, the PTAT loop gain is a
+plain 62 dB at DC with zero phase. With its second-stage load on a fixed bias, the CTAT loop is
+a plain 105 dB at DC. Moving ota_trim's tail, DAC and load together onto the CTAT line is not
+enough on its own.
+
+Fix, not made yet: give each amplifier a tail and a second-stage load that track each other and
+no other loop's line, then compensate each loop again. The rows that depend on it stand in
+signoff/pending with their measured figures.

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# make typ: the whole circuit at the typical corner and one temperature, through the powerup bench
+
+set temperature [expr {$argc ? [lindex $argv 0] : 27}]
+if {![string is double -strict $temperature]} {
+    puts stderr "typ: temperature '$temperature' is not a number"
+    exit 1
+}
+set command [list signoff sim signoff/hanvex.toml powerup --corner typical --at temp=$temperature]
+if {[catch {exec {*}$command 2>@1} output]} {
+    puts $output
+    puts stderr "typ: signoff sim failed"
+    exit 1
+}
+
+# the bench prints its figures on one line, as name=value pairs
+set figures [dict create]
+foreach {match key value} [regexp -all -inline {([a-z0-9_]+)=([-+0-9.eE]+)} $output] {
+    dict set figures $key $value
+}
+set missing {}
+foreach key {vref_v trim_code ready_us ibn0_ua ibn1_ua ibn2_ua ibn3_ua ibp0_ua ibp1_ua} {
+    if {![dict exists $figures $key]} {lappend missing $key}
+}
+if {[llength $missing]} {
+    puts $output
+    puts stderr "typ: no figure [join $missing {, }]"
+    exit 1
+}
+dict with figures {
+    puts [format "typical, %s C: VREF %.4f V, trim code %d, calibrated after %.1f us" \
+        $temperature $vref_v [expr {round($trim_code)}] $ready_us]
+    puts [format "sinks IBN0..3: %.3f %.3f %.3f %.3f uA" $ibn0_ua $ibn1_ua $ibn2_ua $ibn3_ua]
+    puts [format "sources IBP0..1: %.3f %.3f uA" $ibp0_ua $ibp1_ua]
+}
