@@ -34,32 +34,32 @@ abridge_out [cal_d search_d eq_d strobe_d t0_d t1_d t2_d t3_d t4_d t5_d done_d]
 .control
 save v(vref) v(cal_done) v(vdd) v(vddd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bg_ok)
 + i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
-tran 20n 180u
+tran 20n 260u 0 10n
 let half = 0.5*v(vddd)[length(time)-1]
 meas tran done_s when v(cal_done)=$&half rise=last
-meas tran vref_v find v(vref) at=178u
+meas tran vref_v find v(vref) at=258u
 let band = abs(v(vref) - vref_v) - 0.001*vref_v
 meas tran settle when band=0 cross=last
 let ready_us = 1e6*((done_s gt settle)*done_s + (settle ge done_s)*settle)
 echo "ready_us = $&ready_us"
 let code = (v(t0)[length(time)-1] gt 0.6) + 2*(v(t1)[length(time)-1] gt 0.6) + 4*(v(t2)[length(time)-1] gt 0.6) + 8*(v(t3)[length(time)-1] gt 0.6) + 16*(v(t4)[length(time)-1] gt 0.6) - 32*(v(t5)[length(time)-1] gt 0.6)
 echo "trim_code = $&code"
-meas tran ibn0_a find i(vmn0) at=178u
+meas tran ibn0_a find i(vmn0) at=258u
 let ibn0_ua = 1e6*abs(ibn0_a)
 echo "ibn0_ua = $&ibn0_ua"
-meas tran ibn1_a find i(vmn1) at=178u
+meas tran ibn1_a find i(vmn1) at=258u
 let ibn1_ua = 1e6*abs(ibn1_a)
 echo "ibn1_ua = $&ibn1_ua"
-meas tran ibn2_a find i(vmn2) at=178u
+meas tran ibn2_a find i(vmn2) at=258u
 let ibn2_ua = 1e6*abs(ibn2_a)
 echo "ibn2_ua = $&ibn2_ua"
-meas tran ibn3_a find i(vmn3) at=178u
+meas tran ibn3_a find i(vmn3) at=258u
 let ibn3_ua = 1e6*abs(ibn3_a)
 echo "ibn3_ua = $&ibn3_ua"
-meas tran ibp0_a find i(vmp0) at=178u
+meas tran ibp0_a find i(vmp0) at=258u
 let ibp0_ua = 1e6*abs(ibp0_a)
 echo "ibp0_ua = $&ibp0_ua"
-meas tran ibp1_a find i(vmp1) at=178u
+meas tran ibp1_a find i(vmp1) at=258u
 let ibp1_ua = 1e6*abs(ibp1_a)
 echo "ibp1_ua = $&ibp1_ua"
 let max_vgs_v = vecmax(v(vdd))

@@ -23,7 +23,7 @@ vtrim5 t5 0 0
 
 .control
 save v(vref) v(bg_ok)
-tran 20n 90u
+tran 20n 90u 0 10n
 meas tran final find v(vref) at=89u
 let band = abs(v(vref) - final) - 0.01*final
 meas tran settle when band=0 cross=last

@@ -11,12 +11,22 @@ let t_stop = 140e-6
 set logic_node = vddd
 source benches/search.ng
 meas tran vref_cal_v find v(vref) at=139u
-* Both sweeps start from room temperature, because a cold start of the DC solver can land in a
-* second, false operating point with VREF near 0.9 V or 2.6 V.
-dc temp 25 -40 -5
-wrdata tc_cold.dat v(vref)
-dc temp 30 85 5
-wrdata tc_hot.dat v(vref)
-shell cat tc_cold.dat tc_hot.dat > tc.dat
+
+* Each sweep starts where the nodeset fits: the corner's own temperature at slow (3.0 V) and
+* fast (3.6 V), and room temperature, outward in two halves, at typical.
+if supply lt 3.15
+  dc temp -40 85 5
+  wrdata tc_up.dat v(vref)
+else
+  if supply gt 3.45
+    dc temp 85 -40 -5
+    wrdata tc_down.dat v(vref)
+  else
+    dc temp 25 -40 -5
+    wrdata tc_cold.dat v(vref)
+    dc temp 30 85 5
+    wrdata tc_hot.dat v(vref)
+  end
+end
 .endc
 .end

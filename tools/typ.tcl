@@ -6,7 +6,7 @@ if {![string is double -strict $temperature]} {
     puts stderr "typ: temperature '$temperature' is not a number"
     exit 1
 }
-set command [list signoff sim signoff/hanvex.toml powerup --corner typical --at temp=$temperature]
+set command [list signoff sim signoff/hanvex.toml powerup --corner typical --at temp=$temperature --out build/typ]
 if {[catch {exec {*}$command 2>@1} output]} {
     puts $output
     puts stderr "typ: signoff sim failed"

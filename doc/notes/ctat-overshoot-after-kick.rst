@@ -1,0 +1,15 @@
+CTAT overshoot after the kick releases
+======================================
+
+At the end of the supply ramp VREF overshoots to about 2.9 V before it settles, and at -40 C
+(typical) and on some mismatch samples ngspice then stopped with a time step too small in QA.
+While the kick is active the CTAT line is preset high and node D sits at zero. When the kick
+releases, the CTAT amplifier sees D far below A and pulls its line down with the full current of
+its common-source stage, while the pull-up that must bring it back is the 1 uA load into the
+line's 3 pF. The slew is about thirty times faster down than up.
+
+What was done: the cascode line is now held low during the kick (MK4), so that no branch waits
+for its cascode, and the benches hold the transient time step to 10 ns, with which the runs at
+-40 C and the failing samples complete. A current limit on the CTAT amplifier's pull-down,
+tried in a copy of the netlist, did not remove the overshoot on its own. The overshoot itself is
+still there, and it is the reason for the start-up and ready-time misses at the slow corner.
