@@ -12,21 +12,11 @@ set logic_node = vddd
 source benches/search.ng
 meas tran vref_cal_v find v(vref) at=139u
 
-* Each sweep starts where the nodeset fits: the corner's own temperature at slow (3.0 V) and
-* fast (3.6 V), and room temperature, outward in two halves, at typical.
-if supply lt 3.15
-  dc temp -40 85 5
-  wrdata tc_up.dat v(vref)
-else
-  if supply gt 3.45
-    dc temp 85 -40 -5
-    wrdata tc_down.dat v(vref)
-  else
-    dc temp 25 -40 -5
-    wrdata tc_cold.dat v(vref)
-    dc temp 30 85 5
-    wrdata tc_hot.dat v(vref)
-  end
-end
+* two sweeps outward from room temperature, each from the held state and the nodeset
+dc temp 25 -40 -5
+wrdata tc_cold.dat v(vref)
+source benches/hold.ng
+dc temp 25 85 5
+wrdata tc_hot.dat v(vref)
 .endc
 .end
