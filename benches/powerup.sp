@@ -35,8 +35,13 @@ abridge_out [cal_d search_d eq_d strobe_d t0_d t1_d t2_d t3_d t4_d t5_d done_d]
 save v(vref) v(cal_done) v(vdd) v(vddd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bg_ok)
 + i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
 tran 20n 260u 0 10n
+* CAL_DONE may not rise within the window at a cold corner; the measure then keeps this 1 s,
+* which fails ready_time with a figure instead of voiding the run
+let done_s = 1
 let half = 0.5*v(vddd)[length(time)-1]
 meas tran done_s when v(cal_done)=$&half rise=last
+let cal_done_seen = done_s lt 1
+echo "cal_done_seen = $&cal_done_seen"
 meas tran vref_v find v(vref) at=258u
 let band = abs(v(vref) - vref_v) - 0.001*vref_v
 meas tran settle when band=0 cross=last

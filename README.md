@@ -27,11 +27,55 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
 
 ## Results
 
-Figures on the schematic (transistor level, estimated wire loads), from the runs named in each
-row. Only the typical corner has been run so far for most rows; the full list of open items is
-`signoff/pending`.
+The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
+`.ci/run` on a clean clone of commit ce408b0, on 2026-12-25. Every figure is on the schematic
+(transistor level with junction areas and estimated wire loads); nothing is drawn or extracted
+yet, so the rows that the specification states on the extracted core are judged on the
+schematic for now. The open rows, with their reasons, are in `signoff/pending`, and the design
+failures behind them are in `doc/notes/`.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.002 | V | typical | 1.002 | 1.002 | met on the schematic |
+| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0122 | V | slow | 0.99751 | 1.0122 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 258.1 | us | slow | 103.65 | 258.1 | missed on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 |  | ppm/C |  |  |  | not measured |
+| Stretch: box temperature coefficient at typical after extraction | at most 8 | 12.558 | ppm/C | typical | 12.558 | 12.558 | missed on the schematic (stretch) |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 5.8946 | mV | typical, sigma of 30 samples | 5.8946 | 5.8946 | missed on the schematic |
+| VREF supply rejection at 1 kHz (extracted core) | at least 50 | 33.158 | dB | slow | 33.158 | 34.739 | missed on the schematic |
+| Stretch: VREF supply rejection at 100 kHz | at least 30 | -5.3488 | dB | fast | -5.3488 | -3.5783 | missed on the schematic (stretch) |
+| VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.59494 | uV/rtHz | fast | 0.51117 | 0.59494 | met on the schematic |
+| Supply current excluding delivered bias, from a transient | at most 40 | 24.641 | uA | typical | 24.641 | 24.641 | met on the schematic |
+| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
+| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
+| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
+| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
+| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.06156 | % | slow | 0.06156 | 0.06156 | met on the schematic |
+| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.06156 | % | slow | 0.06156 | 0.06156 | met on the schematic |
+| PTAT loop phase margin at both ends of the temperature range | at least 45 | 11.636 | deg | fast temp=85 | 11.636 | 18.261 | missed on the schematic |
+| CTAT loop phase margin at both ends of the temperature range | at least 45 | 4.7934 | deg | slow temp=-40 | 4.7934 | 33.216 | missed on the schematic |
+| TlnT loop phase margin at 85 C, where its current flows | at least 45 | 88.401 | deg | fast temp=85 | 88.401 | 88.513 | met on the schematic |
+| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 88.127 | us | slow | 27.135 | 88.127 | missed on the schematic |
+| End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0.644 | us | fast | 0 | 0.644 | met on the schematic |
+| Largest model VREF error against the transistors, -40 to 85 C | at most 1 |  | mV |  |  |  | not measured |
+| Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Router violations after the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 99.407 | ns | typical | 99.407 | 99.407 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.233 | ns | typical | 0.233 | 0.233 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 99.754 | ns | typical | 99.754 | 99.754 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.069 | ns | typical | 0.069 | 0.069 | met |
+
+![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
+
+The curve is the typical tc run above (trim -1): the first-order slope is left over below the
+TlnT crossover near 40 C, and above it the TlnT current holds VREF flat. The plot is drawn by
+`tools/plot_tc.py` (matplotlib, from PyPI) from `doc/data/tc_typical.dat`, which is that run's
+two sweep files merged and sorted.
+
+In the same run the unit tests gave 46 passed, 0 failed and the block benches 24 passed,
+0 failed. At typical the calibration found trim -1 and VREF settled at 1.0020 V; over 30
+mismatch samples VREF had 12.9 mV sigma before calibration and 5.9 mV after.
 
 ## Getting started
 
@@ -40,7 +84,13 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
     make typ TEMP=-40     # the whole circuit at typical and -40 C: VREF, six bias currents, trim code
     make test             # build from source, unit and block tests, then signoff run on signoff/*.toml
 
-`make typ` takes about three minutes and `make test` about NN minutes on 8 cores. `.ci/run` runs
+`make typ TEMP=-40` prints VREF, the six bias currents and the trim code. Today it shows that at
+typical process and -40 C the core does not start within the run (VREF 0.27 V), a failure that
+is open in `signoff/pending` and described in `doc/notes/start-up-typical-cold.rst`; at 27 C it
+prints VREF 1.0020 V and trim -1.
+
+`make typ` takes about five minutes and `make test` about 25 minutes on 8 cores (22 minutes in
+the run above). `.ci/run` runs
 `make test` in a clean HOME and ends with a count of passed and failed checks.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
