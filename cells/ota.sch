@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 170 -580 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 130 -550 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 170 -520 0 1 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 170 -550 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {input pair 2u/20u, long for matching and low 1/f noise} -250 -480 0 0 0.2 0.2 {}
+T {input pair 2u/20u, long for a low gm/I, which keeps the CTAT loop gain down; its offset is about 1 mV sigma a device} -250 -480 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -350 0 0 {name=M3 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 220 420 0 0 {name=l26 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l28 sig_type=std_logic lab=VSS}
 
-T {weak pull-up of the kick node, about 20 nA} 400 240 0 0 0.3 0.3 {}
+T {weak pull-up of the kick node, three long narrow PMOS in series, far below one PTAT unit} 400 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 300 0 0 {name=MW1 l=50u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 740 300 0 0 {name=l46 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 780 330 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l48 sig_type=std_logic lab=VSS}
 
-T {PTAT line pulled down by two long NMOS in series, about 2 uA} 900 240 0 0 0.3 0.3 {}
+T {PTAT line pulled down by two long narrow NMOS in series, a few uA at most} 900 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 300 0 0 {name=MK1 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1120 520 0 0 {name=l98 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1160 550 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 520 0 1 {name=l100 sig_type=std_logic lab=VSS}
 
-T {bg_ok delay, one PTAT unit into 1.9 pF, about 13 us} 200 620 0 0 0.3 0.3 {}
+T {bg_ok delay, one PTAT unit into 1.9 pF, 13.9 us in the prototype start-up run} 200 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 700 0 0 {name=MDC l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

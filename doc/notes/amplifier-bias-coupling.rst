@@ -1,7 +1,7 @@
 Amplifier bias lines couple the PTAT and CTAT loops
 ===================================================
 
-The loop bench gives phase margins of 12 to 18 degrees for the PTAT loop and 6 to 32 degrees for
+The loop bench in the signoff run on commit ce408b0 gives phase margins of 12 to 18 degrees for the PTAT loop and 6 to 32 degrees for
 the CTAT loop at typical, and psrr shows a gain of 5 dB near 100 kHz. The single-break loop
 gains look wrong at low frequency: the PTAT loop's gain rises at 20 dB per decade from 1 Hz,
 and the CTAT loop's is 28 dB with 180 degrees of phase. Neither loop is on its own.
@@ -13,7 +13,7 @@ moves with it, and the second stage, whose load does not follow, turns that into
 output with a gain of about five. Through ota_trim's own tail this is a positive local loop, and
 through the other line it couples the two loops.
 
-Runs in the prototype: with ota_trim's tail and DAC on a fixed bias, the PTAT loop gain is a
+Runs on copies of the cell netlists, with one bias line replaced by a fixed source: with ota_trim's tail and DAC on a fixed bias, the PTAT loop gain is a
 plain 62 dB at DC with zero phase. With its second-stage load on a fixed bias, the CTAT loop is
 a plain 105 dB at DC. Moving ota_trim's tail, DAC and load together onto the CTAT line is not
 enough on its own.

@@ -11,4 +11,5 @@ Fix: every bit steers between NX and NY, so the total DAC current is the same at
 only the difference moves. The MSB is wired the other way round, so all inputs low is the
 offset-binary midpoint (zero trim). The unit is 6.2 nA (a quarter of the 0.5 mV step times gm1),
 and the extra half unit into NY during the search centres the result (rounding rather than
-truncation). The step is now 0.51 mV per code from -8 to +8 at typical.
+truncation). The step is now 0.51 mV per code from -8 to +8 at typical, from operating points of the
+prototype core netlist, which the transcribed cells match device for device.

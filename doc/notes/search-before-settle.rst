@@ -7,5 +7,6 @@ starts 18 us after bg_ok then held the PTAT line about 25% low, and planted offs
 +12 mV gave codes of -17 and +31 instead of about -6 and +24.
 
 Fix: bg_ok now rises only after one PTAT unit has charged 1.9 pF (CDLY in startup), about 13 us
-after the kick releases, and a second kick discharges it again. In the powerup run at typical
-bg_ok rises at about 38 us and the search finds trim -1 with VREF at 1.0019 V.
+after the kick releases, and a second kick discharges it again. In the powerup run of the
+signoff run on commit ce408b0, at typical, CAL_DONE rises at 134.5 us, the search finds trim -1
+and VREF settles at 1.0020 V.
