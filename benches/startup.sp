@@ -22,7 +22,7 @@ vtrim5 t5 0 0
 .include benches/loads.spice
 
 .control
-save v(vref) v(bg_ok)
+save v(vref) v(bg_ok) v(xdut.xcore.gp) v(xdut.xcore.gc) v(xdut.xcore.gt) v(xdut.xcore.vgp) v(xdut.xcore.vgc) v(xdut.xcore.vgt) v(xdut.xcore.vba) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.d) v(xdut.xcore.xstart.kick)
 tran 20n 90u 0 10n
 meas tran final find v(vref) at=89u
 let band = abs(v(vref) - final) - 0.01*final

@@ -36,6 +36,13 @@ format=\"@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad p
     pin [expr {$x + 20}] $y $body 1
 }
 
+proc res {name x y length top bottom} {
+    global out
+    puts $out "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=1u l=${length}u model=rppd body=VSS spiceprefix=X b=0 m=1}"
+    pin $x [expr {$y - 30}] $top 1
+    pin $x [expr {$y + 30}] $bottom 1
+}
+
 puts $out "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 
 set y -900
@@ -43,11 +50,11 @@ foreach port {VDD VSS} {
     puts $out "C {devices/iopin.sym} -1300 $y 0 0 {name=p_[string tolower $port] lab=$port}"
     incr y 40
 }
-foreach port {VGP VGC VGT CAL} {
+foreach port {GP GC GT CAL} {
     puts $out "C {devices/ipin.sym} -1300 $y 0 0 {name=p_[string tolower $port] lab=$port}"
     incr y 40
 }
-foreach port {A B D E P K VREF IREF} {
+foreach port {VGP VGC VGT VBA A B C D E P K VREF IREF} {
     puts $out "C {devices/opin.sym} -1300 $y 0 0 {name=p_[string tolower $port] lab=$port}"
     incr y 40
 }
@@ -68,19 +75,53 @@ mos nmos MNB2 -700 -500 1 10 VCP nb1 VSS VSS
 # Calibration switches
 text -950 -400 0.3 "Calibration switches"
 text -950 -360 0.2 "vcx follows vcp while CAL is high and sits at VDD otherwise,
-which turns the 42 extra copies into B off"
+which turns the 42 extra copies into C off at their cascodes"
 mos pmos MCIP -900 -250 1 0.5 calb CAL VDD VDD
 mos nmos MCIN -900 -100 1 0.5 calb CAL VSS VSS
 mos pmos MSW2 -700 -250 1 0.5 vcx CAL VDD VDD
 mos pmos MSW1 -700 -100 1 0.5 vcx calb VCP VDD
 
+# Gate lines
+text -950 100 0.3 "Gate lines"
+text -950 140 0.2 "Each amplifier drives an NMOS transconductor whose drain current flows into a
+diode of 1u/20u units, the gate line of that loop. The source resistor sets gm/ID near 1.5 /V,
+which keeps each loop's gain from the transconductor gate low and its line pole above crossover."
+set lines {
+    P VGP GP 8 1000 {PTAT: 8 units, 2 uA, 0.5 V across 260 kohm}
+    C VGC GC 6 1200 {CTAT: 6 units, 1.7 uA, 0.55 V across 312 kohm}
+    T VGT GT 2 800 {TlnT: 2 units, up to 0.5 uA at 85 C}
+}
+set y 300
+foreach {tag line gate units length caption} $lines {
+    text -950 [expr {$y - 60}] 0.2 $caption
+    for {set i 1} {$i <= $units} {incr i} {
+        mos pmos MD$tag$i [expr {-900 + 150 * ($i - 1)}] $y 1 20 $line $line VDD VDD
+    }
+    mos nmos MG$tag -900 [expr {$y + 150}] 2 4 $line $gate [string tolower s$tag] VSS
+    res RG$tag -700 [expr {$y + 250}] $length [string tolower s$tag] VSS
+    incr y 450
+}
+
+# Amplifier bias line
+text -950 $y 0.3 "Amplifier bias line"
+text -950 [expr {$y + 40}] 0.2 "two cascoded PTAT units into an NMOS mirror, which pulls the 2u/20u PMOS diode VBA;
+every amplifier tail, load and DAC unit is a 1u/20u multiple on it"
+incr y 150
+mos pmos MBA1 -900 $y 1 20 sba1 VGP VDD VDD
+mos pmos MBA1C -900 [expr {$y + 100}] 1 2 nba VCP sba1 VDD
+mos pmos MBA2 -700 $y 1 20 sba2 VGP VDD VDD
+mos pmos MBA2C -700 [expr {$y + 100}] 1 2 nba VCP sba2 VDD
+mos nmos MNBA1 -900 [expr {$y + 250}] 1 10 nba nba VSS VSS
+mos nmos MNBA2 -700 [expr {$y + 250}] 1 10 VBA nba VSS VSS
+mos pmos MBAD -500 $y 2 20 VBA VBA VDD VDD
+
 # Copies: prefix, output, gate line, cascode line, units, caption
 set groups {
     PA A VGP VCP 6 {A, 6 PTAT units}
     PB B VGP VCP 6 {B, 6 PTAT units}
-    PX B VGP vcx 42 {B during calibration, 42 PTAT units (seven more copies of the branch)}
+    PX C VGP vcx 42 {C during calibration, 42 PTAT units (seven more copies of the branch)}
     PR VREF VGP VCP 4 {VREF, 4 PTAT units}
-    PP P VGP VCP 5 {P, 5 PTAT units}
+    PP P VGP VCP 5 {P, 5 PTAT units into QP}
     PK K VGP VCP 2 {K, 2 PTAT units}
     PI IREF VGP VCP 2 {IREF, 2 PTAT units}
     CD D VGC VCP 6 {D, 6 CTAT units into R2}

@@ -15,8 +15,8 @@ T {Two-stage OTA, PMOS input, Miller compensated} -700 -1040 0 0 0.4 0.4 {}
 T {INM drives the diode side of the load, INP the output side} -700 -980 0 0 0.2 0.2 {}
 
 T {First stage} -250 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -750 0 0 {name=MT l=20u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -750 0 0 {name=MT l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -780 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -750 0 0 {name=l2 sig_type=std_logic lab=VBT}
@@ -24,15 +24,15 @@ C {devices/lab_pin.sym} 20 -720 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {tail 1.5 uA, six units of the 1u/20u mirror} 80 -790 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} -150 -550 0 0 {name=M1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} -150 -550 0 0 {name=M1 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -580 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -170 -550 0 0 {name=l6 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} -130 -520 0 1 {name=l7 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -130 -550 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -550 0 0 {name=M2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 150 -550 0 0 {name=M2 l=20u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 170 -580 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 130 -550 0 0 {name=l10 sig_type=std_logic lab=INP}
@@ -40,14 +40,14 @@ C {devices/lab_pin.sym} 170 -520 0 1 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 170 -550 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {input pair 2u/20u, long for a low gm/I, which keeps the CTAT loop gain down; its offset is about 1 mV sigma a device} -250 -480 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 -350 0 0 {name=M3 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 -350 0 0 {name=M3 l=50u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -380 0 1 {name=l13 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -170 -350 0 0 {name=l14 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -130 -320 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -130 -350 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 -350 0 0 {name=M4 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -350 0 0 {name=M4 l=50u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 170 -380 0 1 {name=l17 sig_type=std_logic lab=x}
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 480 -550 0 0 {name=l22 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 520 -520 0 1 {name=l23 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 520 -550 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {load 1 uA, four units} 580 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -350 0 0 {name=M5 l=10u w=2.6667u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=0.9067p ad=0.9067p ps=6.013u pd=6.013u
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -350 0 0 {name=M5 l=50u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 -380 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 480 -350 0 0 {name=l26 sig_type=std_logic lab=x}
@@ -77,11 +77,11 @@ density at 1 uA against 0.75 uA, which nulls the
 systematic offset} 580 -300 0 0 0.2 0.2 {}
 
 T {Compensation} 900 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 950 -550 0 0 {name=RZ w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 950 -550 0 0 {name=RZ w=1u l=400u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 950 -580 0 1 {name=l29 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 950 -520 0 1 {name=l30 sig_type=std_logic lab=xz}
 T {zero resistor, about 5.2 kohm} 1010 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 950 -350 0 0 {name=CC w=45u l=45u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 950 -350 0 0 {name=CC w=63u l=63u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 950 -380 0 1 {name=l31 sig_type=std_logic lab=xz}
 C {devices/lab_pin.sym} 950 -320 0 1 {name=l32 sig_type=std_logic lab=OUT}
 T {Miller cap 3 pF, 45 x 45 um} 1010 -360 0 0 0.2 0.2 {}

@@ -167,30 +167,30 @@ C {devices/lab_pin.sym} -320 -1050 0 0 {name=l74 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} -280 -1020 0 1 {name=l75 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -280 -1050 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {tail 3 uA, twelve units of the 1u/20u mirror} -220 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -450 -850 0 0 {name=M1 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -450 -850 0 0 {name=M1 l=12u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -430 -880 0 1 {name=l77 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -470 -850 0 0 {name=l78 sig_type=std_logic lab=INA}
+C {devices/lab_pin.sym} -470 -850 0 0 {name=l78 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -430 -820 0 1 {name=l79 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -430 -850 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -150 -850 0 0 {name=M2 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} -150 -850 0 0 {name=M2 l=12u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -880 0 1 {name=l81 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -170 -850 0 0 {name=l82 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} -170 -850 0 0 {name=l82 sig_type=std_logic lab=INA}
 C {devices/lab_pin.sym} -130 -820 0 1 {name=l83 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} -130 -850 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {input pair 40u/2u, wide for low 1/f noise} -500 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -450 -650 0 0 {name=M3 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} -450 -650 0 0 {name=M3 l=32u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -430 -680 0 1 {name=l85 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -470 -650 0 0 {name=l86 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -430 -620 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -430 -650 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 -650 0 0 {name=M4 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 -650 0 0 {name=M4 l=32u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -680 0 1 {name=l89 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} -170 -650 0 0 {name=l90 sig_type=std_logic lab=NY}
@@ -215,8 +215,8 @@ C {devices/lab_pin.sym} 380 -1000 0 0 {name=l98 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l99 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l100 sig_type=std_logic lab=VDD}
 T {load 2 uA, eight units} 350 -1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -800 0 0 {name=M5 l=10u w=5.33u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=1.8122p ad=1.8122p ps=11.34u pd=11.34u
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -800 0 0 {name=M5 l=32u w=10.67u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=3.628p ad=3.628p ps=22.02u pd=22.02u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l101 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 380 -800 0 0 {name=l102 sig_type=std_logic lab=NX}
@@ -240,9 +240,16 @@ C {devices/lab_pin.sym} 680 -1000 0 0 {name=l110 sig_type=std_logic lab=CAL}
 C {devices/lab_pin.sym} 720 -970 0 1 {name=l111 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 720 -1000 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {output switch, open while CAL is high} 650 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -1200 0 0 {name=MOUTN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 720 -1230 0 1 {name=l300 sig_type=std_logic lab=o2}
+C {devices/lab_pin.sym} 680 -1200 0 0 {name=l301 sig_type=std_logic lab=calb}
+C {devices/lab_pin.sym} 720 -1170 0 1 {name=l302 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 720 -1200 0 1 {name=l303 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 950 -1000 0 0 {name=CHO w=58u l=58u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 950 -1030 0 1 {name=l113 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 950 -970 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 950 -970 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {hold cap 5 pF, 58 x 58 um, to VDD
 so the held PTAT line follows the supply} 1010 -1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -800 0 0 {name=MMC l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X

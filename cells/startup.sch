@@ -13,6 +13,10 @@ C {devices/iopin.sym} 0 120 0 0 {name=p5 lab=VGT}
 C {devices/ipin.sym} 0 150 0 0 {name=p6 lab=PD}
 C {devices/opin.sym} 0 180 0 0 {name=p7 lab=BGOK}
 C {devices/iopin.sym} 0 210 0 0 {name=p8 lab=VCP}
+C {devices/iopin.sym} 0 240 0 0 {name=p9 lab=VBA}
+C {devices/iopin.sym} 0 270 0 0 {name=p10 lab=GP}
+C {devices/iopin.sym} 0 300 0 0 {name=p11 lab=GC}
+C {devices/iopin.sym} 0 330 0 0 {name=p12 lab=GT}
 
 T {power-down inverter} 200 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=MPDP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -52,6 +56,36 @@ C {devices/lab_pin.sym} 700 30 0 1 {name=l17 sig_type=std_logic lab=VGT}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l18 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
+
+T {bias line and transconductor gate clamps, off in operation} 1300 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 0 0 0 {name=MCL4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1360 -30 0 1 {name=l412 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l413 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1360 30 0 1 {name=l414 sig_type=std_logic lab=VBA}
+C {devices/lab_pin.sym} 1360 0 0 1 {name=l415 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 120 0 0 {name=MCL5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1360 90 0 1 {name=l416 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1320 120 0 0 {name=l417 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1360 150 0 1 {name=l418 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1360 120 0 1 {name=l419 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 120 0 0 {name=MCL6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 90 0 1 {name=l420 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1480 120 0 0 {name=l421 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1520 150 0 1 {name=l422 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 120 0 1 {name=l423 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 120 0 0 {name=MCL7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1680 90 0 1 {name=l424 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 1640 120 0 0 {name=l425 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1680 150 0 1 {name=l426 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 120 0 1 {name=l427 sig_type=std_logic lab=VSS}
 
 T {PTAT sense, one mirror unit into an NMOS diode} 200 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 300 0 0 {name=MS1 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -108,23 +142,30 @@ C {devices/lab_pin.sym} 740 300 0 0 {name=l46 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 780 330 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l48 sig_type=std_logic lab=VSS}
 
-T {PTAT line pulled down by two long narrow NMOS in series, a few uA at most} 900 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 300 0 0 {name=MK1 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {PTAT transconductor gate preset high through two long narrow PMOS, a few uA at most} 900 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 300 0 0 {name=MK1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 960 270 0 1 {name=l49 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 920 300 0 0 {name=l50 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 960 330 0 1 {name=l51 sig_type=std_logic lab=kmid}
-C {devices/lab_pin.sym} 960 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 420 0 0 {name=MK2 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 960 270 0 1 {name=l400 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 300 0 0 {name=l401 sig_type=std_logic lab=kickb}
+C {devices/lab_pin.sym} 960 330 0 1 {name=l402 sig_type=std_logic lab=kmid}
+C {devices/lab_pin.sym} 960 300 0 1 {name=l403 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 420 0 0 {name=MK2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 960 390 0 1 {name=l53 sig_type=std_logic lab=kmid}
-C {devices/lab_pin.sym} 920 420 0 0 {name=l54 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 960 450 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 960 420 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 390 0 1 {name=l404 sig_type=std_logic lab=kmid}
+C {devices/lab_pin.sym} 920 420 0 0 {name=l405 sig_type=std_logic lab=kickb}
+C {devices/lab_pin.sym} 960 450 0 1 {name=l406 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 960 420 0 1 {name=l407 sig_type=std_logic lab=VDD}
 
-T {CTAT line preset high while kicking, so the PTAT amplifier load is off} 1100 240 0 0 0.3 0.3 {}
+T {kick inverter, and the CTAT transconductor gate preset like the PTAT one} 1100 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 300 0 0 {name=MK3 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1300 270 0 1 {name=l408 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1260 300 0 0 {name=l409 sig_type=std_logic lab=kickb}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l410 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1300 300 0 1 {name=l411 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 300 0 0 {name=MKBP l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -139,14 +180,23 @@ C {devices/lab_pin.sym} 1160 390 0 1 {name=l61 sig_type=std_logic lab=kickb}
 C {devices/lab_pin.sym} 1120 420 0 0 {name=l62 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1160 450 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 420 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 300 0 0 {name=MK3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1300 330 0 1 {name=l65 sig_type=std_logic lab=VGC}
-C {devices/lab_pin.sym} 1260 300 0 0 {name=l66 sig_type=std_logic lab=kickb}
-C {devices/lab_pin.sym} 1300 270 0 1 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1300 300 0 1 {name=l68 sig_type=std_logic lab=VDD}
 
+T {amplifier bias line pulled down while kicking, about 1 uA, so the amplifiers are biased before
+the PTAT copy that feeds the line has built up} 1400 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 520 0 0 {name=MK5 l=50u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1460 490 0 1 {name=l500 sig_type=std_logic lab=VBA}
+C {devices/lab_pin.sym} 1420 520 0 0 {name=l501 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1460 550 0 1 {name=l502 sig_type=std_logic lab=kba}
+C {devices/lab_pin.sym} 1460 520 0 1 {name=l503 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 640 0 0 {name=MK6 l=50u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1460 610 0 1 {name=l504 sig_type=std_logic lab=kba}
+C {devices/lab_pin.sym} 1420 640 0 0 {name=l505 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1460 670 0 1 {name=l506 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 640 0 1 {name=l507 sig_type=std_logic lab=VSS}
 T {cascode line held low while kicking, so no branch waits for its cascode} 1100 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 520 0 0 {name=MK4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
