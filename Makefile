@@ -11,10 +11,12 @@ CELLS := npn_array res_array ota_trim ota mirror startup bias latch level_up lev
 GENERATED := npn_array res_array mirror
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+DRAWN := npn_array res_array ota_trim
+NPLUS_CELLS := npn_array ota_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists cosim schematics typ unit blocks test corners mc layout pex model cal datasheet clean
+.PHONY: build netlists cosim schematics typ unit blocks test rules corners mc layout pex model cal datasheet clean
 
 build: netlists cosim
 
@@ -51,6 +53,15 @@ test: build unit blocks
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# LU.b and wide-metal spacing on every drawn cell, whose GDS must exist.
+# Cells with nMOS or npn13G2 must show N+, so that a wrong layer map can't pass as clean.
+rules:
+	@status=0; for cell in $(DRAWN); do \
+	  echo "== layout rules $$cell"; \
+	  case " $(NPLUS_CELLS) " in *" $$cell "*) nplus=-nplus;; *) nplus=;; esac; \
+	  tclsh tools/layout_rules.tcl $$nplus build/layout/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
 corners mc layout pex model cal datasheet:
