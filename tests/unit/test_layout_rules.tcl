@@ -27,15 +27,7 @@ proc reading {result name} {
     if {[dict get $result code] ni {0 2}} {
         error "exit [dict get $result code]: [dict get $result stderr]"
     }
-    set lines [regexp -all -inline -line "^$name = \\S+\$" [dict get $result stdout]]
-    if {[llength $lines] != 1} {
-        error "expected one '$name = X' line, got [llength $lines]"
-    }
-    set value [lindex [split [lindex $lines 0]] 2]
-    if {![string is double -strict $value]} {
-        error "$name = $value is not a number"
-    }
-    return $value
+    figure [dict replace $result code 0] $name
 }
 
 proc assert_exit {result code} {
