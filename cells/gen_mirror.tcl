@@ -123,11 +123,11 @@ set groups {
     PR VREF VGP VCP 4 {VREF, 4 PTAT units}
     PP P VGP VCP 5 {P, 5 PTAT units into QP}
     PK K VGP VCP 2 {K, 2 PTAT units}
-    PI IREF VGP VCP 2 {IREF, 2 PTAT units}
+    PI IREF VGP VCP 2 {IREF, 2 PTAT units of 0.92u, so the bias outputs give 5.0 uA}
     CD D VGC VCP 6 {D, 6 CTAT units into R2}
     CR VREF VGC VCP 6 {VREF, 6 CTAT units}
     CK K VGC VCP 3 {K, 3 CTAT units}
-    CI IREF VGC VCP 3 {IREF, 3 CTAT units}
+    CI IREF VGC VCP 3 {IREF, 3 CTAT units of 0.92u}
     TE E VGT VCP 4 {E, 4 T lnT units into R3}
     TR VREF VGT VCP 1 {VREF, 1 T lnT unit}
 }
@@ -146,7 +146,8 @@ foreach {prefix output gate cascode count caption} $groups {
         }
         set x [expr {50 + 200 * $column}]
         set node [string tolower s$prefix$i]
-        mos pmos M$prefix$i $x $y 1 20 $node $gate VDD VDD
+        set width [expr {$output eq "IREF" ? 0.92 : 1}]
+        mos pmos M$prefix$i $x $y $width 20 $node $gate VDD VDD
         mos pmos M$prefix${i}C $x [expr {$y + 100}] 1 2 $output $cascode $node VDD
     }
     incr y 330

@@ -126,9 +126,10 @@ C {devices/lab_pin.sym} 420 540 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 510 0 1 {name=l39 sig_type=std_logic lab=weak2}
 C {devices/lab_pin.sym} 460 540 0 1 {name=l40 sig_type=std_logic lab=VDD}
 
-T {kick released once the PTAT unit flows} 600 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 300 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {kick released once the PTAT unit carries about 40% of its 0.25 uA: MS4 runs at twice the
+sense current against the weak pull-up of about 0.2 uA} 600 240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 300 0 0 {name=MS4 l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 660 270 0 1 {name=l41 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l42 sig_type=std_logic lab=sense}
