@@ -23,28 +23,52 @@ vtrim5 t5 0 0
 
 .control
 save v(vref) v(bg_ok)
+let band_low = 0.97
+let band_high = 1.03
+
+* VREF has settled once it stays within 1% of its final value and inside the vref row's
+* band. A final value outside the band gives the whole window after the ramp, so that a
+* core that never started fails the row. VREF can settle before the ramp ends, which
+* counts as zero.
 tran 20n 90u 0 10n
-meas tran final find v(vref) at=89u
-let band = abs(v(vref) - final) - 0.01*final
-meas tran settle when band=0 cross=last
-* VREF can settle before the ramp ends, which counts as zero
-let fast_us = 1e6*settle - 1
-if fast_us lt 0
-  let fast_us = 0
+let ramp_end = 1u
+let window_end = 89u
+meas tran fast_final_v find v(vref) at=89u
+meas tran fast_peak_v max v(vref)
+let fast_us = 1e6*(window_end - ramp_end)
+if (fast_final_v ge band_low) and (fast_final_v le band_high)
+  let low = 0.99*fast_final_v
+  let low = (low gt band_low)*low + (low le band_low)*band_low
+  let high = 1.01*fast_final_v
+  let high = (high lt band_high)*high + (high ge band_high)*band_high
+  let outside = (v(vref) lt low) + (v(vref) gt high)
+  meas tran fast_settle when outside=0.5 cross=last
+  let fast_us = 1e6*(fast_settle - ramp_end)
+  if fast_us lt 0
+    let fast_us = 0
+  end
 end
 echo "fast_us = $&fast_us"
 
 alterparam ramp=1m
 reset
 tran 100n 1.09m
-meas tran final find v(vref) at=1.089m
-let band = abs(v(vref) - final) - 0.01*final
-meas tran settle when band=0 cross=last
-let slow_settle_us = 1e6*settle
-echo "slow_settle_us = $&slow_settle_us"
-let slow_us = slow_settle_us - 1000
-if slow_us lt 0
-  let slow_us = 0
+let ramp_end = 1m
+let window_end = 1.089m
+meas tran slow_final_v find v(vref) at=1.089m
+meas tran slow_peak_v max v(vref)
+let slow_us = 1e6*(window_end - ramp_end)
+if (slow_final_v ge band_low) and (slow_final_v le band_high)
+  let low = 0.99*slow_final_v
+  let low = (low gt band_low)*low + (low le band_low)*band_low
+  let high = 1.01*slow_final_v
+  let high = (high lt band_high)*high + (high ge band_high)*band_high
+  let outside = (v(vref) lt low) + (v(vref) gt high)
+  meas tran slow_settle when outside=0.5 cross=last
+  let slow_us = 1e6*(slow_settle - ramp_end)
+  if slow_us lt 0
+    let slow_us = 0
+  end
 end
 echo "slow_us = $&slow_us"
 .endc
