@@ -107,6 +107,12 @@ set directory $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 
+# The row's temperature comes as SIGNOFF_TEMP and as the header's .temp, which the deck uses
+if {![regexp -line {^\.temp\s+(\S+)} [read_text $header] -> temperature]
+        || ![info exists env(SIGNOFF_TEMP)] || $temperature != $env(SIGNOFF_TEMP)} {
+    fail "the header's .temp does not match SIGNOFF_TEMP"
+}
+
 # Copy of bgr with the three breaks
 set source_path [file join $root spice bgr.spice]
 if {![file isfile $source_path]} {

@@ -133,8 +133,8 @@ OpenROAD flow for the logic.
 | cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv and its d_cosim wrapper |
-| benches/ | one ngspice deck for each row, with the shared trim search (search.ng) |
-| tools/ | the box-method TC and offset extractors (Tcl), and `make typ` |
+| benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice |
+| tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses (Tcl), and `make typ` |
 | tests/ | unit tests of the extractors, the logic bench and reset test, block benches, planted faults |
 | flow/ | the OpenROAD flow script for the logic |
 | signoff/ | the configuration, the locked limits and the pending list |
