@@ -10,11 +10,15 @@ SEED ?= 7
 CELLS := npn_array res_array ota_trim ota mirror startup bias latch level_up level_down
 GENERATED := npn_array res_array mirror
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUTS := npn_array res_array
+RPPD_LAYOUTS := res_array
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists cosim schematics typ unit blocks test corners mc layout pex model cal datasheet clean
+.PHONY: build netlists cosim schematics typ unit blocks test layout layout_plots corners mc pex model cal datasheet clean
 
 build: netlists cosim
 
@@ -38,6 +42,22 @@ build/cosim/hanvex_cal.vvp: rtl/hanvex_cal_cosim.sv rtl/hanvex_cal.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -s hanvex_cal_cosim -o $@ rtl/hanvex_cal_cosim.sv rtl/hanvex_cal.sv
 
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic does not exit with an error when its script stops, so a missing GDS is the failure.
+# It also leaves EXTBlock out of rppd, without which the kit sees no resistor.
+$(LAYOUTS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl cells/%_table.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -f $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
+	$(if $(filter $*,$(RPPD_LAYOUTS)),$(PYTHON_EXE) layout/extblock.py $@ $*)
+
+build/layout/res_array.gds: layout/extblock.py
+
+layout_plots: layout
+	$(PYTHON_EXE) tools/plot_layout.py doc/plots $(LAYOUTS:%=build/layout/%.gds)
+
 typ: build
 	tclsh tools/typ.tcl $(TEMP)
 
@@ -47,13 +67,13 @@ unit:
 blocks: build
 	tclsh tests/blocks/run.tcl
 
-test: build unit blocks
+test: build layout unit blocks
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-corners mc layout pex model cal datasheet:
+corners mc pex model cal datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
