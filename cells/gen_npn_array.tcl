@@ -50,7 +50,8 @@ text -700 -1040 0.2 "Every unit is its own instance, so that each draws its own 
 Self-heating is off (selft=0) because the kit's thermal node stalls the
 operating point at zero current and cold, and at 0.4 uA per unit it is a few mK.
 The dummies of the layout are listed too, every terminal on VSS, so that LVS
-drops the same shorted devices on both sides."
+drops the same shorted devices on both sides. With selft=0 they carry no current,
+and the startup and powerup transients ran with all of them tied so."
 
 set y -800
 foreach {letter prefix node} $groups {
