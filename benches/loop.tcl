@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
-# loop: each loop of the core broken at its amplifier's sensed input, the other two closed
+# loop: each loop of the core broken at its transconductor gate, the other two closed
 
-# Nets of bgr that the bench probes. Each loop: amplifier instance, sensed net, the
-# amplifier's reference net, the net that takes the sensed net's place on the amplifier,
-# the amplifier output (the transconductor's gate) and the gate line that it drives.
+# Each loop is broken at its transconductor's gate, the one node that every path of the loop
+# passes through, including ota_trim's own bias line: the amplifier keeps its output net and
+# the transconductor in the mirror takes a new net, which the bench drives. Each loop: the
+# amplifier output (the transconductor's gate), the net that replaces it on the mirror, and
+# the gate line that the transconductor drives.
+set mirror xmir
 set loops {
-    ptat {xptat b a b_in gp vgp}
-    ctat {xctat d a d_in gc vgc}
-    tlnt {xtlnt e p e_in gt vgt}
+    ptat {gp gp_drive vgp}
+    ctat {gc gc_drive vgc}
+    tlnt {gt gt_drive vgt}
 }
 set bias_line vba
 
@@ -124,8 +127,13 @@ if {[catch {subckt_nets $text bgr} nets]} {
 }
 set renames {}
 foreach {loop entry} $loops {
-    lassign $entry amplifier sensed reference broken
-    lappend renames [list $amplifier $sensed $broken]
+    lassign $entry gate driven line
+    foreach net [list $gate $line] {
+        if {$net ni $nets} {
+            fail "$source_path: bgr has no net $net"
+        }
+    }
+    lappend renames [list $mirror $gate $driven]
     if {"drive_$loop" in $nets} {
         fail "$source_path: bgr already has a net drive_$loop"
     }
@@ -138,10 +146,10 @@ if {[catch {copy_subckt $text bgr bgr_loop $renames} lines]} {
 # capacitor. A closed one is shorted by the resistor, and its capacitor is left negligible.
 set breaks {}
 foreach {loop entry} $loops {
-    lassign $entry amplifier sensed reference broken
-    lappend breaks "lbreak_$loop $sensed $broken 1g"
-    lappend breaks "rclose_$loop $sensed $broken {break_$loop ? 1e15 : 1e-3}"
-    lappend breaks "cbreak_$loop $broken drive_$loop {break_$loop ? 1 : 1e-18}"
+    lassign $entry gate driven line
+    lappend breaks "lbreak_$loop $gate $driven 1g"
+    lappend breaks "rclose_$loop $gate $driven {break_$loop ? 1e15 : 1e-3}"
+    lappend breaks "cbreak_$loop $driven drive_$loop {break_$loop ? 1 : 1e-18}"
     lappend breaks "vdrive_$loop drive_$loop 0 dc 0 ac {inject_$loop}"
 }
 set has_bias [expr {$bias_line in $nets}]
@@ -183,18 +191,12 @@ lappend parameters inject_bias=0
 set control {}
 lappend control "set num_threads=1" "op" "let vref_op = v(vref)" {echo "operating point: vref $&vref_op"}
 foreach {loop entry} $loops {
-    lassign $entry amplifier sensed reference broken gate line
+    lassign $entry gate driven line
     lappend control "" "alterparam break_$loop=1" "alterparam inject_$loop=1" "reset" "ac $sweep"
-    # Both inputs move with the loop's current, so the gain is taken on the difference that
-    # the amplifier sees. The sensed net alone returns about -(1 + ln 8) in the PTAT loop.
-    lappend control "let gain = -(v(xdut.$sensed) - v(xdut.$reference))/(v(xdut.$broken) - v(xdut.$reference))" \
-        "let gain_db = db(gain)" "let phase_deg = 180/pi*cph(gain)"
-    set vectors "gain_db phase_deg"
-    if {$gate in $nets && $line in $nets && $gate ne $line} {
-        lappend control "let line_db = db(v(xdut.$line)/v(xdut.$gate))"
-        append vectors " line_db"
-    }
-    lappend control "wrdata loop_$loop.dat $vectors" "alterparam break_$loop=0" "alterparam inject_$loop=0"
+    lappend control "let gain = -v(xdut.$gate)/v(xdut.$driven)" \
+        "let gain_db = db(gain)" "let phase_deg = 180/pi*cph(gain)" \
+        "let line_db = db(v(xdut.$line)/v(xdut.$driven))"
+    lappend control "wrdata loop_$loop.dat gain_db phase_deg line_db" "alterparam break_$loop=0" "alterparam inject_$loop=0"
 }
 
 # The bias line's gain to every amplifier output is taken with all three loops open, so
@@ -208,7 +210,7 @@ if {$has_bias} {
     lappend control "alterparam inject_bias=1" "reset" "ac $sweep"
     set vectors {}
     foreach {loop entry} $loops {
-        set gate [lindex $entry 4]
+        set gate [lindex $entry 0]
         if {$gate in $nets} {
             lappend control "let bias_$gate = db(v(xdut.$gate)/v(xdut.$bias_line))"
             lappend vectors bias_$gate
@@ -265,18 +267,15 @@ figure vref_op_v $vref
 
 # Figures
 foreach {loop entry} $loops {
-    lassign $entry amplifier sensed reference broken gate line
-    set has_line [expr {$gate in $nets && $line in $nets && $gate ne $line}]
-    set columns [read_columns loop_$loop.dat [expr {$has_line ? 3 : 2}]]
-    lassign $columns frequencies gain phase line_gain
+    lassign $entry gate driven line
+    lassign [read_columns loop_$loop.dat 3] frequencies gain phase line_gain
 
     # DC figures are read at the sweep's first point, 10 mHz
     figure gain_${loop}_dc_db [lindex $gain 0]
     figure gain_${loop}_1k_db [at_frequency $frequencies $gain 1e3]
 
     # Phase margin at the last fall through 0 dB, folded into -180 to 180. A loop whose
-    # feedback is positive at low frequency is stable only through the other loops, if at
-    # all, so it gets no margin.
+    # feedback is positive at low frequency gets no margin.
     set crossover [falls_through $frequencies $gain 0 last]
     set low_phase [lindex $phase 0]
     if {$crossover eq ""} {
@@ -292,15 +291,11 @@ foreach {loop entry} $loops {
         figure pm_${loop}_deg $margin
     }
 
-    if {$has_line} {
-        set pole [falls_through $frequencies $line_gain [expr {[lindex $line_gain 0] - 3}] first]
-        if {$pole eq ""} {
-            puts "note: $gate to $line stays within 3 dB up to [lindex $frequencies end] Hz"
-        } else {
-            figure pole_${loop}_hz $pole
-        }
+    set pole [falls_through $frequencies $line_gain [expr {[lindex $line_gain 0] - 3}] first]
+    if {$pole eq ""} {
+        puts "note: $gate to $line stays within 3 dB up to [lindex $frequencies end] Hz"
     } else {
-        puts "note: bgr has no separate $gate and $line, so the $loop line's pole is not measured"
+        figure pole_${loop}_hz $pole
     }
 }
 

@@ -40,14 +40,14 @@ C {devices/lab_pin.sym} 170 -520 0 1 {name=l11 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 170 -550 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {input pair 2u/20u, long for a low gm/I, which keeps the CTAT loop gain down; its offset is about 1 mV sigma a device} -250 -480 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 -350 0 0 {name=M3 l=50u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 -350 0 0 {name=M3 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -380 0 1 {name=l13 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -170 -350 0 0 {name=l14 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} -130 -320 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -130 -350 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 -350 0 0 {name=M4 l=50u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -350 0 0 {name=M4 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 170 -380 0 1 {name=l17 sig_type=std_logic lab=x}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 480 -550 0 0 {name=l22 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 520 -520 0 1 {name=l23 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 520 -550 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {load 1 uA, four units} 580 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -350 0 0 {name=M5 l=50u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -350 0 0 {name=M5 l=80u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 -380 0 1 {name=l25 sig_type=std_logic lab=OUT}
@@ -77,7 +77,7 @@ density at 1 uA against 0.75 uA, which nulls the
 systematic offset} 580 -300 0 0 0.2 0.2 {}
 
 T {Compensation} 900 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 950 -550 0 0 {name=RZ w=1u l=400u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 950 -550 0 0 {name=RZ w=1u l=1540u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 950 -580 0 1 {name=l29 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 950 -520 0 1 {name=l30 sig_type=std_logic lab=xz}
 T {zero resistor, about 5.2 kohm} 1010 -560 0 0 0.2 0.2 {}

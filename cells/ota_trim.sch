@@ -167,29 +167,29 @@ C {devices/lab_pin.sym} -320 -1050 0 0 {name=l74 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} -280 -1020 0 1 {name=l75 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -280 -1050 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {tail 3 uA, twelve units of the 1u/20u mirror} -220 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -450 -850 0 0 {name=M1 l=12u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} -450 -850 0 0 {name=M1 l=16u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=16.32p ad=16.32p ps=96.68u pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -430 -880 0 1 {name=l77 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -470 -850 0 0 {name=l78 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -430 -820 0 1 {name=l79 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -430 -850 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -150 -850 0 0 {name=M2 l=12u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} -150 -850 0 0 {name=M2 l=16u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=16.32p ad=16.32p ps=96.68u pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -880 0 1 {name=l81 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -170 -850 0 0 {name=l82 sig_type=std_logic lab=INA}
 C {devices/lab_pin.sym} -130 -820 0 1 {name=l83 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} -130 -850 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {input pair 40u/2u, wide for low 1/f noise} -500 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -450 -650 0 0 {name=M3 l=32u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -450 -650 0 0 {name=M3 l=100u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -430 -680 0 1 {name=l85 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -470 -650 0 0 {name=l86 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -430 -620 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -430 -650 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -150 -650 0 0 {name=M4 l=32u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} -150 -650 0 0 {name=M4 l=100u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -680 0 1 {name=l89 sig_type=std_logic lab=NX}
@@ -215,8 +215,8 @@ C {devices/lab_pin.sym} 380 -1000 0 0 {name=l98 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l99 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l100 sig_type=std_logic lab=VDD}
 T {load 2 uA, eight units} 350 -1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -800 0 0 {name=M5 l=32u w=10.67u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=3.628p ad=3.628p ps=22.02u pd=22.02u
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -800 0 0 {name=M5 l=100u w=9.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=3.21p ad=3.21p ps=19.56u pd=19.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l101 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 380 -800 0 0 {name=l102 sig_type=std_logic lab=NX}
@@ -260,11 +260,11 @@ C {devices/lab_pin.sym} 680 -800 0 0 {name=l116 sig_type=std_logic lab=SEARCH}
 C {devices/lab_pin.sym} 720 -770 0 1 {name=l117 sig_type=std_logic lab=mc}
 C {devices/lab_pin.sym} 720 -800 0 1 {name=l118 sig_type=std_logic lab=VDD}
 T {detaches the Miller cap while SEARCH is high} 650 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 950 -800 0 0 {name=CC w=58u l=58u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 950 -800 0 0 {name=CC w=68u l=68u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 950 -830 0 1 {name=l119 sig_type=std_logic lab=xz}
 C {devices/lab_pin.sym} 950 -770 0 1 {name=l120 sig_type=std_logic lab=mc}
 T {Miller cap 5 pF, 58 x 58 um} 1010 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 950 -600 0 0 {name=RZ w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 950 -600 0 0 {name=RZ w=1u l=770u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 950 -630 0 1 {name=l121 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} 950 -570 0 1 {name=l122 sig_type=std_logic lab=xz}
 T {zero resistor, about 15.6 kohm} 1010 -610 0 0 0.2 0.2 {}
