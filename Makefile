@@ -84,7 +84,13 @@ rules: layout
 	  tclsh tools/layout_rules.tcl $$nplus build/layout/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
-corners mc pex model cal datasheet:
+corners: build
+	tclsh tools/corners.tcl
+
+mc: build
+	tclsh tools/mc.tcl $(SEED)
+
+pex model cal datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

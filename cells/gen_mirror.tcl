@@ -85,11 +85,13 @@ mos pmos MSW1 -700 -100 1 0.5 vcx calb VCP VDD
 text -950 100 0.3 "Gate lines"
 text -950 140 0.2 "Each amplifier drives an NMOS transconductor whose drain current flows into a
 diode of 1u/20u units, the gate line of that loop. The source resistor sets gm/ID near 1.5 /V,
-which keeps each loop's gain from the transconductor gate low and its line pole above crossover."
+which keeps each loop's gain from the transconductor gate low and its line pole above crossover.
+Line pole = gm of the diode / (2 pi x gate capacitance of every unit on the line); crossover =
+gm1 x (gm/ID) x V_sense / (2 pi Cc). Loop bench, slow to fast, -40 and 85 C:"
 set lines {
-    P VGP GP 8 1000 {PTAT: 8 units, 2 uA, 0.5 V across 260 kohm}
-    C VGC GC 6 1200 {CTAT: 6 units, 1.7 uA, 0.55 V across 312 kohm}
-    T VGT GT 2 800 {TlnT: 2 units, up to 0.5 uA at 85 C}
+    P VGP GP 8 1000 {PTAT: 8 units, 2 uA, 0.5 V across 260 kohm; 80 units on the line, pole 160 to 173 kHz against a crossover of 16 to 24 kHz}
+    C VGC GC 6 1200 {CTAT: 6 units, 1.7 uA, 0.55 V across 312 kohm; 24 units, pole 440 to 690 kHz against 54 to 82 kHz}
+    T VGT GT 2 800 {TlnT: 2 units, up to 0.5 uA at 85 C; 7 units, pole 59 to 64 kHz against 5.5 to 6.6 kHz at 85 C}
 }
 set y 300
 foreach {tag line gate units length caption} $lines {

@@ -24,7 +24,8 @@ C {devices/ipin.sym} -1300 -660 0 0 {name=p_t5 lab=T5}
 C {devices/opin.sym} -1300 -620 0 0 {name=p_nx lab=NX}
 C {devices/opin.sym} -1300 -580 0 0 {name=p_ny lab=NY}
 T {PTAT-loop OTA with 6-bit offset trim and calibration switches} -1300 -1800 0 0 0.4 0.4 {}
-T {INA drives the diode side of the load. The inverting input comes from INB, or from INC while CAL is high.} -1300 -1740 0 0 0.2 0.2 {}
+T {INA (node A) drives the output side. The inverting input comes from INB, or from INC while CAL is high.
+The output drives the PTAT transconductor, which inverts, so node B sits on the diode side.} -1300 -1740 0 0 0.2 0.2 {}
 
 T {Control inverters} -950 -1640 0 0 0.3 0.3 {}
 T {minimum size, 1u/0.4u over 0.5u/0.45u} -950 -1600 0 0 0.2 0.2 {}
@@ -166,22 +167,24 @@ C {devices/lab_pin.sym} -280 -1080 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -320 -1050 0 0 {name=l74 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} -280 -1020 0 1 {name=l75 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -280 -1050 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {tail 3 uA, twelve units of the 1u/20u mirror} -220 -1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -450 -850 0 0 {name=M1 l=16u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=16.32p ad=16.32p ps=96.68u pd=96.68u
+T {tail 3 uA, twelve units of the amplifier bias line} -220 -1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -450 -850 0 0 {name=M1 l=6u w=128u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=43.52p ad=43.52p ps=256.7u pd=256.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -430 -880 0 1 {name=l77 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -470 -850 0 0 {name=l78 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -430 -820 0 1 {name=l79 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -430 -850 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -150 -850 0 0 {name=M2 l=16u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=16.32p ad=16.32p ps=96.68u pd=96.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} -150 -850 0 0 {name=M2 l=6u w=128u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=43.52p ad=43.52p ps=256.7u pd=256.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -130 -880 0 1 {name=l81 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -170 -850 0 0 {name=l82 sig_type=std_logic lab=INA}
 C {devices/lab_pin.sym} -130 -820 0 1 {name=l83 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} -130 -850 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {input pair 40u/2u, wide for low 1/f noise} -500 -790 0 0 0.2 0.2 {}
+T {input pair 128u/6u: 4.5 mV um / sqrt(768 um2) = 0.16 mV a device, 0.23 mV for the pair,
+and a large area for low 1/f noise. W/L of 21 keeps it in weak inversion (gm1 near 25 uS),
+so the DAC unit of 6.2 nA gives 0.49 mV a code} -500 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -450 -650 0 0 {name=M3 l=100u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -196,7 +199,9 @@ C {devices/lab_pin.sym} -130 -680 0 1 {name=l89 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} -170 -650 0 0 {name=l90 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} -130 -620 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -130 -650 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {NMOS mirror load 4u/10u} -500 -590 0 0 0.2 0.2 {}
+T {mirror load 8u/100u at a gm/ID near 6 against near 25 for the pair:
+7 mV um / sqrt(800 um2) = 0.25 mV a device, 0.35 mV for the pair, 0.12 mV at the input.
+About 0.26 mV sigma of MOS offset with the pair} -500 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -750 0 0 {name=MEQ l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -214,7 +219,7 @@ C {devices/lab_pin.sym} 420 -1030 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 -1000 0 0 {name=l98 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l99 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {load 2 uA, eight units} 350 -1110 0 0 0.2 0.2 {}
+T {load 2 uA, eight units of the bias line} 350 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -800 0 0 {name=M5 l=100u w=9.44u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=3.21p ad=3.21p ps=19.56u pd=19.56u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -229,9 +234,10 @@ C {devices/lab_pin.sym} 420 -680 0 1 {name=l105 sig_type=std_logic lab=s5}
 C {devices/lab_pin.sym} 380 -650 0 0 {name=l106 sig_type=std_logic lab=searchb}
 C {devices/lab_pin.sym} 420 -620 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -650 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {5.33u matches the load's current density
-at 2 uA against 1.5 uA. M5S turns the
-stage off while SEARCH is high.} 350 -590 0 0 0.2 0.2 {}
+T {M5 runs at the load's 2 uA against the 1.69 uA of M3,
+which carries half the tail and the DAC's share at code 0,
+so the second stage balances. M5S turns the stage off
+while SEARCH is high.} 350 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -1000 0 0 {name=MOUT l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -239,7 +245,7 @@ C {devices/lab_pin.sym} 720 -1030 0 1 {name=l109 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 680 -1000 0 0 {name=l110 sig_type=std_logic lab=CAL}
 C {devices/lab_pin.sym} 720 -970 0 1 {name=l111 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 720 -1000 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {output switch, open while CAL is high} 650 -1110 0 0 0.2 0.2 {}
+T {output switch, a transmission gate, open while CAL is high} 650 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -1200 0 0 {name=MOUTN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -250,8 +256,8 @@ C {devices/lab_pin.sym} 720 -1200 0 1 {name=l303 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 950 -1000 0 0 {name=CHO w=58u l=58u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 950 -1030 0 1 {name=l113 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 950 -970 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {hold cap 5 pF, 58 x 58 um, to VDD
-so the held PTAT line follows the supply} 1010 -1010 0 0 0.2 0.2 {}
+T {hold cap 5 pF, 58 x 58 um, on the PTAT transconductor's
+gate, to VSS like the transconductor's source} 1010 -1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -800 0 0 {name=MMC l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -260,14 +266,16 @@ C {devices/lab_pin.sym} 680 -800 0 0 {name=l116 sig_type=std_logic lab=SEARCH}
 C {devices/lab_pin.sym} 720 -770 0 1 {name=l117 sig_type=std_logic lab=mc}
 C {devices/lab_pin.sym} 720 -800 0 1 {name=l118 sig_type=std_logic lab=VDD}
 T {detaches the Miller cap while SEARCH is high} 650 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 950 -800 0 0 {name=CC w=68u l=68u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 950 -800 0 0 {name=CC w=80u l=80u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 950 -830 0 1 {name=l119 sig_type=std_logic lab=xz}
 C {devices/lab_pin.sym} 950 -770 0 1 {name=l120 sig_type=std_logic lab=mc}
-T {Miller cap 5 pF, 58 x 58 um} 1010 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 950 -600 0 0 {name=RZ w=1u l=770u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Miller cap 9.6 pF, 80 x 80 um: PTAT crossover near 28 kHz,
+phase margin 71 to 74 deg at typical, -40 and 85 C} 1010 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 950 -600 0 0 {name=RZ w=1u l=1540u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 950 -630 0 1 {name=l121 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} 950 -570 0 1 {name=l122 sig_type=std_logic lab=xz}
-T {zero resistor, about 15.6 kohm} 1010 -610 0 0 0.2 0.2 {}
+T {nulling resistor 400 kohm, above 1/gm5 (about 100 kohm),
+which puts its zero in the left half plane near 55 kHz} 1010 -610 0 0 0.2 0.2 {}
 
 T {Wire loads} 1400 -1200 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1450 -1000 0 0 {name=CWX m=1 value=20f}

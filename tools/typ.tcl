@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # make typ: the whole circuit at the typical corner and one temperature, through the powerup bench
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 set temperature [expr {$argc ? [lindex $argv 0] : 27}]
 if {![string is double -strict $temperature]} {
     puts stderr "typ: temperature '$temperature' is not a number"
@@ -10,15 +12,8 @@ set command [list signoff sim signoff/hanvex.toml powerup --corner typical --at 
 # signoff sim exits non-zero when a row is missed, which is not a failure of this target
 catch {exec {*}$command 2>@1} output
 
-# the bench prints its figures on one line, as name=value pairs
-set figures [dict create]
-foreach {match key value} [regexp -all -inline {([a-z0-9_]+)=([-+0-9.eE]+)} $output] {
-    dict set figures $key $value
-}
-set missing {}
-foreach key {vref_v trim_code ready_us cal_done_seen ibn0_ua ibn1_ua ibn2_ua ibn3_ua ibp0_ua ibp1_ua} {
-    if {![dict exists $figures $key]} {lappend missing $key}
-}
+set figures [sim_figures $output]
+set missing [missing_figures $figures {vref_v trim_code ready_us cal_done_seen ibn0_ua ibn1_ua ibn2_ua ibn3_ua ibp0_ua ibp1_ua}]
 if {[llength $missing]} {
     puts $output
     puts stderr "typ: the powerup run printed no [join $missing {, }]"
