@@ -21,3 +21,14 @@ enough on its own.
 Fix, not made yet: give each amplifier a tail and a second-stage load that track each other and
 no other loop's line, then compensate each loop again. The rows that depend on it stand in
 signoff/pending with their measured figures.
+
+Fixed in the revised circuit
+----------------------------
+
+Every amplifier now takes its tail, its second-stage load and ota_trim's DAC units from one bias
+line, VBA, a PMOS diode fed by two PTAT copies through an NMOS mirror, and each amplifier drives
+an NMOS transconductor into its own gate-line diode. No amplifier hangs on the CTAT or TlnT line.
+The loop bench (benches/loop.tcl), run with `signoff sim signoff/hanvex.toml loop` at the three
+corners, gives phase margins of 55 to 74 degrees for the PTAT loop, 65 to 76 for the CTAT loop
+and 82 to 84 for the TlnT loop at -40 and 85 C. ota_trim's own bias still closes a local loop,
+which ota-trim-bias-loop.rst describes.

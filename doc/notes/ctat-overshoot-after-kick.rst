@@ -13,3 +13,11 @@ for its cascode, and the benches hold the transient time step to 10 ns, with whi
 -40 C and the failing samples complete. A current limit on the CTAT amplifier's pull-down,
 tried in a copy of the netlist, did not remove the overshoot on its own. The overshoot itself is
 still there, and it is the reason for the start-up and ready-time misses at the slow corner.
+
+Gone in the revised circuit
+---------------------------
+
+With the gate lines on diodes the CTAT amplifier no longer pulls a gate line, it drives a
+degenerated transconductor, whose current is bounded by its source resistor. In the start-up
+bench's fast ramp at the slow corner VREF peaks at 1.015 V and settles at 1.0077 V, 43.7 us after
+the ramp (`signoff sim signoff/hanvex.toml startup --corner slow`).

@@ -12,3 +12,6 @@ Fix: while the kick is active, the start-up cell also pulls the CTAT line to VDD
 turns the PTAT amplifier's load off. Once the PTAT unit current flows the kick releases and the
 CTAT loop starts from off. Seen in the prototype start-up run; the DC operating point of the
 whole circuit at 27 C now lands in the right state.
+
+The revised circuit has no cross-biasing. MK3 now presets the CTAT transconductor's gate instead,
+together with the PTAT one (MK1, MK2), while the kick is active.

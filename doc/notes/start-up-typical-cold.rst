@@ -15,3 +15,11 @@ every time the sense current drops. The kick then fires again, about every 3 us.
 Not fixed yet. It is the same bias coupling as in amplifier-bias-coupling.rst, and the fix there
 (a tail and load for each amplifier that track each other and no other loop's line) is the one
 to try first. The case stays open in signoff/pending (startup_cold_typical).
+
+Fixed in the revised circuit
+----------------------------
+
+With one-way amplifier bias and the start-up presetting the transconductor gates and the bias
+line, ``make typ TEMP=-40`` starts, calibrates and prints VREF 1.0004 V with trim code -1, CAL_DONE
+after 125.8 us and 5.21 uA in each bias output (run of the revised circuit before the last
+resizing of ota_trim; the signoff run in the README gives the current figures).

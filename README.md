@@ -10,20 +10,30 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
 ## Block diagram
 
 ```
- VDD ──┬──────────────────────────── bgr (spice/bgr.spice) ───────────────────────────┐
-       │  startup ──kick/preset──▶ mirror: PMOS cascode bank, PTAT / CTAT / TlnT lines  │
-       │     │                        │ copies into R4 ──────────────────────────────────┼── VREF
-       │     │ bg_ok                  │ copies into bias ──▶ bias ───────────────────────┼── IBN[3:0], IBP[1:0]
-       │     │                ota_trim (PTAT)   ota (CTAT)   ota (TlnT)                  │
-       │     │                  │ NX/NY            │            │                        │
-       │     │                npn_array (QA 4, QB 32, QP 4, QK 4) + res_array (R1..R4)   │
-       │     │                  │                                                        │
-       │     │                latch ──dec                                                │
- ──────┼─────┼──────────────────┼────────────────────────────────────────────────────────┘
-       │ level_down        level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
- VDDD ─┴─────┴──────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
-                                                   └──▶ CAL_DONE, TRIM[5:0]
+ VDD ──┬──────────────────────────────── bgr (spice/bgr.spice) ────────────────────────────────┐
+       │  startup ──kick: presets gp, gc, VBA──┐                                                │
+       │     │ bg_ok                           ▼                                                │
+       │     │          mirror: three gate-line diodes (VGP 8, VGC 6, VGT 2 units), each driven  │
+       │     │          by a degenerated NMOS transconductor (gate gp, gc, gt); PMOS cascode     │
+       │     │          copies into the core, into R4 ──────────────────────────────────────────┼── VREF
+       │     │          and into IREF ──▶ bias ─────────────────────────────────────────────────┼── IBN[3:0], IBP[1:0]
+       │     │          amplifier bias line VBA (two PTAT copies): every tail, load, DAC unit   │
+       │     │                │ gp                │ gc                │ gt                      │
+       │     │        ota_trim (PTAT, DAC,   ota (CTAT)          ota (TlnT)                     │
+       │     │         hold cap on gp)            │                   │                        │
+       │     │                │ NX/NY       npn_array (QA 4, QB 32, QP 16, QK 16, dummy ring)    │
+       │     │              latch ──dec     res_array (R1..R4, one rppd segment each)            │
+ ──────┼─────┼────────────────┼──────────────────────────────────────────────────────────────────┘
+       │ level_down      level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
+ VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
+                                                 └──▶ CAL_DONE, TRIM[5:0]
 ```
+
+Each loop's amplifier drives the gate of an NMOS transconductor, whose drain current flows into
+a diode of PMOS units. That diode is the loop's gate line, so every PMOS copy's gate rides on
+VDD and supply ripple reaches the copies only through output resistances. The amplifiers take
+their tails, loads and the trim DAC's units from one bias line fed by the PTAT current, so bias
+runs one way and each loop can be broken and measured alone.
 
 ## Results
 
