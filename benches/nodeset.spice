@@ -1,10 +1,11 @@
 * Starting point of the core for the DC analyses that follow a trim search. Without it the
-* solver, started from zero away from 27 C, either stalls or settles in a false state with VREF
-* near 0.9 V or 2.4 V. The values need only be near the operating point. ngspice takes no
-* temperature in a .param, so the cold slow corner is told by its 3.0 V supply and gets its own
-* values; the typical values serve the others.
-.param set_vsg={vdd < 3.15 ? 1.435 : 1.27} set_vbe={vdd < 3.15 ? 0.748 : 0.64}
-.nodeset v(xdut.xcore.vgp)={vdd-set_vsg} v(xdut.xcore.vgc)={vdd-set_vsg-0.03} v(xdut.xcore.vgt)={vdd-0.02}
-+ v(xdut.xcore.a)={set_vbe} v(xdut.xcore.b)={set_vbe} v(xdut.xcore.c)={set_vbe-0.054}
-+ v(xdut.xcore.d)={set_vbe} v(xdut.xcore.e)={set_vbe} v(xdut.xcore.p)={set_vbe} v(xdut.xcore.k)={set_vbe}
-+ v(vref)=1.0
+* solver, started from zero away from 27 C, either stalls or settles in a false state. The
+* values need only be near the operating point at 25 C, where each sweep starts. ngspice takes no
+* temperature in a .param, so the slow corner is told by its 3.0 V supply and gets its own
+* gate-line drop; the typical values serve the others.
+.param set_vsg={vdd < 3.15 ? 1.29 : 1.25}
+.nodeset v(xdut.xcore.vgp)={vdd-set_vsg} v(xdut.xcore.vba)={vdd-set_vsg}
++ v(xdut.xcore.vgc)={vdd-set_vsg-0.03} v(xdut.xcore.vgt)={vdd-0.45} v(xdut.xcore.vcp)={vdd-1.8}
++ v(xdut.xcore.gp)=1.55 v(xdut.xcore.gc)=1.52 v(xdut.xcore.gt)=0.06
++ v(xdut.xcore.a)=0.645 v(xdut.xcore.b)=0.645 v(xdut.xcore.c)=0.59 v(xdut.xcore.d)=0.645
++ v(xdut.xcore.e)=0.605 v(xdut.xcore.p)=0.605 v(xdut.xcore.k)=0.605 v(vref)=1.0

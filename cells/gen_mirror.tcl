@@ -123,7 +123,7 @@ set groups {
     PB B VGP VCP 6 {B, 6 PTAT units}
     PX C VGP vcx 42 {C during calibration, 42 PTAT units (seven more copies of the branch)}
     PR VREF VGP VCP 4 {VREF, 4 PTAT units}
-    PP P VGP VCP 5 {P, 5 PTAT units into QP}
+    PP P VGP VCP 5 {P, 5 PTAT units of 1.08u into QP, which put the TlnT crossover near 24 C}
     PK K VGP VCP 2 {K, 2 PTAT units}
     PI IREF VGP VCP 2 {IREF, 2 PTAT units of 0.92u, so the bias outputs give 5.0 uA}
     CD D VGC VCP 6 {D, 6 CTAT units into R2}
@@ -148,7 +148,7 @@ foreach {prefix output gate cascode count caption} $groups {
         }
         set x [expr {50 + 200 * $column}]
         set node [string tolower s$prefix$i]
-        set width [expr {$output eq "IREF" ? 0.92 : 1}]
+        set width [expr {$output eq "IREF" ? 0.92 : ($prefix eq "PP" ? 1.08 : 1)}]
         mos pmos M$prefix$i $x $y $width 20 $node $gate VDD VDD
         mos pmos M$prefix${i}C $x [expr {$y + 100}] 1 2 $output $cascode $node VDD
     }

@@ -8,7 +8,7 @@ set segment_length 7.5
 set strings {
     R1 B C 18 {carries VT ln8 / R1}
     R2 D VSS 193 {carries VBE / R2}
-    R3 E K 100 {T lnT current}
+    R3 E K 140 {T lnT current}
     R4 VREF VSS 187 {VREF sum}
 }
 

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, by reading and hand calculation, and a second
-reading of the plan and the specification added two cases (S1, S2). Each finding is below with
+reading of the plan and the specification added two cases (S1, S2). After the first circuit
+its netlists and signoff run were read again and the revised plan reviewed once more, which
+added R10 to R16. Each finding is below with
 its fix and the run that covers it. "Runs now" means a bench or test in the repository that CI
 runs today. "Later" means the run is planned and its item stands in ``signoff/pending``.
 
@@ -49,16 +51,17 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
    * - R5
      - Supply rejection at 1 kHz rests on the loops' gain.
      - risks psrr_1k
-     - Hold and Miller capacitors referenced to VDD; loop-gain budget at 1 kHz.
-     - Runs now: ``psrr`` at three corners and the open-loop gains at 1 kHz printed by
-       ``loop``. The row is not met yet (see ``signoff/pending``).
+     - Superseded by R11: gate lines on diodes driven by NMOS transconductors, so the
+       rejection comes from the structure rather than the loop gain.
+     - Runs now: ``psrr`` at three corners and the loop gains at 1 kHz printed by ``loop``.
    * - R6
      - The CTAT loop's feedback factor needs a very large Miller capacitor.
      - risks ctat_loop_phase_margin, startup_fast_ramp
-     - The CTAT branch devices run at low gm/I (W/L = 1/20), the start-up presets the gate
-       lines, the Miller capacitors are listed in the schematics.
-     - Runs now: ``loop`` at -40 and 85 C, ``startup`` with 1 us and 1 ms ramps. The phase
-       margin rows are not met yet.
+     - Superseded by R14: degenerated transconductors, a six-unit CTAT diode, a 6 pF Miller
+       capacitor with a 400 kohm nulling resistor; the start-up presets the transconductor
+       gates.
+     - Runs now: ``loop`` at -40 and 85 C at every corner, ``startup`` with 1 us and 1 ms
+       ramps.
    * - R7
      - Calibration under a bad supply or an early RECAL, and a stopped CLK.
      - risks vref
@@ -75,18 +78,18 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
    * - R9
      - The hbt corners and the TlnT pair move the temperature curve.
      - risks tc
-     - Typical box TC budgeted below 8 ppm/C; QP and QK with 4 units each.
-     - Runs now: ``tc`` at three corners. Later: ``make mc`` with tc over a few seeds.
+     - Typical box TC budgeted below 8 ppm/C; QP and QK with 16 units each.
+     - Runs now: ``tc`` at three corners. ``make mc`` runs tc on five mismatch samples,
+       each with its own code.
    * - S1
      - The PTAT trim cancels a constant MOS threshold offset only at 27 C; 2 mV of it leaves
        about 6 mV of VREF drift over the range.
      - risks tc
-     - Still open. The kit's HV PMOS mismatch is 4.5 mV um, so the input pair of W/L = 40/2
-       gives about 0.7 mV sigma, and the NMOS load adds about as much. The pair and load must
-       grow to about 0.3 mV sigma in all, and tc must run on mismatch samples with their own
-       codes.
-     - Later: ``tc`` on mismatch samples (listed in ``signoff/pending`` as
-       ``tc_mismatch_drift``).
+     - ota_trim's pair is 128u/6u and its load 8u/100u, 0.26 mV sigma of MOS offset by 60
+       mismatch samples of the cell alone in a follower testbench; the sizing is worked
+       beside the devices in the schematic.
+     - ``make mc`` runs tc on mismatch samples with their own codes (results in
+       ``doc/mc.rst``).
    * - S2
      - With CLK stopped after calibration, PD or a loss of bg_ok left CAL_DONE high, and a
        RECAL edge was lost.
@@ -95,3 +98,59 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        synchronised release. CLK must run from before a RECAL edge, and from PD's fall, until
        CAL_DONE rises again (README, integration).
      - Runs now: the logic bench raises PD and drops bg_ok with CLK stopped.
+   * - R10
+     - The amplifiers' bias lines coupled the PTAT and CTAT loops into one: phase margins of
+       5 to 18 deg, an overshoot to 2.9 V after the kick, no start at typical and -40 C.
+     - blocks loop, start-up and ready-time rows
+     - One bias line VBA, fed by two PTAT copies, for every tail, load and DAC unit; the
+       start-up presets the transconductor gates and pulls VBA down while it kicks.
+       ota_trim and its own bias still close a local positive loop, held by the PTAT loop
+       (``doc/notes/ota-trim-bias-loop.rst``).
+     - Runs now: ``loop`` breaks each loop at its transconductor's gate in a copy of
+       bgr.spice made by the bench and prints the bias line's gain to each amplifier output;
+       ``startup`` prints VREF's peak; ``make typ TEMP=-40``.
+   * - R11
+     - The Miller stage held every gate line against VSS, so VDD ripple landed on every
+       copy's VSG (33 to 35 dB at 1 kHz).
+     - blocks psrr_1k
+     - Each amplifier drives a degenerated NMOS transconductor into a diode of PMOS units,
+       which is the gate line; the hold capacitor sits on the PTAT transconductor's gate, to
+       VSS.
+     - Runs now: ``psrr`` at three corners (on the schematic until the core's extraction is
+       simulated).
+   * - R12
+     - The CTAT amplifier's short load multiplied its mismatch (5.9 mV sigma of spread).
+     - blocks vref_spread
+     - ota input pair 20u/20u in weak inversion, load 2u/80u, about 0.4 mV sigma; ota_trim
+       0.26 mV sigma.
+     - Runs now: ``spread`` (30 samples). ``make mc`` gives the breakdown by device group.
+   * - R13
+     - The start-up bench passed a core stuck at 0.27 V.
+     - blocks the start-up rows as evidence
+     - The figure counts only once VREF is inside the vref row's band; the bench prints VREF's
+       final value and peak for both ramps.
+     - Runs now: ``startup`` at three corners; the planted fault
+       ``tests/faults/circuit_ctat_inputs_swapped.patch`` must fail ``startup_fast_ramp``.
+   * - R14
+     - With every copy at its diode's overdrive the CTAT crossover sat ten times above a
+       one-unit diode's pole.
+     - blocks ctat_loop_phase_margin
+     - Transconductors degenerated to gm/ID near 1.5 /V, diodes of 8, 6 and 2 units, 0.5 uA
+       amplifier tails, nulling resistors; line poles and crossovers written beside the
+       devices.
+     - Runs now: ``loop`` prints each line's pole and each crossover at -40 and 85 C at every
+       corner.
+   * - R15
+     - QB's 42 calibration units on a one-unit PTAT diode put the line's pole near 15 kHz.
+     - blocks ptat_loop_phase_margin, risks ready_time
+     - An eight-unit PTAT diode over a degenerated transconductor, and the 42 units switched at
+       their cascode gates into node C, their mirror gates always on the line.
+     - Runs now: ``loop`` prints the PTAT line's pole (about 170 kHz); ``make review`` runs
+       powerup at slow with planted offsets of +3 and -3 mV (``doc/review_runs.rst``).
+   * - R16
+     - A TlnT crossover far above 27 C spends the TC budget.
+     - risks tc_typical_stretch and tc
+     - Crossover near 22 C planned; the circuit's is near 43 C, and the typical box TC is
+       within the stretch row.
+     - Runs now: ``tc`` prints the crossover temperature (``crossover_c``); ``make corners``
+       tabulates it.
