@@ -269,16 +269,6 @@ C {devices/lab_pin.sym} 950 -630 0 1 {name=l121 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} 950 -570 0 1 {name=l122 sig_type=std_logic lab=xz}
 T {zero resistor, about 15.6 kohm} 1010 -610 0 0 0.2 0.2 {}
 
-T {Wire loads} 1400 -1200 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1450 -1000 0 0 {name=CWX m=1 value=20f}
-C {devices/lab_pin.sym} 1450 -1030 0 1 {name=l123 sig_type=std_logic lab=NX}
-C {devices/lab_pin.sym} 1450 -970 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1510 -1010 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1450 -800 0 0 {name=CWY m=1 value=20f}
-C {devices/lab_pin.sym} 1450 -830 0 1 {name=l125 sig_type=std_logic lab=NY}
-C {devices/lab_pin.sym} 1450 -770 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1510 -810 0 0 0.2 0.2 {}
-
 T {Trim DAC} -950 -600 0 0 0.3 0.3 {}
 T {Every bit copies the tail line through long PMOS and steers it into NX or NY. 1u/0.4u switches.} -950 -560 0 0 0.2 0.2 {}
 T {T0, LSB 6 nA, four 1u/200u in series} -950 -460 0 0 0.2 0.2 {}
