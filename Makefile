@@ -12,8 +12,8 @@ GENERATED := npn_array res_array mirror
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := npn_array res_array
-RPPD_LAYOUTS := res_array
+LAYOUTS := npn_array res_array ota_trim
+RPPD_LAYOUTS := res_array ota_trim
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 DRAWN := $(LAYOUTS)
 NPLUS_CELLS := npn_array ota_trim
@@ -48,14 +48,16 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic does not exit with an error when its script stops, so a missing GDS is the failure.
 # It also leaves EXTBlock out of rppd, without which the kit sees no resistor.
-$(LAYOUTS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl cells/%_table.tcl
+$(LAYOUTS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
 	@test -f $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
 	$(if $(filter $*,$(RPPD_LAYOUTS)),$(PYTHON_EXE) layout/extblock.py $@ $*)
 
-build/layout/res_array.gds: layout/extblock.py
+build/layout/npn_array.gds: cells/npn_array_table.tcl
+build/layout/res_array.gds: cells/res_array_table.tcl layout/extblock.py
+build/layout/ota_trim.gds: layout/extblock.py
 
 layout_plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py doc/plots $(LAYOUTS:%=build/layout/%.gds)
