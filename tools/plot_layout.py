@@ -1,6 +1,7 @@
 """Draws a PNG of each GDS given, with the kit's layer colours, into a folder.
 
-Run as make layout_plots. It generated doc/plots/npn_array.png and doc/plots/res_array.png.
+Run as make layout_plots. It generated doc/plots/npn_array.png, doc/plots/res_array.png and
+doc/plots/ota_trim.png.
 """
 
 import os
@@ -15,7 +16,7 @@ if not colours.exists():
     sys.exit(f"no layer properties at {colours}")
 
 # Markers and implants hide the devices, so only these layers are shown
-shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (28, 0), (29, 0), (30, 0), (33, 0), (128, 0)}
+shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (28, 0), (29, 0), (30, 0), (33, 0), (36, 0), (128, 0)}
 
 for path in paths:
     view = lay.LayoutView()
