@@ -513,6 +513,7 @@ foreach bit {0 1 2 3 4} {
     sd SW$bit left $nx_switch
     sd SW$bit right $ny_switch
 }
+# the MSB steers the other way, and the half step's off side goes to VSS
 sd SW5 left $ny_switch
 sd SW5 right $nx_switch
 sd SWH left $ny_switch
