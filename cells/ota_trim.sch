@@ -266,11 +266,11 @@ C {devices/lab_pin.sym} 680 -800 0 0 {name=l116 sig_type=std_logic lab=SEARCH}
 C {devices/lab_pin.sym} 720 -770 0 1 {name=l117 sig_type=std_logic lab=mc}
 C {devices/lab_pin.sym} 720 -800 0 1 {name=l118 sig_type=std_logic lab=VDD}
 T {detaches the Miller cap while SEARCH is high} 650 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 950 -800 0 0 {name=CC w=80u l=80u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 950 -800 0 0 {name=CC w=75u l=75u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 950 -830 0 1 {name=l119 sig_type=std_logic lab=xz}
 C {devices/lab_pin.sym} 950 -770 0 1 {name=l120 sig_type=std_logic lab=mc}
-T {Miller cap 9.6 pF, 80 x 80 um: PTAT crossover near 28 kHz,
-phase margin 71 to 74 deg at typical, -40 and 85 C} 1010 -810 0 0 0.2 0.2 {}
+T {Miller cap 8.4 pF, 75 x 75 um, the largest single cap_cmim: PTAT crossover near 32 kHz,
+phase margin 66 to 69 deg at typical, -40 and 85 C, on the extraction} 1010 -810 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 950 -600 0 0 {name=RZ w=1u l=1540u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 950 -630 0 1 {name=l121 sig_type=std_logic lab=NX}
 C {devices/lab_pin.sym} 950 -570 0 1 {name=l122 sig_type=std_logic lab=xz}

@@ -7,7 +7,7 @@ set output [file join $root build layout ota_trim.gds]
 # the control inverters (MI*P, MI*N), SW the DAC's switches (MD*ON, MD*OF).
 set sizes {
     MT     {pmos 12    20}
-    M1     {pmos 48    16}
+    M1     {pmos 128   6}
     M3     {nmos 8     100}
     M5     {nmos 9.44  100}
     M5S    {nmos 4     0.45}
@@ -23,7 +23,7 @@ set sizes {
 }
 # M2 is sized as M1 and M4 as M3. M1 and M2 are split into this many fingers each, M3
 # and M4 into this many.
-set pair_fingers 4
+set pair_fingers 8
 set load_fingers 2
 
 # DAC bits: bit, devices in series, W, L of each
@@ -39,9 +39,9 @@ set dac {
 
 # Hold and Miller capacitors (square cap_cmim, side in um), nulling resistor (rppd)
 set cho_side 58
-set cc_side 68
+set cc_side 75
 set rz_width 1
-set rz_length 770
+set rz_length 1540
 set rz_segments 10
 
 drc off
