@@ -9,3 +9,5 @@
 + v(xdut.xcore.gp)=1.55 v(xdut.xcore.gc)=1.52 v(xdut.xcore.gt)=0.06
 + v(xdut.xcore.a)=0.645 v(xdut.xcore.b)=0.645 v(xdut.xcore.c)=0.59 v(xdut.xcore.d)=0.645
 + v(xdut.xcore.e)=0.605 v(xdut.xcore.p)=0.605 v(xdut.xcore.k)=0.605 v(vref)=1.0
+* The latch's output stage holds its last decision, so DC has two answers there; either serves.
+.nodeset v(xdut.dec_h)=0 v(xdut.xcore.xlatch.decb)={vdd}
