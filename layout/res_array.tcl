@@ -28,7 +28,7 @@ cellname delete scratch
 
 # Geometry (um): segment pitch, row pitch, tracks above and below each row
 set pitch_x 2.0
-set pitch_y 15.3
+set pitch_y 18.9
 set head 4.11
 set track_first 4.8
 set track_step 0.6
@@ -131,25 +131,35 @@ foreach name $names {
     }
 }
 
+# Channel tracks from the segments outwards: VSS, then each string with a VSS
+# track after it. Side by side, the strings' tracks coupled about 0.1 pF between
+# neighbouring loops, and the slow start-up run then stopped on a time step too small.
 set track_index [dict create VSS 0]
 set index 0
 foreach name $names {
     dict set track_index $name [incr index]
+    lappend shields [incr index]
 }
+set last_track [dict get $track_index [lindex $names end]]
 set width [expr {($columns + 1) * $pitch_x}]
 set left_column [expr {-1.5}]
 set right_column [expr {$width + 1.5}]
 
 proc track_y {row side name} {
-    global pitch_y track_first track_step track_index
-    set offset [expr {$track_first + [dict get $track_index $name] * $track_step}]
+    global track_index
+    return [track_at $row $side [dict get $track_index $name]]
+}
+
+proc track_at {row side index} {
+    global pitch_y track_first track_step
+    set offset [expr {$track_first + $index * $track_step}]
     return [expr {-$row * $pitch_y + ($side eq "top" ? $offset : -$offset)}]
 }
 
 # Edge column of a string: the left one grows leftwards, the right one rightwards
 proc column_x {edge name} {
-    global left_column right_column column_step track_index
-    set k [expr {[dict get $track_index $name] - 1}]
+    global left_column right_column column_step names
+    set k [lsearch -exact $names $name]
     if {$edge eq "left"} {
         return [expr {$left_column - $k * $column_step}]
     }
@@ -185,8 +195,8 @@ proc riser {x y1 y2 {port 0}} {
 
 # Segments and their strings, row by row. Even rows run left to right, odd rows
 # back, and each string's first segment in a row is entered from the top.
-set extent_bottom [expr {-($rows - 1) * $pitch_y - $track_first - [llength $names] * $track_step - 1.5}]
-set extent_top [expr {$track_first + [llength $names] * $track_step + 1.5}]
+set extent_bottom [expr {-($rows - 1) * $pitch_y - $track_first - $last_track * $track_step - 1.5}]
+set extent_top [expr {$track_first + $last_track * $track_step + 1.5}]
 for {set row 0} {$row < $rows} {incr row} {
     set centre [expr {-$row * $pitch_y}]
     foreach name $names {
@@ -256,12 +266,14 @@ for {set row 0} {$row < $rows} {incr row} {
 
     # VSS tracks across the whole row, onto the substrate tie at both ends
     foreach side {top bottom} {
-        set y [track_y $row $side VSS]
-        set x1 [expr {[column_x left [lindex $names end]] - 1.2}]
-        set x2 [expr {[column_x right [lindex $names end]] + 1.2}]
-        draw m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-        via v1 $x1 $y
-        via v1 $x2 $y
+        foreach index [list 0 {*}[lrange $shields 0 end-1]] {
+            set y [track_at $row $side $index]
+            set x1 [expr {[column_x left [lindex $names end]] - 1.2}]
+            set x2 [expr {[column_x right [lindex $names end]] + 1.2}]
+            draw m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+            via v1 $x1 $y
+            via v1 $x2 $y
+        }
     }
 }
 
