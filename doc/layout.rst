@@ -1,0 +1,214 @@
+Layout of the bipolar and resistor core
+=======================================
+
+npn_array and res_array are drawn by the Magic scripts ``layout/npn_array.tcl`` and
+``layout/res_array.tcl``. Each reads the same table as its schematic generator
+(``cells/npn_array_table.tcl`` and ``cells/res_array_table.tcl``), so the drawn devices and the
+listed ones cannot drift apart. ``make layout`` writes ``build/layout/npn_array.gds`` and
+``build/layout/res_array.gds``. ota_trim, the third cell of the drawn core, is not drawn yet.
+
+To change a string length, edit its count in ``cells/res_array_table.tcl`` and run
+``make schematics layout``. The layout script stops if a string has no segment in some row,
+because each row is wired as its own piece of every string; give the table fewer rows then.
+
+npn_array
+---------
+
+.. image:: plots/npn_array.png
+   :width: 600
+
+The array is a grid of 14 columns and 8 rows of the kit's npn13G2 cell, read from
+``sg13g2_pr.gds`` with ``gds readonly true`` so that its layers reach the GDS unchanged.
+Neighbouring units share their substrate rings, at a pitch of 5.8 um by 6.21 um. Every unit
+has its base and collector joined on Metal1 at its right side. The emitter goes up to a VSS
+track on Metal3 that runs along the row over the emitters, and the base-collector node goes
+through a Metal2 strip to its own Metal3 track (A and C above the row, P and K below). The
+tracks end on four Metal2 trunks right of the array, which carry the port labels A, C, P and
+K. Substrate contacts sit on the outer rings of the outermost units, and the VSS tracks
+drop onto them at both ends of every row, where VSS is labelled on Metal1.
+
+The plan below is mirrored about both axes, so every group has its centroid in the middle of
+the array, and every row holds QB, QP and QK. QA is the 2 x 2 block at the centre. The outer
+ring and the four corners of the core are dummies (D), 44 in all.
+
+.. code-block:: text
+
+   D D D D D D D D D D D D D D
+   D D B P B K B B K B P B D D
+   D P K B P B K K B P B K P D
+   D B P B K B A A B K B P B D
+   D B P B K B A A B K B P B D
+   D P K B P B K K B P B K P D
+   D D B P B K B B K B P B D D
+   D D D D D D D D D D D D D D
+
+A is QA (4 units, node A), B is QB (32, node C), P is QP (16) and K is QK (16). A dummy has
+every terminal on VSS, in the layout (base and collector strapped to the emitter) and in the
+schematic alike, so LVS drops the same shorted devices on both sides. The startup and powerup
+benches ran at typical with all 44 dummies on the schematic, with no time-step failure.
+
+res_array
+---------
+
+.. image:: plots/res_array.png
+   :width: 600
+
+Every resistor is a series string of equal rppd segments (w = 1 um, l = 7.5 um), drawn by
+Magic's own rppd generator with ``bar 0``, no guard ring and no vias. Magic leaves EXTBlock
+(111/0) out of rppd, so ``layout/extblock.py`` adds it over each segment's pSD and SalBlock
+after the GDS is written. The segments stand upright in 8 rows of 65, at a pitch of 2 um, and
+each row has a dummy at either end. Above and below every row a channel of Metal2 tracks runs
+from the segments outwards as VSS, R1, VSS, R2, VSS, R3, VSS, R4, so that a VSS track lies
+between any two strings. Each segment end reaches its string's track through a Metal1 strap.
+In a row, the segments of one string are joined in turn below and above, so each string runs
+through the row as a meander. The rows run left to right and back, and Metal3 columns at the
+array's sides join a string's last segment in one row to its first in the next. The string
+ends become the ports on Metal3 (B, D, E and VREF at the top, C and K at the bottom), and the
+ends of R2 and R4 drop onto the substrate tie that surrounds the array, which carries the VSS
+label and the VSS tracks of every channel.
+
+The VSS tracks between the strings came from the startup bench at the slow corner, which
+stopped at about 0.96 ms of its 1 ms supply ramp with a time step too small in an npn13G2 unit.
+With the strings' tracks side by side, the extraction coupled neighbouring strings by 0.10 to
+0.12 pF (R1 to R2, R2 to R3, R3 to R4), and the run stopped with res_array extracted and
+npn_array on its schematic. With the VSS tracks the coupling is 15 to 36 fF and that run
+reaches its end, but with both arrays extracted it still stops (see below).
+
+The plan is point symmetric about the array's centre. A place and its mirror image hold the
+same string, so every string with an even count has its centroid exactly in the middle. R2
+(193) and R4 (187) have odd counts, so one segment of each takes the pair of places nearest
+the centre. This leaves R2's centroid 0.05 um above the middle and R4's 0.05 um below it. The pairs of
+every string are spread evenly along the first half in reading order, which interleaves them
+as, for example, ``2432424324124324243242342423424...``. The 6 places that the 498 segments
+leave free in the 8 x 63 core are dummies at the ends of the outer rows, so the array has 22
+dummy segments in all.
+
+.. list-table:: Segments a row
+   :header-rows: 1
+
+   * - Row
+     - R1
+     - R2
+     - R3
+     - R4
+     - Dummies
+   * - 1, 8
+     - 2
+     - 24
+     - 12
+     - 23
+     - 4
+   * - 2, 7
+     - 2
+     - 24
+     - 13
+     - 23
+     - 3
+   * - 3, 6
+     - 3
+     - 24
+     - 12
+     - 24
+     - 2
+   * - 4, 5
+     - 2
+     - 25 and 24
+     - 13
+     - 23 and 24
+     - 2
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bounding box
+     - Area
+     - DRC
+     - LVS
+     - Wiring capacitance
+   * - npn_array
+     - 89.3 x 50.58 um
+     - 4517 um²
+     - no violation
+     - 112 devices and 5 ports match
+     - 218 fF
+   * - res_array
+     - 138.76 x 154.96 um
+     - 21502 um²
+     - no violation
+     - 520 devices and 7 ports match
+     - 2547 fF
+
+DRC is the kit's KLayout deck as signoff runs it, which includes the latch-up rule LU.b and
+the wide-metal spacing rules (M1.e, M1.f, M2.e, M2.f and up). The rows of
+``signoff/core.toml`` simulate each array alone from its extraction (capacitance only) at the
+three locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - npn_dvbe (VBE of QA less VBE of QB at 1.5 uA each, error against VT ln8)
+     - -5 to 5 %
+     - 2.35 %
+     - 1.22 %
+     - 3.34 %
+   * - res_ratio (R4 / R1 against 187 / 18)
+     - -0.1 to 0.1 %
+     - -0.0070 %
+     - -0.0076 %
+     - -0.0063 %
+
+The planted fault ``tests/faults/res_array_r1_segment_in_r4.patch`` draws one R1 segment
+into R4, and res_ratio catches it at 6.44 %.
+
+The figures are from ``signoff run signoff/core.toml`` on commit 5b55d6f (2026-12-25), which
+ended in ``SIGNOFF PASS`` after 17 s.
+
+Simulation in the whole circuit
+-------------------------------
+
+``signoff/hanvex.toml`` gives both arrays their layout, so every bench of the whole circuit
+simulates their extraction with capacitance only, and ota_trim and the other cells from their
+schematics. The extraction lists each npn13G2 without the schematic's ``selft=0``, so the drawn
+units run with the kit's default self-heating on. The startup bench gave these figures, from
+``signoff sim signoff/hanvex.toml startup`` with the arrays as drawn at commit 5b55d6f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Arrays
+     - 1 us ramp (fast_us)
+     - 1 ms ramp (slow_us)
+   * - typical
+     - schematics
+     - 41.0 us
+     - 0 us
+   * - typical
+     - extracted
+     - 53.6 us
+     - 0 us
+   * - slow
+     - schematics
+     - 88.1 us
+     - 0.008 us
+   * - slow
+     - extracted
+     - no value
+     - no value
+
+At the slow corner with both arrays extracted, the 1 ms ramp stops near 0.95 ms with a time
+step too small in an npn13G2 unit of npn_array, and the whole run gives no figure. Copies of
+that netlist with ``selft=0`` written on every npn13G2 stopped at the same point, so the
+self-heating is not the cause. Each array alone does not stop it: res_array extracted with
+npn_array on its schematic reaches the end, and so does npn_array extracted (with ``selft=0``
+written in) with res_array on its schematic. The rows startup_fast_ramp and
+startup_slow_ramp are open in ``signoff/pending`` for this.

@@ -16,7 +16,7 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │     │ bg_ok                  │ copies into bias ──▶ bias ───────────────────────┼── IBN[3:0], IBP[1:0]
        │     │                ota_trim (PTAT)   ota (CTAT)   ota (TlnT)                  │
        │     │                  │ NX/NY            │            │                        │
-       │     │                npn_array (QA 4, QB 32, QP 4, QK 4) + res_array (R1..R4)   │
+       │     │                npn_array (QA 4, QB 32, QP 16, QK 16) + res_array (R1..R4) │
        │     │                  │                                                        │
        │     │                latch ──dec                                                │
  ──────┼─────┼──────────────────┼────────────────────────────────────────────────────────┘
@@ -99,8 +99,8 @@ only `SIGNOFF PASS` is signed off. Today it ends in `SIGNOFF OPEN`, because the 
 `signoff/pending` are not met or not built yet.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
-calibration logic in Icarus), xschem for the leaf-cell netlists, Icarus Verilog, and the
-OpenROAD flow for the logic.
+calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
+module ($PYTHON_EXE) for the drawn cells, Icarus Verilog, and the OpenROAD flow for the logic.
 
 ## Ports
 
@@ -130,7 +130,8 @@ OpenROAD flow for the logic.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them |
+| cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them, the two arrays from tables that their layouts read too |
+| layout/ | Magic scripts that draw npn_array and res_array (`make layout`, see `doc/layout.rst`) |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each row, with the shared trim search (search.ng) |
