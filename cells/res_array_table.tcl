@@ -13,7 +13,7 @@ set strings {
 }
 
 # Rows of the layout. Each row has a dummy at either end, and the places that
-# the strings leave free in the last row pair are dummies too.
+# the strings leave free are dummies too, next to those of the outer rows.
 set rows 8
 
 proc places_per_row {} {
