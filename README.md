@@ -10,6 +10,7 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
 ## Block diagram
 
 ```
+<<<<<<< HEAD
  VDD ──┬──────────────────────────────── bgr (spice/bgr.spice) ────────────────────────────────┐
        │  startup ──kick: presets gp, gc, VBA──┐                                                │
        │     │ bg_ok                           ▼                                                │
@@ -27,6 +28,21 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │ level_down      level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
  VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
                                                  └──▶ CAL_DONE, TRIM[5:0]
+=======
+ VDD ──┬──────────────────────────── bgr (spice/bgr.spice) ───────────────────────────┐
+       │  startup ──kick/preset──▶ mirror: PMOS cascode bank, PTAT / CTAT / TlnT lines  │
+       │     │                        │ copies into R4 ──────────────────────────────────┼── VREF
+       │     │ bg_ok                  │ copies into bias ──▶ bias ───────────────────────┼── IBN[3:0], IBP[1:0]
+       │     │                ota_trim (PTAT)   ota (CTAT)   ota (TlnT)                  │
+       │     │                  │ NX/NY            │            │                        │
+       │     │                npn_array (QA 4, QB 32, QP 16, QK 16) + res_array (R1..R4) │
+       │     │                  │                                                        │
+       │     │                latch ──dec                                                │
+ ──────┼─────┼──────────────────┼────────────────────────────────────────────────────────┘
+       │ level_down        level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
+ VDDD ─┴─────┴──────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
+                                                   └──▶ CAL_DONE, TRIM[5:0]
+>>>>>>> layout
 ```
 
 Each loop's amplifier drives the gate of an NMOS transconductor, whose drain current flows into
@@ -109,8 +125,8 @@ only `SIGNOFF PASS` is signed off. Today it ends in `SIGNOFF OPEN`, because the 
 `signoff/pending` are not met or not built yet.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
-calibration logic in Icarus), xschem for the leaf-cell netlists, Icarus Verilog, and the
-OpenROAD flow for the logic.
+calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
+module ($PYTHON_EXE) for the drawn cells, Icarus Verilog, and the OpenROAD flow for the logic.
 
 ## Ports
 
@@ -140,7 +156,8 @@ OpenROAD flow for the logic.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them |
+| cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them, the two arrays from tables that their layouts read too |
+| layout/ | Magic scripts that draw npn_array and res_array (`make layout`, see `doc/layout.rst`) |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice |
