@@ -10,7 +10,6 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
 ## Block diagram
 
 ```
-<<<<<<< HEAD
  VDD ──┬──────────────────────────────── bgr (spice/bgr.spice) ────────────────────────────────┐
        │  startup ──kick: presets gp, gc, VBA──┐                                                │
        │     │ bg_ok                           ▼                                                │
@@ -28,21 +27,6 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │ level_down      level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
  VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
                                                  └──▶ CAL_DONE, TRIM[5:0]
-=======
- VDD ──┬──────────────────────────── bgr (spice/bgr.spice) ───────────────────────────┐
-       │  startup ──kick/preset──▶ mirror: PMOS cascode bank, PTAT / CTAT / TlnT lines  │
-       │     │                        │ copies into R4 ──────────────────────────────────┼── VREF
-       │     │ bg_ok                  │ copies into bias ──▶ bias ───────────────────────┼── IBN[3:0], IBP[1:0]
-       │     │                ota_trim (PTAT)   ota (CTAT)   ota (TlnT)                  │
-       │     │                  │ NX/NY            │            │                        │
-       │     │                npn_array (QA 4, QB 32, QP 16, QK 16) + res_array (R1..R4) │
-       │     │                  │                                                        │
-       │     │                latch ──dec                                                │
- ──────┼─────┼──────────────────┼────────────────────────────────────────────────────────┘
-       │ level_down        level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
- VDDD ─┴─────┴──────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
-                                                   └──▶ CAL_DONE, TRIM[5:0]
->>>>>>> layout
 ```
 
 Each loop's amplifier drives the gate of an NMOS transconductor, whose drain current flows into
