@@ -144,11 +144,14 @@ if {[catch {copy_subckt $text bgr bgr_loop $renames} lines]} {
 
 # A broken loop takes its DC level through the inductor and its AC drive through the
 # capacitor. A closed one is shorted by the resistor, and its capacitor is left negligible.
+# The open resistor is 1 Tohm, not more: at 1e15 the DC solver failed at fast and 85 C, fell
+# back to a transient op in which the 1 GH inductor carries nothing, and left the PTAT loop's
+# gate at 0.05 V.
 set breaks {}
 foreach {loop entry} $loops {
     lassign $entry gate driven line
     lappend breaks "lbreak_$loop $gate $driven 1g"
-    lappend breaks "rclose_$loop $gate $driven {break_$loop ? 1e15 : 1e-3}"
+    lappend breaks "rclose_$loop $gate $driven {break_$loop ? 1e12 : 1e-3}"
     lappend breaks "cbreak_$loop $driven drive_$loop {break_$loop ? 1 : 1e-18}"
     lappend breaks "vdrive_$loop drive_$loop 0 dc 0 ac {inject_$loop}"
 }
