@@ -20,7 +20,7 @@ NPLUS_CELLS := npn_array ota_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists cosim schematics typ unit blocks test rules layout layout_plots corners mc pex model cal datasheet clean
+.PHONY: build netlists cosim schematics typ unit blocks review test rules layout layout_plots corners mc pex model cal datasheet clean
 
 build: netlists cosim
 
@@ -68,6 +68,10 @@ unit:
 
 blocks: build
 	tclsh tests/blocks/run.tcl
+
+# design review runs (doc/review_runs.rst): ota_trim at the slow and fast corners, powerup variants
+review: build
+	JOBS=2 tclsh tests/blocks/run.tcl -cases tests/review/cases.tcl
 
 test: build layout unit blocks rules
 	@status=0; for config in $(CONFIGS); do \

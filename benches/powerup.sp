@@ -32,9 +32,11 @@ abridge_out [cal_d search_d eq_d strobe_d t0_d t1_d t2_d t3_d t4_d t5_d done_d]
 .model to_chip dac_bridge out_low=0 out_high={vddd} t_rise=10n t_fall=10n
 
 .control
-save v(vref) v(cal_done) v(vdd) v(vddd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bg_ok)
+save v(vref) v(cal_done) v(cal) v(vdd) v(vddd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bg_ok)
 + i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
-tran 20n 260u 0 10n
+let t_stop = 260e-6
+let t_final = t_stop - 2e-6
+tran 20n $&t_stop 0 10n
 * CAL_DONE may not rise within the window at a cold corner; the measure then keeps this 1 s,
 * which fails ready_time with a figure instead of voiding the run
 let done_s = 1
@@ -42,29 +44,29 @@ let half = 0.5*v(vddd)[length(time)-1]
 meas tran done_s when v(cal_done)=$&half rise=last
 let cal_done_seen = done_s lt 1
 echo "cal_done_seen = $&cal_done_seen"
-meas tran vref_v find v(vref) at=258u
+meas tran vref_v find v(vref) at=$&t_final
 let band = abs(v(vref) - vref_v) - 0.001*vref_v
 meas tran settle when band=0 cross=last
 let ready_us = 1e6*((done_s gt settle)*done_s + (settle ge done_s)*settle)
 echo "ready_us = $&ready_us"
 let code = (v(t0)[length(time)-1] gt 0.6) + 2*(v(t1)[length(time)-1] gt 0.6) + 4*(v(t2)[length(time)-1] gt 0.6) + 8*(v(t3)[length(time)-1] gt 0.6) + 16*(v(t4)[length(time)-1] gt 0.6) - 32*(v(t5)[length(time)-1] gt 0.6)
 echo "trim_code = $&code"
-meas tran ibn0_a find i(vmn0) at=258u
+meas tran ibn0_a find i(vmn0) at=$&t_final
 let ibn0_ua = 1e6*abs(ibn0_a)
 echo "ibn0_ua = $&ibn0_ua"
-meas tran ibn1_a find i(vmn1) at=258u
+meas tran ibn1_a find i(vmn1) at=$&t_final
 let ibn1_ua = 1e6*abs(ibn1_a)
 echo "ibn1_ua = $&ibn1_ua"
-meas tran ibn2_a find i(vmn2) at=258u
+meas tran ibn2_a find i(vmn2) at=$&t_final
 let ibn2_ua = 1e6*abs(ibn2_a)
 echo "ibn2_ua = $&ibn2_ua"
-meas tran ibn3_a find i(vmn3) at=258u
+meas tran ibn3_a find i(vmn3) at=$&t_final
 let ibn3_ua = 1e6*abs(ibn3_a)
 echo "ibn3_ua = $&ibn3_ua"
-meas tran ibp0_a find i(vmp0) at=258u
+meas tran ibp0_a find i(vmp0) at=$&t_final
 let ibp0_ua = 1e6*abs(ibp0_a)
 echo "ibp0_ua = $&ibp0_ua"
-meas tran ibp1_a find i(vmp1) at=258u
+meas tran ibp1_a find i(vmp1) at=$&t_final
 let ibp1_ua = 1e6*abs(ibp1_a)
 echo "ibp1_ua = $&ibp1_ua"
 let max_vgs_v = vecmax(v(vdd))

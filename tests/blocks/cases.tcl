@@ -2,7 +2,8 @@
 
 set trim_checks {
     {{abs($trim_code - $ideal_code) <= 1} "code within 1 LSB of the ideal"}
-    {{abs($residual_mv) <= 0.25} "residual after release at most 0.25 mV"}
+    {{abs($release_mv) <= 0.25} "input error from CAL_DONE on at most 0.25 mV"}
+    {{abs($dc_residual_mv) <= 0.25} "input error from DC at the code found at most 0.25 mV"}
 }
 set cases {}
 foreach side {2 1} {

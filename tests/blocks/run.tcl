@@ -1,9 +1,18 @@
 #!/usr/bin/env tclsh
-# Block benches at their corners, four at a time, judged against tests/blocks/cases.tcl
+# Block benches at their corners, judged against tests/blocks/cases.tcl or the file after -cases
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
-set build [file join $root build blocks]
+set cases_file [file join $root tests blocks cases.tcl]
+if {[lindex $argv 0] eq "-cases"} {
+    set cases_file [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
+if {![file readable $cases_file]} {
+    puts "no cases file $cases_file"
+    exit 1
+}
+set build [file join $root build [file tail [file dirname $cases_file]]]
 file delete -force $build
 file mkdir $build
 set pdk /opt/pdk/ihp-sg13g2
@@ -11,10 +20,29 @@ if {[info exists env(PDK_ROOT)]} {
     set pdk [file join $env(PDK_ROOT) ihp-sg13g2]
 }
 set models [file join $pdk libs.tech ngspice models]
+# runs at once, and case names picked by glob patterns on the command line
 set jobs 4
+if {[info exists env(JOBS)]} {
+    set jobs $env(JOBS)
+}
 set minutes 15
 
-source [file join $root tests blocks cases.tcl]
+source $cases_file
+if {[llength $argv]} {
+    set picked {}
+    foreach case $cases {
+        foreach pattern $argv {
+            if {[string match $pattern [lindex $case 0]]} {
+                lappend picked $case
+                break
+            }
+        }
+    }
+    set cases $picked
+    dict for {name reason} $listed_misses {
+        if {[lsearch -index 0 $cases $name] < 0} {dict unset listed_misses $name}
+    }
+}
 
 proc corner_lines {corner} {
     global models
@@ -35,13 +63,53 @@ proc corner_lines {corner} {
     return [list $lines $vdd $vddd]
 }
 
-# Deck with the corner's models, the cell netlists and the case's parameters ahead of its body
+proc file_lines {path} {
+    global root
+    set channel [open [file join $root $path]]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    return $lines
+}
+
+# what a replacement line stands for: a .param or let of that name, or a netlist element
+proc line_name {line in_control} {
+    if {[regexp -nocase {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> key]} {
+        return ".param [string tolower $key]"
+    }
+    if {[regexp {^\s*let\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> key]} {
+        return "let $key"
+    }
+    if {!$in_control && [regexp {^\s*([A-Za-z][^\s]*)\s} $line -> key]} {
+        return [string tolower $key]
+    }
+    return ""
+}
+
+# A case's value replaces the deck's `let NAME =` line of that name. Its parameter replace names a
+# file whose lines each replace the deck's line of the same name (a .param, a let or a netlist
+# element), and setup and report name ngspice scripts whose lines go right after .control and
+# right before .endc.
 proc write_deck {name deck corner params} {
     global root build
     lassign [corner_lines $corner] lines vdd vddd
-    set channel [open [file join $root $deck]]
-    set body [split [read $channel] \n]
-    close $channel
+    set body [file_lines $deck]
+    set setup {}
+    set report {}
+    set replacements [dict create]
+    if {[dict exists $params setup]} {
+        foreach path [dict get $params setup] {lappend setup {*}[file_lines $path]}
+    }
+    if {[dict exists $params report]} {
+        foreach path [dict get $params report] {lappend report {*}[file_lines $path]}
+    }
+    if {[dict exists $params replace]} {
+        foreach line [file_lines [dict get $params replace]] {
+            if {[regexp {^\s*(\*|$)} $line]} continue
+            set key [line_name $line 0]
+            if {$key eq "" || [regexp {^\s*\+} $line]} {error "$name: cannot place the line '$line'"}
+            dict set replacements $key $line
+        }
+    }
     set folder [file join $build $name]
     file mkdir $folder
     set out [open [file join $folder run.sp] w]
@@ -54,20 +122,42 @@ proc write_deck {name deck corner params} {
     if {[string match "tests/blocks/ota_trim_latch.sp" $deck]} {
         dict set values vddd $vdd
     }
+    set in_control 0
+    set used {}
     foreach line [lrange $body 1 end] {
-        if {[regexp -nocase {^\s*\.include\s+build/cells/} $line]} continue
-        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} continue
-        if {[regexp -nocase {^\s*\.option\s} $line]} continue
-        if {[regexp {^\s*let\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> key] && [dict exists $params $key]} {
-            puts $out "let $key = [dict get $params $key]"
-            continue
+        if {[regexp -nocase {^\s*\.control\s*$} $line]} {
+            puts $out $line
+            set in_control 1
+            set body_lines $setup
+        } elseif {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            set body_lines [concat $report [list $line]]
+        } else {
+            set body_lines [list $line]
         }
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
-            dict for {key value} $values {puts $out ".param $key=$value"}
+        foreach line $body_lines {
+            set line [string map [list {$ROOT} $root] $line]
+            if {[regexp -nocase {^\s*\.include\s+build/cells/} $line]} continue
+            if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} continue
+            if {[regexp -nocase {^\s*\.option\s} $line]} continue
+            set key [line_name $line $in_control]
+            if {$key ne "" && [dict exists $replacements $key]} {
+                set line [dict get $replacements $key]
+                lappend used $key
+            }
+            if {[regexp {^\s*let\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> key] && [dict exists $params $key]} {
+                set line "let $key = [dict get $params $key]"
+            }
+            if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+                dict for {key value} $values {puts $out ".param $key=$value"}
+            }
+            puts $out $line
+            if {[regexp -nocase {^\s*\.endc\s*$} $line]} {set in_control 0}
         }
-        puts $out $line
     }
     close $out
+    foreach key [dict keys $replacements] {
+        if {$key ni $used} {error "$name: no line '$key' in $deck to replace"}
+    }
     set init [open [file join $folder .spiceinit] w]
     set kit [open [file join [file dirname $::models] .spiceinit]]
     puts $init [read $kit]
@@ -78,14 +168,15 @@ proc write_deck {name deck corner params} {
     return $folder
 }
 
-proc start {folder} {
-    global env minutes
+proc start {folder limit} {
+    global env
     set env(PDK) ihp-sg13g2
-    exec sh -c "cd '$folder' && timeout [expr {$minutes*60}] ngspice -b run.sp >run.log 2>&1; echo \$? >rc" &
+    exec sh -c "cd '$folder' && timeout [expr {$limit*60}] ngspice -b run.sp >run.log 2>&1; echo \$? >rc" &
 }
 
 proc figures {folder} {
     set values [dict create]
+    if {![file exists [file join $folder run.log]]} {return $values}
     set channel [open [file join $folder run.log]]
     foreach line [split [read $channel] \n] {
         if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]} {
@@ -96,25 +187,29 @@ proc figures {folder} {
     return $values
 }
 
-# queue every case
+# queue every case, the longest first; a sixth element gives a case its own time limit in minutes
 set queue {}
 foreach case $cases {
-    lassign $case name deck corner params checks
-    lappend queue [list $name [write_deck $name $deck $corner $params] $checks]
+    lassign $case name deck corner params checks limit
+    if {$limit eq ""} {set limit $minutes}
+    lappend queue [list $name [write_deck $name $deck $corner $params] $checks $limit $params]
 }
+set queue [lsort -integer -decreasing -index 3 $queue]
 set running {}
 set finished {}
+set begun [clock seconds]
 while {[llength $queue] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $queue]} {
         set item [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        start [lindex $item 1]
-        lappend running $item
+        start [lindex $item 1] [lindex $item 3]
+        lappend running [linsert $item end [clock seconds]]
     }
     after 1000
     set still {}
     foreach item $running {
         if {[file exists [file join [lindex $item 1] rc]]} {
+            lset item 5 [expr {[clock seconds] - [lindex $item 5]}]
             lappend finished $item
         } else {
             lappend still $item
@@ -123,18 +218,31 @@ while {[llength $queue] || [llength $running]} {
     set running $still
 }
 
-# judge
+# judge; a case's parameter borrow lists {case figure name} to compare with another case's figure
 set passed 0
 set failed 0
 set missed 0
 foreach item [lsort -index 0 $finished] {
-    lassign $item name folder checks
+    lassign $item name folder checks limit params seconds
     set channel [open [file join $folder rc]]
     set rc [string trim [read $channel]]
     close $channel
     set values [figures $folder]
     set problems {}
     if {$rc ne "0"} {lappend problems "ngspice exit $rc"}
+    if {[dict exists $params borrow]} {
+        foreach borrowed [dict get $params borrow] {
+            lassign $borrowed other figure key
+            set other_values [figures [file join $build $other]]
+            if {[dict exists $other_values $figure]} {
+                dict set values $key [dict get $other_values $figure]
+            }
+        }
+    }
+    set mapping {}
+    foreach key [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [dict keys $values]] {
+        lappend mapping "\$$key" [dict get $values $key]
+    }
     foreach check $checks {
         lassign $check expression label
         set missing {}
@@ -147,19 +255,19 @@ foreach item [lsort -index 0 $finished] {
             continue
         }
         set ok [dict with values {expr $expression}]
-        if {!$ok} {lappend problems "$label: [subst -nocommands [regsub -all {\$([A-Za-z_][A-Za-z0-9_]*)} $expression {[dict get $values \1]}]]"}
+        if {!$ok} {lappend problems "$label: [string map $mapping $expression]"}
     }
     set shown {}
     dict for {key value} $values {lappend shown "$key=$value"}
     if {![llength $problems]} {
         incr passed
-        puts "pass $name: [join $shown {, }]"
+        puts "pass $name (${seconds} s): [join $shown {, }]"
     } elseif {[dict exists $listed_misses $name]} {
         incr missed
-        puts "listed miss $name ([dict get $listed_misses $name]): [join $problems {; }]"
+        puts "listed miss $name (${seconds} s, [dict get $listed_misses $name]): [join $problems {; }]; [join $shown {, }]"
     } else {
         incr failed
-        puts "FAIL $name: [join $problems {; }] ([file join $folder run.log])"
+        puts "FAIL $name (${seconds} s): [join $problems {; }]; [join $shown {, }] ([file join $folder run.log])"
     }
 }
 foreach name [dict keys $listed_misses] {
@@ -168,5 +276,5 @@ foreach name [dict keys $listed_misses] {
         incr failed
     }
 }
-puts "blocks: $passed passed, $failed failed, $missed listed misses"
+puts "blocks: $passed passed, $failed failed, $missed listed misses in [expr {[clock seconds] - $begun}] s"
 exit [expr {$failed > 0}]

@@ -1,0 +1,67 @@
+# Review cases: ota_trim with the latch at the slow and fast corners, and powerup variants at slow
+
+set trim_checks {
+    {{abs($trim_code - $ideal_code) <= 1} "code within 1 LSB of the ideal"}
+    {{abs($release_mv) <= 0.25} "input error from CAL_DONE on at most 0.25 mV"}
+    {{abs($dc_residual_mv) <= 0.25} "input error from DC at the code found at most 0.25 mV"}
+}
+
+# node A and the PTAT drop across R1 at each corner's temperature
+set levels {
+    typical {node_a 0.64 delta_vbe 0.054}
+    slow {node_a 0.80 delta_vbe 0.0418}
+    fast {node_a 0.55 delta_vbe 0.0642}
+}
+
+set cases {}
+foreach corner {slow fast} {
+    foreach side {2 1} {
+        foreach offset {0.6 -0.6 3.1 -3.1 12 -12} {
+            set name [format "ota_trim_%s_m%d_%s" $corner $side [string map {- minus . p} $offset]]
+            lappend cases [list $name tests/blocks/ota_trim_latch.sp $corner \
+                [dict merge [dict get $levels $corner] [list offset_mv $offset offset_side $side]] $trim_checks]
+        }
+    }
+}
+foreach corner {typical slow fast} {
+    foreach side {2 1} {
+        foreach offset {6 -6 10 -10} {
+            set name [format "ota_trim_%s_m%d_%s" $corner $side [string map {- minus . p} $offset]]
+            lappend cases [list $name tests/blocks/ota_trim_latch.sp $corner \
+                [dict merge [dict get $levels $corner] [list offset_mv $offset offset_side $side]] $trim_checks]
+        }
+    }
+}
+
+
+# Powerup at the slow corner with the real logic: the 10 us ramp as the reference, then the
+# variants, each compared with the reference's code
+set report tests/review/powerup_report.ng
+set against {borrow {{powerup_slow trim_code ref_code} {powerup_slow vref_v ref_vref_v}}}
+set same_code {{abs($trim_code - $ref_code) <= 1} "code within 1 LSB of the 10 us ramp's"}
+set done {{$cal_done_end == 1} "CAL_DONE high at the end"}
+
+lappend cases [list powerup_slow benches/powerup.sp slow [list report $report] [list $done] 45]
+lappend cases [list powerup_slow_ramp_1ms benches/powerup.sp slow \
+    [dict merge $against [list replace tests/review/powerup_ramp_1ms.spice report $report]] \
+    [list $done $same_code] 150]
+lappend cases [list powerup_slow_recal benches/powerup.sp slow \
+    [dict merge $against [list replace tests/review/powerup_recal.spice report $report]] \
+    [list $done $same_code \
+        {{($bgok_us < 17 && $calibrations == 2) || ($bgok_us > 25 && $calibrations == 1)} "RECAL waits for CAL_DONE, or is ignored while the logic is held in reset"}] 45]
+lappend cases [list powerup_slow_recal_search benches/powerup.sp slow \
+    [dict merge $against [list replace tests/review/powerup_recal_search.spice report $report]] \
+    [list $done $same_code {{$calibrations == 2} "RECAL during the search gives one more calibration"}] 60]
+lappend cases [list powerup_slow_dip benches/powerup.sp slow \
+    [dict merge $against [list replace tests/review/powerup_dip.spice \
+        report [list $report tests/review/powerup_dip.ng]]] \
+    [list $done $same_code \
+        {{$dip_bit == 3} "dip during bit 3 of the first search"} \
+        {{!$bgok_fell || $calibrations >= 2} "the search restarts when bg_ok falls"}] 60]
+foreach offset {3 -3} {
+    lappend cases [list powerup_slow_offset_[string map {- minus} $offset] benches/powerup.sp slow \
+        [dict merge $against [list setup tests/review/powerup_offset.ng report $report offset_mv $offset]] \
+        [list $done {{$ready_us <= 150} "ready within 150 us"}] 45]
+}
+
+set listed_misses [dict create]
