@@ -8,12 +8,12 @@ set segment_length 7.5
 set strings {
     R1 B C 18 {carries VT ln8 / R1}
     R2 D VSS 193 {carries VBE / R2}
-    R3 E K 100 {T lnT current}
+    R3 E K 140 {T lnT current}
     R4 VREF VSS 187 {VREF sum}
 }
 
 # Rows of the layout. Each row has a dummy at either end, and the places that
-# the strings leave free in the last row pair are dummies too.
+# the strings leave free are dummies too, next to those of the outer rows.
 set rows 8
 
 proc places_per_row {} {

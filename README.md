@@ -10,20 +10,46 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
 ## Block diagram
 
 ```
+<<<<<<< HEAD
+ VDD ──┬──────────────────────────────── bgr (spice/bgr.spice) ────────────────────────────────┐
+       │  startup ──kick: presets gp, gc, VBA──┐                                                │
+       │     │ bg_ok                           ▼                                                │
+       │     │          mirror: three gate-line diodes (VGP 8, VGC 6, VGT 2 units), each driven  │
+       │     │          by a degenerated NMOS transconductor (gate gp, gc, gt); PMOS cascode     │
+       │     │          copies into the core, into R4 ──────────────────────────────────────────┼── VREF
+       │     │          and into IREF ──▶ bias ─────────────────────────────────────────────────┼── IBN[3:0], IBP[1:0]
+       │     │          amplifier bias line VBA (two PTAT copies): every tail, load, DAC unit   │
+       │     │                │ gp                │ gc                │ gt                      │
+       │     │        ota_trim (PTAT, DAC,   ota (CTAT)          ota (TlnT)                     │
+       │     │         hold cap on gp)            │                   │                        │
+       │     │                │ NX/NY       npn_array (QA 4, QB 32, QP 16, QK 16, dummy ring)    │
+       │     │              latch ──dec     res_array (R1..R4, one rppd segment each)            │
+ ──────┼─────┼────────────────┼──────────────────────────────────────────────────────────────────┘
+       │ level_down      level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
+ VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
+                                                 └──▶ CAL_DONE, TRIM[5:0]
+=======
  VDD ──┬──────────────────────────── bgr (spice/bgr.spice) ───────────────────────────┐
        │  startup ──kick/preset──▶ mirror: PMOS cascode bank, PTAT / CTAT / TlnT lines  │
        │     │                        │ copies into R4 ──────────────────────────────────┼── VREF
        │     │ bg_ok                  │ copies into bias ──▶ bias ───────────────────────┼── IBN[3:0], IBP[1:0]
        │     │                ota_trim (PTAT)   ota (CTAT)   ota (TlnT)                  │
        │     │                  │ NX/NY            │            │                        │
-       │     │                npn_array (QA 4, QB 32, QP 4, QK 4) + res_array (R1..R4)   │
+       │     │                npn_array (QA 4, QB 32, QP 16, QK 16) + res_array (R1..R4) │
        │     │                  │                                                        │
        │     │                latch ──dec                                                │
  ──────┼─────┼──────────────────┼────────────────────────────────────────────────────────┘
        │ level_down        level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
  VDDD ─┴─────┴──────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
                                                    └──▶ CAL_DONE, TRIM[5:0]
+>>>>>>> layout
 ```
+
+Each loop's amplifier drives the gate of an NMOS transconductor, whose drain current flows into
+a diode of PMOS units. That diode is the loop's gate line, so every PMOS copy's gate rides on
+VDD and supply ripple reaches the copies only through output resistances. The amplifiers take
+their tails, loads and the trim DAC's units from one bias line fed by the PTAT current, so bias
+runs one way and each loop can be broken and measured alone.
 
 ## Results
 
@@ -99,8 +125,8 @@ only `SIGNOFF PASS` is signed off. Today it ends in `SIGNOFF OPEN`, because the 
 `signoff/pending` are not met or not built yet.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
-calibration logic in Icarus), xschem for the leaf-cell netlists, Icarus Verilog, and the
-OpenROAD flow for the logic.
+calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
+module ($PYTHON_EXE) for the drawn cells, Icarus Verilog, and the OpenROAD flow for the logic.
 
 ## Ports
 
@@ -130,7 +156,8 @@ OpenROAD flow for the logic.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them |
+| cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them, the two arrays from tables that their layouts read too |
+| layout/ | Magic scripts that draw npn_array and res_array (`make layout`, see `doc/layout.rst`) |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice |
