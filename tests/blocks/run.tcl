@@ -13,7 +13,8 @@ if {![file readable $cases_file]} {
     exit 1
 }
 set build [file join $root build [file tail [file dirname $cases_file]]]
-file delete -force $build
+# only the folders of the cases run are replaced, so that runs of disjoint case patterns can share
+# the build folder (and borrow each other's figures)
 file mkdir $build
 set pdk /opt/pdk/ihp-sg13g2
 if {[info exists env(PDK_ROOT)]} {
@@ -111,6 +112,7 @@ proc write_deck {name deck corner params} {
         }
     }
     set folder [file join $build $name]
+    file delete -force $folder
     file mkdir $folder
     set out [open [file join $folder run.sp] w]
     puts $out [lindex $body 0]
