@@ -191,14 +191,22 @@ proc figures {folder} {
 
 # queue every case, the longest first; a sixth element gives a case its own time limit in minutes
 set queue {}
+# With JUDGE=1 in the environment nothing is run: the cases' folders from earlier runs are judged
+# again, for instance after runs of several case patterns.
+set judge_only [expr {[info exists env(JUDGE)] && $env(JUDGE) eq "1"}]
+set finished {}
 foreach case $cases {
     lassign $case name deck corner params checks limit
     if {$limit eq ""} {set limit $minutes}
+    if {$judge_only} {
+        set folder [file join $build $name]
+        lappend finished [list $name $folder $checks $limit $params -]
+        continue
+    }
     lappend queue [list $name [write_deck $name $deck $corner $params] $checks $limit $params]
 }
 set queue [lsort -integer -decreasing -index 3 $queue]
 set running {}
-set finished {}
 set begun [clock seconds]
 while {[llength $queue] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $queue]} {
@@ -226,12 +234,16 @@ set failed 0
 set missed 0
 foreach item [lsort -index 0 $finished] {
     lassign $item name folder checks limit params seconds
-    set channel [open [file join $folder rc]]
-    set rc [string trim [read $channel]]
-    close $channel
     set values [figures $folder]
     set problems {}
-    if {$rc ne "0"} {lappend problems "ngspice exit $rc"}
+    if {[file exists [file join $folder rc]]} {
+        set channel [open [file join $folder rc]]
+        set rc [string trim [read $channel]]
+        close $channel
+        if {$rc ne "0"} {lappend problems "ngspice exit $rc"}
+    } else {
+        lappend problems "not run"
+    }
     if {[dict exists $params borrow]} {
         foreach borrowed [dict get $params borrow] {
             lassign $borrowed other figure key
