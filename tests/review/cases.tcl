@@ -90,7 +90,14 @@ foreach {case figures} {
     fast_m1_minus10 "held 1.14: code 15 against 17, 1.02 mV; some DC analyses at fast do not converge"
     fast_m2_minus10 "held 0.83: code -19 against -17, 0.81 mV; some DC analyses at fast do not converge"
     fast_m1_10 "held 0.83: code -19 against -17, 0.81 mV; some DC analyses at fast do not converge"
+    slow_m2_12 "held 1.27: code 28 against 30, 0.92 mV"
+    slow_m1_minus12 "held 1.27: code 28 against 30, 0.92 mV"
+    slow_m2_minus12 "held 0.68: code -32, the end of the range, against -31, 0.40 mV"
+    slow_m1_12 "held 0.68: code -32, the end of the range, against -31, 0.40 mV"
 } {
     dict set listed_misses ota_trim_$case "$r4, $figures"
+}
+foreach case {ota_trim_slow_m2_0p6 ota_trim_slow_m1_minus0p6} {
+    dict set listed_misses $case "first decision (bit 5, trial code 0) taken while the bias line VBA recovers from its step at the start of the search (R2): code -1 against 2, 0.46 mV"
 }
 dict set listed_misses powerup_slow_dip "the dip turns bit 3's decision (code -9 against -1), bg_ok stays high so the search is not restarted, and VREF ends at 1.029 V against 1.005 V with CAL_DONE high (R7)"
