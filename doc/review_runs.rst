@@ -3,7 +3,8 @@ Design review runs
 
 The runs that ``doc/design_review.rst`` lists as "Later" for R2, R4, R7 and R15. They were run
 on 25 Dec 2026 on branch ``review`` after it merged ``main`` at 8417c20 (ota_trim pair 128u/6u,
-revised core and nodesets), with ``make review``, which runs ``tests/blocks/run.tcl -cases
+revised core and nodesets; main's later commits up to 08fac73, merged afterwards, change no
+file these runs use), with ``make review``, which runs ``tests/blocks/run.tcl -cases
 tests/review/cases.tcl``. The case patterns ran as separate ``make review CASES=... JOBS=1`` or
 ``JOBS=2`` calls side by side, never more than three simulations at once. The ota_trim cases at
 ±6 and ±10 mV and ``powerup_slow`` were run at commit 992b8b3. The other powerup cases and the
