@@ -20,7 +20,7 @@ NPLUS_CELLS := npn_array ota_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists cosim schematics typ unit blocks test rules layout layout_plots corners mc pex model cal datasheet clean
+.PHONY: build netlists cosim schematics typ unit blocks review test rules layout layout_plots corners mc pex model cal datasheet clean
 
 build: netlists cosim
 
@@ -70,6 +70,11 @@ unit:
 
 blocks: build
 	tclsh tests/blocks/run.tcl
+
+# design review runs (doc/review_runs.rst): ota_trim at the slow and fast corners, powerup variants;
+# CASES picks cases by glob patterns, JOBS sets the runs at once (2 unless given)
+review: build
+	JOBS=$${JOBS:-2} tclsh tests/blocks/run.tcl -cases tests/review/cases.tcl $(CASES)
 
 test: build layout unit blocks rules
 	@status=0; for config in $(CONFIGS); do \
