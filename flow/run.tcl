@@ -63,7 +63,7 @@ foreach key {detailedroute__route__drc_errors detailedroute__antenna__violating_
     incr violations $count
 }
 
-# Slack at each corner, one session each, from the final layout
+# Slack at each corner, one sta run each, from the final layout
 set figures [list "route_violations = $violations"]
 foreach corner {slow fast} {
     set env(HANVEX_CORNER) $corner
