@@ -74,7 +74,7 @@ blocks: build
 # design review runs (doc/review_runs.rst): ota_trim at the slow and fast corners, powerup variants;
 # CASES picks cases by glob patterns, JOBS sets the runs at once (2 unless given)
 review: build
-	JOBS=$${JOBS:-2} tclsh tests/blocks/run.tcl -cases tests/review/cases.tcl $(CASES)
+	JOBS=$${JOBS:-2} tclsh tests/blocks/run.tcl -cases tests/cases/review.tcl $(CASES)
 
 test: build layout unit blocks rules
 	@status=0; for config in $(CONFIGS); do \

@@ -5,14 +5,14 @@ The runs that ``doc/design_review.rst`` lists as "Later" for R2, R4, R7 and R15.
 on 25 Dec 2026 on branch ``review`` after it merged ``main`` at 8417c20 (ota_trim pair 128u/6u,
 revised core and nodesets; main's later commits up to 08fac73, merged afterwards, change no
 file these runs use), with ``make review``, which runs ``tests/blocks/run.tcl -cases
-tests/review/cases.tcl``. The case patterns ran as separate ``make review CASES=... JOBS=1`` or
+tests/cases/review.tcl``. The case patterns ran as separate ``make review CASES=... JOBS=1`` or
 ``JOBS=2`` calls side by side, never more than three simulations at once. The ota_trim cases at
 ±6 and ±10 mV and ``powerup_slow`` were run at commit 992b8b3. The other powerup cases and the
 slow CI offsets were run from the files of 10d5ee2 and 7024029. The circuit and the benches are
 the same in all three commits. ``JUDGE=1 make review`` judges the folders under
 ``build/review`` again without running anything. It gives, for the 42 cases of the final list: 16
 passed, 23 listed misses (circuit findings, named with their figures in
-``tests/review/cases.tcl``), and 3 failed. The 3 failures are ota_trim cases at fast that fail
+``tests/cases/review.tcl``), and 3 failed. The 3 failures are ota_trim cases at fast that fail
 only because of the bench's DC fault described below.
 
 Corners: typical is tt, 27 C, 3.3 V; slow is ss with the worst-case passives, -40 C, 3.0 V
@@ -245,7 +245,7 @@ R7: calibration under a slow ramp, an early RECAL and a VDD dip
 ---------------------------------------------------------------
 
 ``benches/powerup.sp`` at slow with the calibration logic (``rtl/hanvex_cal.sv`` in d_cosim).
-The variants replace lines of the bench (``tests/review/*.spice``) and add reports
+The variants replace lines of the bench (``tests/cases/review/*.spice``) and add reports
 (``powerup_report.ng``, ``powerup_dip.ng``). Each variant's code is compared with the code of the
 10 µs ramp.
 
@@ -318,7 +318,7 @@ Findings:
 R15: powerup at slow with a planted offset on ota_trim
 ------------------------------------------------------
 
-``tests/review/powerup_offset.ng`` sets ``delvto`` on M2 of ``xptat`` (the device on node A)
+``tests/cases/review/powerup_offset.ng`` sets ``delvto`` on M2 of ``xptat`` (the device on node A)
 before the transient, with ``option chgtol=1e-16`` as in the block bench. Without it, the first
 -3 mV run stopped with "timestep too small" at 107.55 µs, at the strobe of the last bit. That is
 a simulator fault, not a circuit fault. The +3 mV case, run both without and with it, gives the
@@ -358,4 +358,4 @@ Cut from the review run
 
 For time: the CI offsets (±0.6, ±3.1 and ±12 mV) at fast, where the DC fault above would have
 voided their ideal codes anyway, and ``powerup_slow_recal_search`` (RECAL during the first
-search), which R7 does not ask for. Its replacement file stays in ``tests/review``.
+search), which R7 does not ask for. Its replacement file stays in ``tests/cases/review``.

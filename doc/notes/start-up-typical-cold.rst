@@ -20,6 +20,6 @@ Fixed in the revised circuit
 ----------------------------
 
 With one-way amplifier bias and the start-up presetting the transconductor gates and the bias
-line, ``make typ TEMP=-40`` starts, calibrates and prints VREF 1.0004 V with trim code -1, CAL_DONE
-after 125.8 us and 5.21 uA in each bias output (run of the revised circuit before the last
-resizing of ota_trim; the signoff run in the README gives the current figures).
+line, ``make typ TEMP=-40`` starts, calibrates and prints VREF 1.0013 V with trim code -1,
+CAL_DONE after 138.7 us and 5.017 uA in each bias output (run of 2026-12-25 on commit 08fac73,
+with ota_trim and res_array simulated from their extraction).

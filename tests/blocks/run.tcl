@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Block benches at their corners, judged against tests/blocks/cases.tcl or the file after -cases
+# Block benches at their corners, judged against tests/cases/blocks.tcl or the file after -cases
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
-set cases_file [file join $root tests blocks cases.tcl]
+set cases_file [file join $root tests cases blocks.tcl]
 if {[lindex $argv 0] eq "-cases"} {
     set cases_file [file normalize [lindex $argv 1]]
     set argv [lrange $argv 2 end]
@@ -12,7 +12,7 @@ if {![file readable $cases_file]} {
     puts "no cases file $cases_file"
     exit 1
 }
-set build [file join $root build [file tail [file dirname $cases_file]]]
+set build [file join $root build [file rootname [file tail $cases_file]]]
 # only the folders of the cases run are replaced, so that runs of disjoint case patterns can share
 # the build folder (and borrow each other's figures)
 file mkdir $build

@@ -40,30 +40,30 @@ foreach corner {typical slow fast} {
 
 # Powerup at the slow corner with the real logic: the 10 us ramp as the reference, then the
 # variants, each compared with the reference's code
-set report tests/review/powerup_report.ng
+set report tests/cases/review/powerup_report.ng
 set against {borrow {{powerup_slow trim_code ref_code} {powerup_slow vref_v ref_vref_v}}}
 set same_code {{abs($trim_code - $ref_code) <= 1} "code within 1 LSB of the 10 us ramp's"}
 set done {{$cal_done_end == 1} "CAL_DONE high at the end"}
 
 lappend cases [list powerup_slow benches/powerup.sp slow [list report $report] [list $done] 45]
 lappend cases [list powerup_slow_ramp_1ms benches/powerup.sp slow \
-    [dict merge $against [list replace tests/review/powerup_ramp_1ms.spice report $report]] \
+    [dict merge $against [list replace tests/cases/review/powerup_ramp_1ms.spice report $report]] \
     [list $done $same_code] 150]
 lappend cases [list powerup_slow_recal benches/powerup.sp slow \
-    [dict merge $against [list replace tests/review/powerup_recal.spice report $report]] \
+    [dict merge $against [list replace tests/cases/review/powerup_recal.spice report $report]] \
     [list $done $same_code \
         {{($bgok_us < 17 && $calibrations == 2) || ($bgok_us > 25 && $calibrations == 1)} "RECAL waits for CAL_DONE, or is ignored while the logic is held in reset"}] 45]
-# RECAL during the first search (tests/review/powerup_recal_search.spice) is not asked by R7 and
+# RECAL during the first search (tests/cases/review/powerup_recal_search.spice) is not asked by R7 and
 # was cut from the review run for time on 25 Dec 2026.
 lappend cases [list powerup_slow_dip benches/powerup.sp slow \
-    [dict merge $against [list replace tests/review/powerup_dip.spice \
-        report [list $report tests/review/powerup_dip.ng]]] \
+    [dict merge $against [list replace tests/cases/review/powerup_dip.spice \
+        report [list $report tests/cases/review/powerup_dip.ng]]] \
     [list $done $same_code \
         {{$dip_bit == 3} "dip during bit 3 of the first search"} \
         {{!$bgok_fell || $calibrations >= 2} "the search restarts when bg_ok falls"}] 60]
 foreach offset {3 -3} {
     lappend cases [list powerup_slow_offset_[string map {- minus} $offset] benches/powerup.sp slow \
-        [dict merge $against [list setup tests/review/powerup_offset.ng report $report offset_mv $offset]] \
+        [dict merge $against [list setup tests/cases/review/powerup_offset.ng report $report offset_mv $offset]] \
         [list $done {{$ready_us <= 150} "ready within 150 us"}] 45]
 }
 
