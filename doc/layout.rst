@@ -175,11 +175,10 @@ ended in ``SIGNOFF PASS`` after 17 s.
 Simulation in the whole circuit
 -------------------------------
 
-``signoff/hanvex.toml`` gives both arrays their layout, so every bench of the whole circuit
-simulates their extraction with capacitance only, and ota_trim and the other cells from their
-schematics. The extraction lists each npn13G2 without the schematic's ``selft=0``, so the drawn
-units run with the kit's default self-heating on. The startup bench gave these figures, from
-``signoff sim signoff/hanvex.toml startup`` with the arrays as drawn at commit 5b55d6f.
+``signoff/hanvex.toml`` gives res_array and ota_trim their layout, so every bench of the whole
+circuit simulates their extraction with capacitance only. npn_array stays on its schematic there.
+The startup bench gave these figures, from ``signoff sim signoff/hanvex.toml startup`` at commit
+5b55d6f, before ota_trim was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -206,12 +205,18 @@ units run with the kit's default self-heating on. The startup bench gave these f
      - no value
 
 At the slow corner with both arrays extracted, the 1 ms ramp stops near 0.95 ms with a time
-step too small in an npn13G2 unit of npn_array, and the whole run gives no figure. Copies of
-that netlist with ``selft=0`` written on every npn13G2 stopped at the same point, so the
-self-heating is not the cause. Each array alone does not stop it: res_array extracted with
-npn_array on its schematic reaches the end, and so does npn_array extracted (with ``selft=0``
-written in) with res_array on its schematic. The rows startup_fast_ramp and
-startup_slow_ramp are open in ``signoff/pending`` for this.
+step too small in an npn13G2 unit of npn_array, and the whole run gives no figure. The
+extraction lists each npn13G2 without the schematic's ``selft=0``, but copies of that netlist
+with ``selft=0`` written on every npn13G2 stopped at the same point, so the self-heating is not
+the cause. Each array alone does not stop it: res_array extracted with npn_array on its
+schematic reaches the end, and so does npn_array extracted (with ``selft=0`` written in) with
+res_array on its schematic. npn_array's own DRC, LVS and ``npn_dvbe`` row on its extraction run
+in ``signoff/core.toml``. Its extraction in the whole circuit is open in ``signoff/pending``.
+
+With ota_trim and res_array extracted, the slow powerup ran 27 minutes on a loaded machine
+against 18 minutes with every cell on its schematic, which is why ``signoff/hanvex.toml`` sets
+``patience = 2``. The slow startup bench on the same netlists gave 33.7 us for the 1 us ramp and
+0 us for the 1 ms ramp (run of 2026-12-25 on commit 08fac73).
 
 ota_trim
 --------

@@ -94,14 +94,18 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
     make typ TEMP=-40     # the whole circuit at typical and -40 C: VREF, six bias currents, trim code
     make test             # build from source, unit and block tests, then signoff run on signoff/*.toml
 
-`make typ TEMP=-40` prints VREF, the six bias currents and the trim code. Today it shows that at
-typical process and -40 C the core does not start within the run (VREF 0.27 V), a failure that
-is open in `signoff/pending` and described in `doc/notes/start-up-typical-cold.rst`; at 27 C it
-prints VREF 1.0020 V and trim -1.
+`make typ TEMP=-40` prints VREF, the six bias currents and the trim code. At typical process and
+-40 C it printed VREF 1.0013 V, trim -1, CAL_DONE after 138.7 us and 5.017 uA in every bias
+output (run of 2026-12-25 on commit 08fac73).
 
-`make typ` takes about five minutes and `make test` about 25 minutes on 8 cores (22 minutes in
-the run above). `.ci/run` runs
-`make test` in a clean HOME and ends with a count of passed and failed checks.
+Longer runs are make targets whose results are recorded in `doc/`: `make corners` (VREF before
+and after calibration, the code and the box TC at each corner), `make mc SEED=7` (the spread by
+device group and the TC of mismatch samples, `doc/mc.rst`), `make review` (the design review's
+runs, `doc/review_runs.rst`) and `make pex` (tc and psrr on the drawn cells' extraction).
+`make layout` draws npn_array, res_array and ota_trim, and `make rules` measures the
+specification's latch-up and wide-metal spacing rules on them (`doc/layout_rules.rst`).
+
+`.ci/run` runs `make test` in a clean HOME and ends with a count of passed and failed checks.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 row of the specification from the project's own benches. Its last line is the verdict, and
@@ -141,12 +145,12 @@ module ($PYTHON_EXE) for the drawn cells, Icarus Verilog, and the OpenROAD flow 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them, the two arrays from tables that their layouts read too |
-| layout/ | Magic scripts that draw npn_array and res_array (`make layout`, see `doc/layout.rst`) |
+| layout/ | Magic scripts that draw npn_array, res_array and ota_trim (`make layout`, see `doc/layout.rst`) |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice |
-| tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses (Tcl), and `make typ` |
-| tests/ | unit tests of the extractors, the logic bench and reset test, block benches, planted faults |
+| tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses, the layout rule script, and the `make typ`, `corners` and `mc` scripts (Tcl) |
+| tests/ | unit tests of the extractors and the rule script, the logic bench and reset test, block benches, test inputs and case lists (tests/cases), planted faults |
 | flow/ | the OpenROAD flow script for the logic |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and notes on design failures |
+| doc/ | design review and its runs, layout, layout rules, mismatch breakdown, notes on design failures, plots |
