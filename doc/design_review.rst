@@ -33,8 +33,10 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
      - During the search the Miller capacitor is detached and the second stage is off; each bit
        equalises in its first cycle, settles for six and strobes in the eighth.
      - Runs now: ``tests/blocks/ota_trim_latch.sp`` at typical with ±0.6, ±3.1 and ±12 mV
-       planted on either input device; ``powerup`` with the real logic. Later: the block
-       bench at the slow and fast corners, and ``powerup`` with planted ±3 mV.
+       planted on either input device; ``powerup`` with the real logic. ``make review`` runs
+       the block bench at slow and fast with ±6 and ±10 mV and ``powerup`` at slow with ±3 mV
+       (``doc/review_runs.rst``). At +0.6 mV the first decision can still be wrong, which is
+       open in ``signoff/pending``.
    * - R3
      - A two's-complement search decides the sign bit the same way on every die.
      - blocks vref_spread
@@ -47,7 +49,9 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
      - risks vref_spread
      - The DAC unit is a copy of the amplifier's own tail from the held PTAT line.
      - Runs now: the block bench reads the residual in closed loop after release (at most
-       0.25 mV). Later: ±6 and ±10 mV cases.
+       0.25 mV), and ``make review`` adds ±6 and ±10 mV at three corners. Not closed: with
+       6 mV or more the search ends one or two codes short (``doc/review_runs.rst``,
+       ``signoff/pending``).
    * - R5
      - Supply rejection at 1 kHz rests on the loops' gain.
      - risks psrr_1k
@@ -67,8 +71,10 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
      - risks vref
      - RST_N from the chip's power-on reset; the FSM returns to the start when bg_ok falls;
        RECAL accepted once CAL_DONE is high; hold capacitor to VDD; CLK rules in the README.
-     - Runs now: the logic bench with RECAL, PD and loss of bg_ok in every state. Later:
-       ``powerup`` with a 1 ms ramp, RECAL at 20 us and a VDD dip during bit 3.
+     - Runs now: the logic bench with RECAL, PD and loss of bg_ok in every state.
+       ``make review`` runs ``powerup`` at slow with a 1 ms ramp and RST_N from a power-on
+       reset, with RECAL at 20 us, and with a 0.5 V VDD dip during bit 3. The dip does not
+       trip bg_ok and leaves a wrong code, which is open in ``signoff/pending``.
    * - R8
      - Rail-to-rail gates see 3.6 V at the top of the supply range.
      - minor
@@ -150,7 +156,7 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
    * - R16
      - A TlnT crossover far above 27 C spends the TC budget.
      - risks tc_typical_stretch and tc
-     - Crossover near 22 C planned; the circuit's is near 43 C, and the typical box TC is
-       within the stretch row.
+     - Crossover near 22 C planned; QP's copies 1.08u wide and R3 of 140 segments put the
+       circuit's at 24.1 C at typical (23.0 and 26.0 C at fast and slow, ``make corners``).
      - Runs now: ``tc`` prints the crossover temperature (``crossover_c``); ``make corners``
        tabulates it.
