@@ -6,6 +6,8 @@ export PDK_ROOT PDK
 
 TEMP ?= 27
 SEED ?= 7
+MC_SAMPLES ?= 12
+TC_SAMPLES ?= 5
 
 CELLS := npn_array res_array ota_trim ota mirror startup bias latch level_up level_down
 GENERATED := npn_array res_array mirror
@@ -90,7 +92,7 @@ corners: build
 	tclsh tools/corners.tcl
 
 mc: build
-	tclsh tools/mc.tcl $(SEED)
+	tclsh tools/mc.tcl $(SEED) $(MC_SAMPLES) $(TC_SAMPLES)
 
 pex model cal datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -8,9 +8,10 @@ source [file join $root tools figures.tcl]
 set seed [expr {$argc > 0 ? [lindex $argv 0] : 7}]
 set samples [expr {$argc > 1 ? [lindex $argv 1] : 12}]
 set tc_samples [expr {$argc > 2 ? [lindex $argv 2] : 5}]
+set chosen [lrange $argv 3 end]
 foreach value [list $seed $samples $tc_samples] {
-    if {![string is integer -strict $value] || $value < 1} {
-        puts stderr "mc: '$value' is not a positive count"
+    if {![string is integer -strict $value] || $value < 0} {
+        puts stderr "mc: '$value' is not a count"
         exit 1
     }
 }
@@ -26,7 +27,25 @@ set groups {
     all {npn_array res_array ota_trim ota mirror startup bias latch level_up level_down} 2.1
 }
 set cells {npn_array res_array ota_trim ota mirror startup bias latch level_up level_down}
-set device_models {sg13_hv_nmos sg13_hv_pmos npn13G2 rppd}
+set device_models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos npn13G2 rppd cap_cmim}
+set spread_limit 3.3333
+
+# Three ngspice runs of ours at most, because the machine is shared
+set jobs 3
+
+set known {}
+foreach {group kept budget} $groups {
+    lappend known $group
+}
+foreach group $chosen {
+    if {$group ni $known} {
+        puts stderr "mc: no group '$group'; the groups are [join $known {, }]"
+        exit 1
+    }
+}
+if {[llength $chosen] == 0} {
+    set chosen $known
+}
 
 set build [file join $root build mc]
 file delete -force $build
@@ -84,6 +103,9 @@ proc without_mismatch {text} {
 
 # Netlists for each group
 foreach {group kept budget} $groups {
+    if {$group ni $chosen} {
+        continue
+    }
     set folder [file join $build $group cells]
     file mkdir $folder
     foreach cell $cells {
@@ -99,9 +121,10 @@ foreach {group kept budget} $groups {
     }
 }
 
-# Spread of each group through signoff, two groups at a time on four cores each
+# Figures of each sample run, and the runs that gave none
 proc sample_figures {folder} {
     set values {}
+    set failed {}
     foreach log [lsort -dictionary [glob -nocomplain [file join $folder spec spread * run.log]]] {
         set figures [dict create]
         foreach line [split [read_file $log] \n] {
@@ -111,18 +134,28 @@ proc sample_figures {folder} {
         }
         if {[llength [missing_figures $figures {raw_mv vref_mv trim_code}]] == 0} {
             lappend values $figures
+        } else {
+            lappend failed [file tail [file dirname $log]]
         }
     }
-    return $values
+    return [list $values $failed]
+}
+
+# name = number lines of a log, meas's padded ones as well
+proc log_figures {text} {
+    set figures [dict create]
+    foreach {match key value} [regexp -all -inline -line {^[ \t]*([a-z0-9_]+)[ \t]*=[ \t]*([-+0-9.eE]+)[ \t]*$} $text] {
+        dict set figures $key $value
+    }
+    return $figures
 }
 
 proc sigma {values} {
     set count [llength $values]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
+    if {$count < 2} {
+        return ""
     }
-    set mean [expr {$sum / $count}]
+    set mean [expr {[tcl::mathop::+ 0.0 {*}$values] / $count}]
     set squares 0.0
     foreach value $values {
         set squares [expr {$squares + ($value - $mean) ** 2}]
@@ -130,70 +163,59 @@ proc sigma {values} {
     return [expr {sqrt($squares / ($count - 1))}]
 }
 
-set order {}
-foreach {group kept budget} $groups {
-    lappend order $group
-}
-set results {}
-while {[llength $order]} {
-    set running {}
-    foreach group [lrange $order 0 1] {
-        set command [list signoff sim signoff/hanvex.toml spread -D cells=build/mc/$group/cells \
-            --schematic --corner typical --samples $samples --seed $seed -j 4 --out build/mc/$group/run]
-        dict set running $group [open "|$command 2>@1" r]
-    }
-    set order [lrange $order 2 end]
-    dict for {group channel} $running {
-        set output [read $channel]
-        catch {close $channel}
-        write_file [file join $build $group sim.log] $output
-        set values [sample_figures [file join $build $group run]]
-        if {[llength $values] < 3} {
-            fail "group $group gave [llength $values] usable samples of $samples; see build/mc/$group/sim.log"
-        }
-        set raw {}
-        set calibrated {}
-        foreach figures $values {
-            lappend raw [dict get $figures raw_mv]
-            lappend calibrated [dict get $figures vref_mv]
-        }
-        dict set results $group [list [llength $values] [sigma $raw] [sigma $calibrated]]
-    }
-}
-
 # Box TC of mismatch samples, each with its own search, from decks written here with the
-# kit's mismatch libraries: signoff draws mismatch only for rows that have samples.
+# kit's mismatch libraries, because signoff draws mismatch only for rows that have samples.
+# Sample 0 is the same deck on the nominal libraries, to compare against.
 set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-set kit_init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 set deck_body [split [read_file [file join $root benches tc.sp]] \n]
-set tc_rows {}
-set jobs {}
-for {set sample 1} {$sample <= $tc_samples} {incr sample} {
+set tc_folders {}
+for {set sample [expr {$tc_samples > 0 ? 0 : 1}]} {$sample <= $tc_samples} {incr sample} {
     set folder [file join $build tc_$sample]
     file mkdir $folder
-    set lines [list "* tc of mismatch sample $sample, seed [expr {$seed * 1000 + $sample}]"]
-    foreach {library section} {cornerMOSlv.lib mos_tt_mismatch cornerMOShv.lib mos_tt_mismatch
-                               cornerRES.lib res_typ_mismatch cornerCAP.lib cap_typ_mismatch
-                               cornerHBT.lib hbt_typ_mismatch cornerDIO.lib dio_tt} {
-        lappend lines ".lib [file join $models $library] $section"
+    if {$sample == 0} {
+        set suffix ""
+        set lines [list "* tc on the nominal models"]
+    } else {
+        set suffix _mismatch
+        set sample_seed [expr {$seed * 1000 + $sample}]
+        set lines [list "* tc of mismatch sample $sample, seed $sample_seed"]
     }
-    lappend lines ".option seed=[expr {$seed * 1000 + $sample}] method=gear reltol=1e-4 rshunt=1e12"
+    foreach {library section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+                               cornerCAP.lib cap_typ cornerHBT.lib hbt_typ} {
+        lappend lines ".lib [file join $models $library] $section$suffix"
+    }
+    lappend lines ".lib [file join $models cornerDIO.lib] dio_tt"
+    if {$sample == 0} {
+        lappend lines ".option method=gear reltol=1e-4 rshunt=1e12"
+    } else {
+        lappend lines ".option seed=$sample_seed method=gear reltol=1e-4 rshunt=1e12"
+    }
     lappend lines ".temp 27" ".param vdd=3.3" ".param vddd=1.2"
     foreach cell $cells {
         lappend lines ".include [file join $root build cells $cell.spice]"
     }
     lappend lines {*}[lrange $deck_body 1 end]
     write_file [file join $folder run.sp] [join $lines \n]
-    write_file [file join $folder .spiceinit] "[read_file $kit_init]\nset num_threads=1\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
-    lappend jobs $folder
+
+    # same ngspice settings as signoff's runs, with one thread
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach module {mosvar psp103 psp103_nqs r3_cmc} {
+        lappend init "osdi [file join $osdi $module.osdi]"
+    }
+    lappend init "setcs sourcepath = ( \$sourcepath '$root' )"
+    write_file [file join $folder .spiceinit] "[join $init \n]\n"
+    lappend tc_folders $folder
 }
-set env(PDK) ihp-sg13g2
-while {[llength $jobs]} {
-    set batch [lrange $jobs 0 3]
-    set jobs [lrange $jobs 4 end]
-    set pids {}
+
+set failed 0
+set queue $tc_folders
+while {[llength $queue]} {
+    set batch [lrange $queue 0 [expr {$jobs - 1}]]
+    set queue [lrange $queue $jobs end]
     foreach folder $batch {
-        lappend pids [exec sh -c "cd '$folder' && timeout 1800 ngspice -b run.sp >run.log 2>&1; echo \$? >rc" &]
+        puts "mc: tc run [file tail $folder]"
+        exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1; echo \$? >rc" &
     }
     foreach folder $batch {
         while {![file exists [file join $folder rc]]} {
@@ -201,44 +223,115 @@ while {[llength $jobs]} {
         }
     }
 }
-for {set sample 1} {$sample <= $tc_samples} {incr sample} {
-    set folder [file join $build tc_$sample]
+
+set tc_rows {}
+foreach folder $tc_folders {
+    set sample [string range [file tail $folder] 3 end]
     set log [read_file [file join $folder run.log]]
     set code [string trim [read_file [file join $folder rc]]]
-    if {$code != 0 || ![regexp -line {^trim_code\s*=\s*(\S+)} $log -> trim]} {
-        lappend tc_rows [list $sample - - "run failed (exit $code); see build/mc/tc_$sample/run.log"]
+    set figures [log_figures $log]
+    if {[llength [missing_figures $figures {trim_code vref_cal_v}]]} {
+        lappend tc_rows [list $sample - - - - "no trim code or VREF (exit $code); see build/mc/tc_$sample/run.log"]
+        set failed 1
         continue
     }
-    if {[catch {exec tclsh [file join $root tools boxtc.tcl] {*}[glob [file join $folder tc_*.dat]]} box]} {
-        lappend tc_rows [list $sample $trim - "boxtc: [lindex [split $box \n] 0]"]
+    set trim [expr {round([dict get $figures trim_code])}]
+    set vref [expr {1000.0 * [dict get $figures vref_cal_v]}]
+    if {[catch {exec tclsh [file join $root tools boxtc.tcl] {*}[glob -nocomplain [file join $folder tc_*.dat]]} box]} {
+        lappend tc_rows [list $sample $trim $vref - - "boxtc: [lindex [split $box \n] 0]"]
+        set failed 1
         continue
     }
-    set figures [sim_figures [string map {" = " =} $box]]
-    lappend tc_rows [list $sample $trim [dict get $figures tc_ppm] ""]
+    set tc [dict get [log_figures $box] tc_ppm]
+    set crossover -
+    if {![catch {exec tclsh [file join $root tools crossover.tcl] {*}[glob -nocomplain [file join $folder tlnt_*.dat]]} text]} {
+        set found [log_figures $text]
+        if {[dict exists $found crossover_c]} {
+            set crossover [format %.0f [dict get $found crossover_c]]
+        }
+    }
+    set note ""
+    if {$code != 0} {
+        set note "ngspice exit $code"
+    }
+    lappend tc_rows [list $sample $trim $vref $tc $crossover $note]
 }
 
-puts "Spread at typical, 27 C, seed $seed, $samples samples a group, mismatch on in that group alone"
-puts ""
-puts "| group      | samples | sigma before | sigma after | budget after |"
-puts "|            |         | mV           | mV          | mV           |"
-puts "|------------|---------|--------------|-------------|--------------|"
-foreach {group kept budget} $groups {
-    lassign [dict get $results $group] count before after
-    puts [format "| %-10s | %7d | %12.2f | %11.2f | %12.2f |" $group $count $before $after $budget]
-}
-puts ""
-puts "Box TC of $tc_samples mismatch samples at typical, each with its own code"
-puts ""
-puts "| sample | code | box TC ppm/C | note |"
-puts "|--------|------|--------------|------|"
-set failed 0
-foreach row $tc_rows {
-    lassign $row sample trim tc note
-    if {$tc eq "-"} {
+# Spread of each group through signoff, one group at a time
+set results {}
+foreach group $chosen {
+    if {$samples == 0} {
+        break
+    }
+    set command [list signoff sim signoff/hanvex.toml spread -D cells=build/mc/$group/cells \
+        --schematic --corner typical --samples $samples --seed $seed -j $jobs --out build/mc/$group/run]
+    puts "mc: spread of group $group, $samples samples"
+    # signoff sim exits non-zero when the spread row is missed, which is not a failure here
+    catch {exec {*}$command >& [file join $build $group sim.log]}
+    lassign [sample_figures [file join $build $group run]] values misses
+    set raw {}
+    set calibrated {}
+    foreach figures $values {
+        lappend raw [dict get $figures raw_mv]
+        lappend calibrated [dict get $figures vref_mv]
+    }
+    if {[llength $values] + [llength $misses] != $samples || [llength $values] < 2} {
         set failed 1
-        puts [format "| %6d | %4s | %12s | %s |" $sample $trim - $note]
-    } else {
-        puts [format "| %6d | %4d | %12.2f | %s |" $sample [expr {round($trim)}] $tc $note]
+    }
+    dict set results $group [list [llength $values] $misses [sigma $raw] [sigma $calibrated]]
+    puts "mc: group $group: [llength $values] runs with figures, [llength $misses] without,\
+        sigma before [sigma $raw] mV, after [sigma $calibrated] mV"
+}
+
+# Tables
+if {[dict size $results]} {
+    puts ""
+    puts "Spread at typical, 27 C, seed $seed, $samples samples a group, mismatch on in that group alone"
+    puts ""
+    puts "| group      | samples | failed | sigma before | sigma after | budget after | over budget |"
+    puts "|            |         |        | mV           | mV          | mV           | mV          |"
+    puts "|------------|---------|--------|--------------|-------------|--------------|-------------|"
+    foreach {group kept budget} $groups {
+        if {![dict exists $results $group]} {
+            continue
+        }
+        lassign [dict get $results $group] count misses before after
+        if {$after eq ""} {
+            puts [format "| %-10s | %7d | %6d | %12s | %11s | %12.2f | %11s |" $group $count [llength $misses] - - $budget -]
+            continue
+        }
+        set over [expr {$after > $budget ? [format %.2f [expr {$after - $budget}]] : "-"}]
+        puts [format "| %-10s | %7d | %6d | %12.2f | %11.2f | %12.2f | %11s |" \
+            $group $count [llength $misses] $before $after $budget $over]
+    }
+    puts ""
+    puts "Specification: at most $spread_limit mV sigma after calibration"
+    dict for {group result} $results {
+        set misses [lindex $result 1]
+        if {[llength $misses]} {
+            puts "failed runs of $group: [join $misses {, }] (build/mc/$group/run/spec/spread)"
+        }
+    }
+}
+if {$tc_samples > 0} {
+    puts ""
+    puts "Box TC of $tc_samples mismatch samples at typical, -40 to 85 C, each with its own code"
+    puts ""
+    puts "| sample  | seed  | code | VREF cal | box TC | TlnT on | note |"
+    puts "|         |       |      | mV       | ppm/C  | C       |      |"
+    puts "|---------|-------|------|----------|--------|---------|------|"
+    foreach row $tc_rows {
+        lassign $row sample trim vref tc crossover note
+        set sample_seed [expr {$sample == 0 ? "-" : $seed * 1000 + $sample}]
+        if {$sample == 0} {
+            set sample nominal
+        }
+        if {$tc eq "-"} {
+            set vref_text [expr {$vref eq "-" ? "-" : [format %.2f $vref]}]
+            puts [format "| %7s | %5s | %4s | %8s | %6s | %7s | %s |" $sample $sample_seed $trim $vref_text - - $note]
+        } else {
+            puts [format "| %7s | %5s | %4d | %8.2f | %6.2f | %7s | %s |" $sample $sample_seed $trim $vref $tc $crossover $note]
+        }
     }
 }
 exit $failed
