@@ -25,7 +25,8 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        QB's branch (equal density), so amplifier offset and core mismatch are nulled together.
        QA 4, QB 32, QP 4, QK 4 units.
      - Runs now: ``spread`` (30 samples) prints VREF before (``raw_mv``) and after
-       (``vref_mv``) calibration. Later: ``make mc`` with MOS and rppd mismatch off.
+       (``vref_mv``) calibration. ``make mc`` gives the spread by device group
+       (``doc/mc.rst``).
    * - R2
      - With only the output switch open, the Miller capacitor and the second stage integrate
        the search history into out1.

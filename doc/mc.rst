@@ -248,9 +248,9 @@ with 1016.01 mV before calibration. The spread row of ``signoff run`` would coun
 missing samples.
 
 The signoff run of the resistors group ended at 14:15 UTC without printing anything, while samples
-70010 to 70012 were still running, and their logs stop in the middle of the search. Nothing in
-``make mc`` stops a run, and the cause was not found. These three are counted among the runs
-without figures, but they are not convergence failures.
+70010 to 70012 were still running, and their logs stop in the middle of the search. It was stopped
+from outside: a ``pkill`` of another spread run on the same machine matched its command line too.
+These three are counted among the runs without figures, but they are not convergence failures.
 
 Running it again
 ----------------
