@@ -12,7 +12,7 @@ def main(source, target):
     with open(source) as handle:
         for line in handle:
             fields = line.split()
-            if len(fields) >= 2:
+            if len(fields) >= 2 and not fields[0].startswith("#"):
                 points.append((float(fields[0]), float(fields[1])))
     if len(points) < 3:
         sys.exit(f"plot_tc: {source}: fewer than 3 points")
@@ -23,7 +23,7 @@ def main(source, target):
     axes.plot(temperature, vref, marker="o", markersize=3)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF after calibration, typical corner, schematic")
+    axes.set_title("VREF after calibration, typical, ota_trim and res_array extracted")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

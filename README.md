@@ -38,35 +38,33 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit ce408b0, on 2026-12-25. Every figure is on the schematic
-(transistor level with junction areas and estimated wire loads); nothing is drawn or extracted
-yet, so the rows that the specification states on the extracted core are judged on the
-schematic for now. The open rows, with their reasons, are in `signoff/pending`, and the design
-failures behind them are in `doc/notes/`.
+`.ci/run` on a clean clone of commit e4a4d92, on 2026-12-25 (117 minutes on 8 cores). ota_trim
+and res_array are simulated from their extraction (capacitance only) and every other cell from
+its schematic, which signoff marks "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.002 | V | typical | 1.002 | 1.002 | met on the schematic |
-| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0122 | V | slow | 0.99751 | 1.0122 | met on the schematic |
-| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 258.1 | us | slow | 103.65 | 258.1 | missed on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 |  | ppm/C |  |  |  | not measured |
-| Stretch: box temperature coefficient at typical after extraction | at most 8 | 12.558 | ppm/C | typical | 12.558 | 12.558 | missed on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 5.8946 | mV | typical, sigma of 30 samples | 5.8946 | 5.8946 | missed on the schematic |
-| VREF supply rejection at 1 kHz (extracted core) | at least 50 | 33.158 | dB | slow | 33.158 | 34.739 | missed on the schematic |
-| Stretch: VREF supply rejection at 100 kHz | at least 30 | -5.3488 | dB | fast | -5.3488 | -3.5783 | missed on the schematic (stretch) |
-| VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.59494 | uV/rtHz | fast | 0.51117 | 0.59494 | met on the schematic |
-| Supply current excluding delivered bias, from a transient | at most 40 | 24.641 | uA | typical | 24.641 | 24.641 | met on the schematic |
-| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
-| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
-| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
-| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.12591 | % | slow | 0.12591 | 0.12591 | met on the schematic |
-| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.06156 | % | slow | 0.06156 | 0.06156 | met on the schematic |
-| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.06156 | % | slow | 0.06156 | 0.06156 | met on the schematic |
-| PTAT loop phase margin at both ends of the temperature range | at least 45 | 11.636 | deg | fast temp=85 | 11.636 | 18.261 | missed on the schematic |
-| CTAT loop phase margin at both ends of the temperature range | at least 45 | 4.7934 | deg | slow temp=-40 | 4.7934 | 33.216 | missed on the schematic |
-| TlnT loop phase margin at 85 C, where its current flows | at least 45 | 88.401 | deg | fast temp=85 | 88.401 | 88.513 | met on the schematic |
-| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 88.127 | us | slow | 27.135 | 88.127 | missed on the schematic |
-| End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0.644 | us | fast | 0 | 0.644 | met on the schematic |
+| VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0011 | V | typical | 1.0011 | 1.0011 | met on the schematic |
+| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0054 | V | slow | 0.99715 | 1.0054 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 142.41 | us | slow | 127.77 | 142.41 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 16.769 | ppm/C | slow | 2.6749 | 16.769 | met on the schematic |
+| Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6749 | ppm/C | typical | 2.6749 | 2.6749 | met on the schematic (stretch) |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 |  | mV |  |  |  | not measured |
+| VREF supply rejection at 1 kHz (extracted core) | at least 50 |  | dB |  |  |  | not measured |
+| Stretch: VREF supply rejection at 100 kHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
+| VREF noise density at 10 kHz (transistors, .noise) | at most 1 |  | uV/rtHz |  |  |  | not measured |
+| Supply current excluding delivered bias, from a transient | at most 40 | 26.745 | uA | typical | 26.745 | 26.745 | met on the schematic |
+| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
+| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
+| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
+| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
+| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048556 | % | slow | 0.048556 | 0.048556 | met on the schematic |
+| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048556 | % | slow | 0.048556 | 0.048556 | met on the schematic |
+| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.044 | deg | fast temp=85 | 61.044 | 70.811 | met on the schematic |
+| CTAT loop phase margin at both ends of the temperature range | at least 45 | 62.794 | deg | fast temp=-40 | 62.794 | 74.705 | met on the schematic |
+| TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.391 | deg | fast temp=85 | 78.391 | 80.882 | met on the schematic |
+| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 40.891 | us | typical | 33.695 | 40.891 | met on the schematic |
+| End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0 | us | typical | 0 | 0 | met on the schematic |
 | Largest model VREF error against the transistors, -40 to 85 C | at most 1 |  | mV |  |  |  | not measured |
 | Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -76,16 +74,24 @@ failures behind them are in `doc/notes/`.
 | Setup slack, fast corner, 5% derate | at least 0 | 99.754 | ns | typical | 99.754 | 99.754 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.069 | ns | typical | 0.069 | 0.069 | met |
 
+That run ended in `SIGNOFF FAIL` for `signoff/hanvex.toml` and `SIGNOFF PASS` for
+`signoff/core.toml` (DRC, LVS and one row on each drawn cell's extraction), with the unit tests
+at 135 passed, 0 failed and the block benches at 14 passed, 0 failed and 10 listed misses. Three
+rows gave no figure. At slow, the operating points of the psrr and noise analyses after the
+search did not converge on the extracted core (at typical and fast: 52.9 and 53.5 dB at 1 kHz,
+0.470 and 0.490 uV/rtHz). Sample 7 of the spread stopped with a time step too small at a strobe.
+The other 29 samples give 4.00 mV sigma after calibration (11.1 mV before), so the spread row is
+missed as well (`doc/notes/spread-after-calibration.rst`). The three rows are now in
+`signoff/pending`. No whole CI run was made after that change, so the verdict of the current
+commit is not known from a run. The stretch row at 100 kHz gives 18.0 and 18.7 dB at fast and
+typical, against 30.
+
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
-The curve is the typical tc run above (trim -1): the first-order slope is left over below the
-TlnT crossover near 40 C, and above it the TlnT current holds VREF flat. The plot is drawn by
+The curve is the typical tc run of that CI run (trim -1), 0.34 mV from end to end. The T·lnT
+current starts near 24 C and bends the hot half back down. The plot is drawn by
 `tools/plot_tc.py` (matplotlib, from PyPI) from `doc/data/tc_typical.dat`, which is that run's
 two sweep files merged and sorted.
-
-In the same run the unit tests gave 46 passed, 0 failed and the block benches 24 passed,
-0 failed. At typical the calibration found trim -1 and VREF settled at 1.0020 V; over 30
-mismatch samples VREF had 12.9 mV sigma before calibration and 5.9 mV after.
 
 ## Getting started
 
@@ -109,8 +115,10 @@ specification's latch-up and wide-metal spacing rules on them (`doc/layout_rules
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 row of the specification from the project's own benches. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. Today it ends in `SIGNOFF OPEN`, because the rows listed in
-`signoff/pending` are not met or not built yet.
+only `SIGNOFF PASS` is signed off. Hanvex is not signed off: the last CI run ended in
+`SIGNOFF FAIL` (see Results), and the rows listed in `signoff/pending` are not met or not built
+yet. `make test` took 117 minutes on 8 cores in that run, most of it the 30 spread samples and
+the slow-corner transients on the extracted core.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
 calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
