@@ -123,8 +123,9 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
      - Each amplifier drives a degenerated NMOS transconductor into a diode of PMOS units,
        which is the gate line; the hold capacitor sits on the PTAT transconductor's gate, to
        VSS.
-     - Runs now: ``psrr`` at three corners (on the schematic until the core's extraction is
-       simulated).
+     - Runs now: ``psrr`` at three corners with ota_trim and res_array extracted: 52.9 and
+       53.5 dB at typical and fast in CI on commit e4a4d92. At slow its operating point does
+       not converge on the extracted core yet (``signoff/pending``).
    * - R12
      - The CTAT amplifier's short load multiplied its mismatch (5.9 mV sigma of spread).
      - blocks vref_spread
