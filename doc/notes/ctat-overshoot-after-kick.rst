@@ -21,3 +21,13 @@ With the gate lines on diodes the CTAT amplifier no longer pulls a gate line, it
 degenerated transconductor, whose current is bounded by its source resistor. In the start-up
 bench's fast ramp at the slow corner VREF peaks at 1.015 V and settles at 1.0077 V, 43.7 us after
 the ramp (`signoff sim signoff/hanvex.toml startup --corner slow`).
+
+A powerup at slow (-40 C, 3.0 V) with ota_trim and res_array extracted, run from the deck that
+`signoff sim signoff/hanvex.toml powerup --corner slow` wrote at commit 08fac73 with the gate
+lines, VBA and VREF saved, shows what is left. The start-up kicks twice: VREF reaches 0.78 V at
+12 us, falls back while the kick releases, rises again to 1.05 V at 27 us, dips to 0.85 V and is
+settled by about 45 us. CAL at 60 us pulls VREF down to 0.89 V for a few microseconds, and the
+release at 110 us bumps it to 1.065 V, after which it settles at 1.0054 V by about 130 us, before
+CAL_DONE at 134 us. The T·lnT gate drifts from 0.6 V to 0.2 V over the run, which is expected at
+-40 C, well below the crossover, where that amplifier can only source and its line carries no
+current. No gate line rings or relaxes after 45 us.
