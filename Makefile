@@ -99,13 +99,13 @@ corners: build
 mc: build
 	tclsh tools/mc.tcl $(SEED) $(MC_SAMPLES) $(TC_SAMPLES)
 
-# tc and psrr on the drawn cells' extraction; npn_array stays on its schematic (signoff/pending)
+# tc and psrr on the drawn cells' extraction, with signoff's own row lines and exit status;
+# npn_array stays on its schematic (signoff/pending)
 pex: build layout
 	@mkdir -p build/pex; status=0; for bench in tc psrr; do for corner in typical slow fast; do \
 	  log=build/pex/$$bench-$$corner.log; \
 	  signoff sim signoff/hanvex.toml $$bench --corner $$corner --out build/pex/$$bench-$$corner >$$log 2>&1 || status=1; \
 	  grep -E '^row' $$log || status=1; \
-	  ! grep -E '^row .*(missed|not measured)' $$log | grep -qv '_stretch,' || status=1; \
 	done; done; exit $$status
 
 model cal datasheet:

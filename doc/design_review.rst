@@ -159,6 +159,7 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
      - A TlnT crossover far above 27 C spends the TC budget.
      - risks tc_typical_stretch and tc
      - Crossover near 22 C planned; QP's copies 1.08u wide and R3 of 140 segments put the
-       circuit's at 24.1 C at typical (23.0 and 26.0 C at fast and slow, ``make corners``).
+       circuit's at 24.1 C at typical, 23.0 C at fast and 26.0 C at slow (tc in CI on commit
+       e4a4d92).
      - Runs now: ``tc`` prints the crossover temperature (``crossover_c``); ``make corners``
        tabulates it.

@@ -214,8 +214,9 @@ res_array on its schematic. npn_array's own DRC, LVS and ``npn_dvbe`` row on its
 in ``signoff/core.toml``. Its extraction in the whole circuit is open in ``signoff/pending``.
 
 With ota_trim and res_array extracted, the slow powerup ran 27 minutes on a loaded machine
-against 18 minutes with every cell on its schematic, which is why ``signoff/hanvex.toml`` sets
-``patience = 2``. The slow startup bench on the same netlists gave 33.7 us for the 1 us ramp and
+against 18 minutes with every cell on its schematic (runs of 2026-12-25 on commit 8417c20), and
+34 minutes beside seven other runs in CI on commit e4a4d92, which is why ``signoff/hanvex.toml``
+sets ``patience = 3``. The slow startup bench on the same netlists gave 33.7 us for the 1 us ramp and
 0 us for the 1 ms ramp (run of 2026-12-25 on commit 08fac73).
 
 ota_trim

@@ -23,7 +23,7 @@ bench's fast ramp at the slow corner VREF peaks at 1.015 V and settles at 1.0077
 the ramp (`signoff sim signoff/hanvex.toml startup --corner slow`).
 
 A powerup at slow (-40 C, 3.0 V) with ota_trim and res_array extracted, run from the deck that
-`signoff sim signoff/hanvex.toml powerup --corner slow` wrote at commit 08fac73 with the gate
+`signoff sim signoff/hanvex.toml powerup --corner slow` wrote at commit 8417c20 with the gate
 lines, VBA and VREF saved, shows what is left. The start-up kicks twice: VREF reaches 0.78 V at
 12 us, falls back while the kick releases, rises again to 1.05 V at 27 us, dips to 0.85 V and is
 settled by about 45 us. CAL at 60 us pulls VREF down to 0.89 V for a few microseconds, and the

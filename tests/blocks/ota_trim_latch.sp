@@ -21,8 +21,9 @@ xgp vgp out sgp 0 sg13_hv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=
 xrgp sgp 0 0 rppd w=1u l=1000u m=1 b=0
 xdp vgp vgp vdd vdd sg13_hv_pmos w=8u l=20u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* the line's other 64 units in the core, lumped, for its gate load
-xline vss_line vgp vdd vdd sg13_hv_pmos w=64u l=20u ng=1 m=1 as=21.76p ad=21.76p ps=128.68u pd=128.68u
+* The core's PTAT line holds 78 unit widths with its diode; the diode, the six R1 units and the
+* two bias-line units are drawn here, and the other 62 are lumped for their gate load.
+xline vss_line vgp vdd vdd sg13_hv_pmos w=62u l=20u ng=1 m=1 as=21.08p ad=21.08p ps=124.68u pd=124.68u
 vline vss_line 0 0
 
 * node A near VBE

@@ -104,10 +104,13 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
 -40 C it printed VREF 1.0013 V, trim -1, CAL_DONE after 138.7 us and 5.017 uA in every bias
 output (run of 2026-12-25 on commit 08fac73).
 
-Longer runs are make targets whose results are recorded in `doc/`: `make corners` (VREF before
-and after calibration, the code and the box TC at each corner), `make mc SEED=7` (the spread by
-device group and the TC of mismatch samples, `doc/mc.rst`), `make review` (the design review's
-runs, `doc/review_runs.rst`) and `make pex` (tc and psrr on the drawn cells' extraction).
+Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
+mismatch samples) is recorded in `doc/mc.rst`, and `make review` (the design review's runs) in
+`doc/review_runs.rst`. `make corners` prints VREF before and after calibration, the code and the
+box TC at each corner, and its table is not recorded in `doc/` yet. `make pex` runs tc and psrr
+on the drawn cells' extraction. The target itself has not been run, and its six runs are the tc
+and psrr runs of the CI run under Results.
+
 `make layout` draws npn_array, res_array and ota_trim, and `make rules` measures the
 specification's latch-up and wide-metal spacing rules on them (`doc/layout_rules.rst`).
 
