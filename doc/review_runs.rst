@@ -13,7 +13,10 @@ the same in all three commits. ``JUDGE=1 make review`` judges the folders under
 ``build/review`` again without running anything. It gives, for the 42 cases of the final list: 16
 passed, 23 listed misses (circuit findings, named with their figures in
 ``tests/cases/review.tcl``), and 3 failed. The 3 failures are ota_trim cases at fast that fail
-only because of the bench's DC fault described below.
+only because of the bench's DC fault described below. The harness has since stopped a listed
+miss from excusing a run in which ngspice exits with an error, so judged again the two listed
+fast ±10 mV cases, whose DC analyses also failed, would count as failures as well. That new
+judgement was not run.
 
 Corners: typical is tt, 27 C, 3.3 V; slow is ss with the worst-case passives, -40 C, 3.0 V
 (VDDD 1.08 V); fast is ff with the best-case passives, 85 C, 3.6 V. The netlists are the

@@ -228,7 +228,8 @@ while {[llength $queue] || [llength $running]} {
     set running $still
 }
 
-# judge; a case's parameter borrow lists {case figure name} to compare with another case's figure
+# judge; a listed miss excuses a figure outside its check, never a crash, a missing run or a
+# missing figure; a case's parameter borrow lists {case figure name} to compare with another case's figure
 set passed 0
 set failed 0
 set missed 0
@@ -236,13 +237,18 @@ foreach item [lsort -index 0 $finished] {
     lassign $item name folder checks limit params seconds
     set values [figures $folder]
     set problems {}
+    set broken 0
     if {[file exists [file join $folder rc]]} {
         set channel [open [file join $folder rc]]
         set rc [string trim [read $channel]]
         close $channel
-        if {$rc ne "0"} {lappend problems "ngspice exit $rc"}
+        if {$rc ne "0"} {
+            lappend problems "ngspice exit $rc"
+            set broken 1
+        }
     } else {
         lappend problems "not run"
+        set broken 1
     }
     if {[dict exists $params borrow]} {
         foreach borrowed [dict get $params borrow] {
@@ -266,6 +272,7 @@ foreach item [lsort -index 0 $finished] {
         }
         if {[llength $missing]} {
             lappend problems "$label: no figure [join $missing {, }]"
+            set broken 1
             continue
         }
         set ok [dict with values {expr $expression}]
@@ -276,7 +283,7 @@ foreach item [lsort -index 0 $finished] {
     if {![llength $problems]} {
         incr passed
         puts "pass $name (${seconds} s): [join $shown {, }]"
-    } elseif {[dict exists $listed_misses $name]} {
+    } elseif {!$broken && [dict exists $listed_misses $name]} {
         incr missed
         puts "listed miss $name (${seconds} s, [dict get $listed_misses $name]): [join $problems {; }]; [join $shown {, }]"
     } else {
