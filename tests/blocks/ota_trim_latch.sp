@@ -62,9 +62,6 @@ else
   alter @n.xdut.xm2.nsg13_hv_pmos[delvto] = offset*1e-3
 end
 
-* A tighter charge tolerance keeps the latch's decisions from stopping the run with 'timestep
-* too small' on vdd, as it did at typical (-12 mV on M1) and at slow (-10 mV on M2).
-option chgtol=1e-16
 let t_stop = 160e-6
 set logic_node = vddd
 source benches/search.ng
