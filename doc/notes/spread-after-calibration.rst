@@ -65,24 +65,66 @@ so for samples that start low, but a sample that starts 5 to 12 mV high keeps th
      - 999.54 mV
 
 Code -1 is what a search gives when its first decision (bit 5, the sign) says "down" and every
-later bit says "up". The ota_trim block bench shows the cause (``doc/review_runs.rst``, R2): when
-the search starts, the amplifier bias line steps by 11 mV and takes about 5 us to recover, and
-the strobe of bit 5 comes while NX and NY still carry that step. A sign decision that is wrong
-costs the full error of the sample, where a late bit costs one step. The search also ends 0 to 2
-codes below the closed-loop ideal in the block bench (R4), which adds about one step of spread
-(2 to 4 mV at VREF per code in these samples).
+later bit says "up". A sign decision that is wrong costs the full error of the sample, where a
+late bit costs one step. The ota_trim block bench shows the same (``doc/review_runs.rst``, R2):
+with +0.6 mV on M2 at typical, NX-NY rises to +68 mV after the search starts and still reads
++53 mV at the strobe of bit 5, although the closed loop needs a code above 0. The search also ends
+0 to 2 codes below the closed-loop ideal in the block bench (R4), which adds about one step of
+spread (2 to 4 mV at VREF per code in these samples).
 
 The same shows in CI's run: samples 9 and 12 start at 1007.9 and 1009.1 mV and end at 1005.1
 and 1006.4 mV with code -1.
 
+Two trials on copies of that block deck (``ota_trim_m2_0p6``, typical, run with ngspice-45 on
+main at 1779cd7, the netlist edited in the copy only) rule out the first suspect and point at
+the second stage:
+
+.. list-table:: First decision with +0.6 mV on M2, typical (ideal code 1)
+   :header-rows: 1
+   :widths: 40 12 14 34
+
+   * - ota_trim netlist
+     - Code
+     - release_mv
+     - Bias line VBA at the search start
+   * - as drawn (M5S turns the second stage off while SEARCH is high)
+     - -1
+     - 0.55
+     - steps up by 10 mV, back within 10 us
+   * - as drawn, plus a 1u/8u NMOS diode switched onto o2 by SEARCH, which takes M6's current
+     - -1
+     - 0.55
+     - no step
+   * - M5S's gate on VDD, so the second stage stays on through the search
+     - 1
+     - 0.15
+     - no step
+
+So the bias line's step, which this note and R2 first blamed, does not decide the sign: without
+it the decision is just as wrong. With the second stage on, NX carries M5's gate and its Miller
+coupling to o2, and the decision comes out right. That netlist was then run on every ota_trim
+case of ``make blocks`` and on the slow cases of ``make review`` (M2 side), from a worktree of
+a7e7680 (the same benches, with the charge tolerance set in the block deck) whose
+``build/cells/ota_trim.spice`` had the same edit:
+
+* typical, 12 cases: 6 pass against 2 as drawn. The four ±0.6 mV cases and the two +3.1 mV
+  cases on M2 (-3.1 on M1) now reach the ideal code; ±12 mV and -3.1 mV on M2 still end one to
+  two codes low.
+* slow, 10 cases on M2: the code equals the ideal in 2 cases against 5 as drawn. +0.6 and +10 mV
+  improve (1 against 2 and 24 against 25), but +3.1, -0.6, -6 and -10 mV each end one code
+  further from the ideal than as drawn.
+
+Keeping the second stage on therefore trades one error for another and is not taken. The
+remaining suspects are the slow settling of NX and NY after the equalise pulse of the first bit,
+which follows the input switch and the half step being steered at the same edge, and the
+kickback of M5's gate. The first is the one that a longer first bit would cure.
+
 Sample 7 of that run stopped at 103 us, within a few nanoseconds of a strobe, as five runs of
 ``make mc`` did (``doc/mc.rst``). A copy of its deck with ``option chgtol=1e-16`` added ahead of
 the search, the charge tolerance that the ota_trim block bench uses, ran through and gave code 3
-and 1001.79 mV. The spread bench does not carry that option yet.
+and 1001.79 mV. ``benches/search.ng`` now sets it for every bench that runs the search.
 
-Not fixed yet. The two fixes to try are to hold the second stage's current in a dummy branch
-during the search, so that the bias line does not step when SEARCH rises, and to give bit 5 a
-longer settling time than the other bits. The second costs ready time, which is at 142.4 us of
-150 at slow. The groups that the search cannot see (the mirror's copies into R4, 2.11 mV, and the
-resistor ratios, 0.91 mV) stay above their budgets either way. The row stays open in
-``signoff/pending``.
+Not fixed yet. The fix left to try is a longer settling time for bit 5 than for the other
+bits, which costs ready time (142.4 us of 150 at slow in CI on e4a4d92). The groups that the
+search cannot see (the mirror's copies into R4, 2.11 mV, and the resistor ratios, 0.91 mV) stay
+above their budgets either way. The row stays open in ``signoff/pending``.
