@@ -22,7 +22,7 @@ NPLUS_CELLS := npn_array ota_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists cosim schematics typ unit blocks review test rules layout layout_plots corners mc pex model cal datasheet clean
+.PHONY: build netlists cosim schematics typ unit blocks review crossings test rules layout layout_plots corners mc pex model cal datasheet clean
 
 build: netlists cosim
 
@@ -77,6 +77,11 @@ blocks: build
 # CASES picks cases by glob patterns, JOBS sets the runs at once (2 unless given)
 review: build
 	JOBS=$${JOBS:-2} tclsh tests/blocks/run.tcl -cases tests/cases/review.tcl $(CASES)
+
+# each block's shortest bench at the crossings of the ranges (doc/crossings.rst), outside CI;
+# CASES and JOBS as for review
+crossings: build
+	JOBS=$${JOBS:-2} tclsh tests/blocks/run.tcl -cases tests/cases/crossings.tcl $(CASES)
 
 test: build layout unit blocks rules
 	@status=0; for config in $(CONFIGS); do \

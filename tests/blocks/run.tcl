@@ -45,12 +45,18 @@ if {[llength $argv]} {
     }
 }
 
+# the three corners, then the crossings of the ranges
 proc corner_lines {corner} {
     global models
     switch $corner {
         typical {set mos tt; set passive typ; set temp 27; set vdd 3.3; set vddd 1.2}
         slow {set mos ss; set passive wcs; set temp -40; set vdd 3.0; set vddd 1.08}
         fast {set mos ff; set passive bcs; set temp 85; set vdd 3.6; set vddd 1.32}
+        slow_cold_high {set mos ss; set passive wcs; set temp -40; set vdd 3.6; set vddd 1.32}
+        fast_hot_low {set mos ff; set passive bcs; set temp 85; set vdd 3.0; set vddd 1.08}
+        typical_cold {set mos tt; set passive typ; set temp -40; set vdd 3.3; set vddd 1.2}
+        ss_bcs {set mos ss; set passive bcs; set temp 27; set vdd 3.3; set vddd 1.2}
+        ff_wcs {set mos ff; set passive wcs; set temp 27; set vdd 3.3; set vddd 1.2}
         default {error "unknown corner $corner"}
     }
     set lines {}
