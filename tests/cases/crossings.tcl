@@ -52,9 +52,9 @@ foreach crossing $crossings {
 # ota, mirror and startup have no bench of their own short enough to run here. They are
 # simulated only inside the whole core (benches/startup.sp, powerup.sp, tc.sp and the loop bench).
 
-# Cases that miss stay in, named here with the reason (doc/crossings.rst). At ff_wcs the search
-# ends one code below the closed-loop ideal. The PTAT current held through the search is not the
-# cause here, since the same code came out of a trial with it held at its final value.
+# Cases that miss stay in, named here with the reason (doc/crossings.rst). At ff_wcs the closed-loop
+# null falls at code 6.59 and the search rounds about a fifth of a code low. A trial with the PTAT
+# current held at its final value still ended at 6, so the held current gives only half of that.
 set listed_misses [dict create \
-    ota_trim_ff_wcs_m2_3p1 "search ends one code below the closed-loop ideal (R4), not from the held PTAT current: code 6 against 7, 0.28 mV from CAL_DONE and from DC" \
+    ota_trim_ff_wcs_m2_3p1 "search ends one code below the closed-loop ideal (R4), and only half of the shortfall comes from the held PTAT current: code 6 against 7, 0.28 mV from CAL_DONE and from DC" \
 ]

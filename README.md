@@ -106,7 +106,8 @@ output (run of 2026-12-25 on commit 08fac73).
 
 Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
 mismatch samples) is recorded in `doc/mc.rst`, and `make review` (the design review's runs) in
-`doc/review_runs.rst`. `make corners` prints VREF before and after calibration, the code and the
+`doc/review_runs.rst`. `make crossings` runs each block's shortest bench at the five crossings of
+the ranges (`doc/crossings.rst`). `make corners` prints VREF before and after calibration, the code and the
 box TC at each corner, and its table is not recorded in `doc/` yet. `make pex` runs tc and psrr
 on the drawn cells' extraction. The target itself has not been run, and its six runs are the tc
 and psrr runs of the CI run under Results.
