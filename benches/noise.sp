@@ -10,7 +10,6 @@ save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s)
 let t_stop = 140e-6
 set logic_node = vddd
 source benches/search.ng
-source benches/corner_op.ng
 alter @vsup[acmag] = 1
 noise v(vref) vsup lin 1 10k 10k
 setplot noise1

@@ -1,6 +1,7 @@
 * Calibration drive for the benches that run the trim search in their own deck.
-* The timing is the logic's: search from 64 us, six bits of 8 us (equalise, settle, strobe),
-* search released at 112 us, cal at 114 us, code held from then on. search.ng must agree.
+* The timing is the logic's: cal and search from 60 us, four cycles ahead of the first bit, six
+* bits of 8 us from 64 us (equalise, settle, strobe), search released at 112 us, cal at 114 us,
+* code held from then on. search.ng must agree.
 
 * supplies through their source resistance, 10 us ramp
 .param ramp=10u
@@ -12,8 +13,8 @@ vload vload_s 0 pwl(0 0 {ramp} {vdd})
 rload vload_s vload 20
 
 * sequence, 20 ns edges through 1 kohm
-vcal cal_s 0 pwl(0 0 64u 0 64.02u {vddd} 114u {vddd} 114.02u 0)
-vsearch search_s 0 pwl(0 0 64u 0 64.02u {vddd} 112u {vddd} 112.02u 0)
+vcal cal_s 0 pwl(0 0 60u 0 60.02u {vddd} 114u {vddd} 114.02u 0)
+vsearch search_s 0 pwl(0 0 60u 0 60.02u {vddd} 112u {vddd} 112.02u 0)
 veq eq_s 0 pwl(0 0 64u 0 64.02u {vddd} 65u {vddd} 65.02u 0 72u 0 72.02u {vddd} 73u {vddd} 73.02u 0
 + 80u 0 80.02u {vddd} 81u {vddd} 81.02u 0 88u 0 88.02u {vddd} 89u {vddd} 89.02u 0
 + 96u 0 96.02u {vddd} 97u {vddd} 97.02u 0 104u 0 104.02u {vddd} 105u {vddd} 105.02u 0)

@@ -9,7 +9,7 @@ save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s)
 let t_stop = 140e-6
 set logic_node = vddd
 source benches/search.ng
-meas tran raw_v find v(vref) at=63u
+meas tran raw_v find v(vref) at=59u
 meas tran cal_v find v(vref) at=139u
 let raw_mv = 1000*raw_v
 let vref_mv = 1000*cal_v

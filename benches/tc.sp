@@ -15,7 +15,7 @@ save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s) v(xdut.xcore.e) v(xdut.xcore.k) v
 let t_stop = 140e-6
 set logic_node = vddd
 source benches/search.ng
-meas tran vref_raw_v find v(vref) at=63u
+meas tran vref_raw_v find v(vref) at=59u
 meas tran vref_cal_v find v(vref) at=139u
 
 * two sweeps outward from room temperature, each from the held state and the nodeset

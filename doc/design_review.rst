@@ -32,12 +32,17 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        the search history into out1.
      - blocks vref_spread
      - During the search the Miller capacitor is detached and the second stage is off; each bit
-       equalises in its first cycle, settles for six and strobes in the eighth.
+       equalises in its first cycle, settles for six and strobes in the eighth. CAL and SEARCH
+       rise four cycles ahead of the first equalise, 12 cycles after RST_N and bg_ok rather
+       than the plan's 16, because the first stage settles slowly from their edges and the
+       sign bit strobed too soon came out wrong.
      - Runs now: ``tests/blocks/ota_trim_latch.sp`` at typical with ±0.6, ±3.1 and ±12 mV
        planted on either input device; ``powerup`` with the real logic. ``make review`` runs
        the block bench at slow and fast with ±6 and ±10 mV and ``powerup`` at slow with ±3 mV
-       (``doc/review_runs.rst``). At +0.6 mV the first decision can still be wrong, which is
-       open in ``signoff/pending``.
+       (``doc/review_runs.rst``). With CAL and SEARCH on the first equalise, +0.6 mV on M2
+       gave code -1 against 1 at typical and -1 against 2 at slow. With the four-cycle lead
+       both give the ideal code, and the other ota_trim cases at typical and slow (M2 side)
+       keep their codes (``doc/notes/spread-after-calibration.rst``).
    * - R3
      - A two's-complement search decides the sign bit the same way on every die.
      - blocks vref_spread

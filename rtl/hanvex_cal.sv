@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
 // This is the power-up calibration of the PTAT-loop trim DAC. Once rst_n and
-// bg_ok are high and pd is low, we wait 16 cycles and then run a six-bit
-// successive-approximation search on an offset-binary register, MSB first,
-// eight cycles a bit (equalise, six to settle, strobe). The loop is then
-// restored and settles for 24 cycles before cal_done rises, and a recal edge
-// seen after that starts over.
+// bg_ok are high and pd is low, we wait 12 cycles, switch the amplifier into
+// calibration, and 4 cycles later run a six-bit successive-approximation
+// search on an offset-binary register, MSB first, eight cycles a bit
+// (equalise, six to settle, strobe). The loop is then restored and settles
+// for 24 cycles before cal_done rises, and a recal edge seen after that
+// starts over.
 
 module hanvex_cal (
   input  logic       clk,
@@ -89,16 +90,22 @@ module hanvex_cal (
         recal_pending <= 1'b1;
 
       case (state)
-        SETTLE:
-          if (count == 5'd15) begin
-            state  <= SEARCH;
-            count  <= '0;
+        SETTLE: begin
+          // The calibration switches close 4 cycles ahead of the first
+          // equalise. The first stage takes some microseconds to settle from
+          // their edges, and a sign bit strobed before that can be wrong.
+          if (count == 5'd11) begin
             code   <= ZERO_TRIM;
             trial  <= ZERO_TRIM;
             cal    <= 1'b1;
             search <= 1'b1;
-            eq     <= 1'b1;
           end
+          if (count == 5'd15) begin
+            state <= SEARCH;
+            count <= '0;
+            eq    <= 1'b1;
+          end
+        end
 
         SEARCH: begin
           eq     <= 1'b0;

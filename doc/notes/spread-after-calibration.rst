@@ -114,17 +114,47 @@ a7e7680 (the same benches, with the charge tolerance set in the block deck) whos
   improve (1 against 2 and 24 against 25), but +3.1, -0.6, -6 and -10 mV each end one code
   further from the ideal than as drawn.
 
-Keeping the second stage on therefore trades one error for another and is not taken. The
-remaining suspects are the slow settling of NX and NY after the equalise pulse of the first bit,
-which follows the input switch and the half step being steered at the same edge, and the
-kickback of M5's gate. The first is the one that a longer first bit would cure.
+Keeping the second stage on therefore trades one error for another and is not taken. What is
+left is the settling of the first stage from the edges of CAL and SEARCH themselves: the input
+switch moves inn from node B to node C, the half step is steered onto NY and the output is
+held, all at the first equalise. A third trial, with CAL and SEARCH raised 8 us and then 4 us
+before the first equalise in a copy of ``benches/search_drive.spice``, gave the ideal code at
++0.6 mV with either lead.
+
+Fix
+---
+
+The logic now raises CAL and SEARCH, and sets the trial code to zero trim, four cycles ahead of
+the first equalise (12 cycles after RST_N and bg_ok), and the search's bits keep their timing,
+so the ready time does not change. The benches that drive the search from their own deck
+follow at 60 us. With the lead, in ``make blocks`` and in the slow ota_trim cases of
+``make review`` on main after 106dcc4:
+
+.. list-table:: ota_trim cases with the four-cycle lead
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cases
+     - As drawn, CAL on the first equalise
+     - With the lead
+   * - typical, 12 cases
+     - 2 passed, 10 listed misses
+     - 4 passed, 8 listed misses
+   * - slow, +0.6 mV on M2 and -0.6 mV on M1
+     - code -1 against 2 (listed misses)
+     - code 2, 0.14 mV from CAL_DONE, both passed
+   * - slow, the other 9 cases on M2
+     - 5 at the ideal code, 4 (±10 and ±12 mV) one to two codes low
+     - the same codes
+
+The cases left are the R4 shortfall (``trim_search_short`` in ``signoff/pending``), which the
+lead does not change.
 
 Sample 7 of that run stopped at 103 us, within a few nanoseconds of a strobe, as five runs of
 ``make mc`` did (``doc/mc.rst``). A copy of its deck with ``option chgtol=1e-16`` added ahead of
 the search, the charge tolerance that the ota_trim block bench uses, ran through and gave code 3
 and 1001.79 mV. ``benches/search.ng`` now sets it for every bench that runs the search.
 
-Not fixed yet. The fix left to try is a longer settling time for bit 5 than for the other
-bits, which costs ready time (142.4 us of 150 at slow in CI on e4a4d92). The groups that the
-search cannot see (the mirror's copies into R4, 2.11 mV, and the resistor ratios, 0.91 mV) stay
-above their budgets either way. The row stays open in ``signoff/pending``.
+The groups that the search cannot see (the mirror's copies into R4, 2.11 mV, and the resistor
+ratios, 0.91 mV) stay above their budgets, and the spread over 30 samples with the lead has not
+been run outside CI. The row stays open in ``signoff/pending`` until a run meets it.

@@ -44,14 +44,9 @@ foreach corner {typical slow fast} {
 # ota_trim (doc/review_runs.rst, R2 and R4): the search ends below the code that nulls the
 # closed loop. Offsets on M1 mirror those on M2 of the other sign. With a few millivolts and
 # more, the trim step during the search runs on the PTAT current held with the untrimmed offset
-# (held_ratio 0.76 to 1.22 at 12 mV), not on the current after release. At 0.6 mV the first
-# decision (bit 5, trial code 0) is wrong: NX-NY peaks at +68 mV after the search starts and
-# still reads +53 mV at the strobe, although the closed loop needs a higher code. The bias line's
-# 10 mV step at the search start is not the cause (doc/notes/spread-after-calibration.rst).
+# (held_ratio 0.76 to 1.22 at 12 mV), not on the current after release.
 set search_low "search ends below the closed-loop ideal code, residual over 0.25 mV (R2/R4)"
 set listed_misses [dict create \
-    ota_trim_m2_0p6 "bit 5 decided wrong while NX-NY still settles from the search start: code -1 against 1" \
-    ota_trim_m1_minus0p6 "as ota_trim_m2_0p6 (the same offset on the other device): code -1 against 1" \
     ota_trim_m2_minus0p6 "$search_low: code -3 against -2" \
     ota_trim_m1_0p6 "$search_low: code -3 against -2" \
     ota_trim_m2_minus3p1 "$search_low, held PTAT current 0.92 of its final value: code -9 against -7" \

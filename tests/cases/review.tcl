@@ -97,7 +97,4 @@ foreach {case figures} {
 } {
     dict set listed_misses ota_trim_$case "$r4, $figures"
 }
-foreach case {ota_trim_slow_m2_0p6 ota_trim_slow_m1_minus0p6} {
-    dict set listed_misses $case "first decision (bit 5, trial code 0) wrong while NX-NY still settles from the start of the search (R2): code -1 against 2, 0.46 mV"
-}
 dict set listed_misses powerup_slow_dip "the dip turns bit 3's decision (code -9 against -1), bg_ok stays high so the search is not restarted, and VREF ends at 1.029 V against 1.005 V with CAL_DONE high (R7)"

@@ -4,6 +4,7 @@
 module hanvex_cal_tb;
 
   localparam int SETTLE_CYCLES  = 16;
+  localparam int LEAD_CYCLES    = 4;
   localparam int BIT_CYCLES     = 8;
   localparam int SEARCH_END     = SETTLE_CYCLES + 6 * BIT_CYCLES;
   localparam int RELEASE_START  = SEARCH_END + 2;
@@ -108,6 +109,10 @@ module hanvex_cal_tb;
 
       if (cycle < 0) begin
         want_done = done_before;
+      end else if (cycle >= SETTLE_CYCLES - LEAD_CYCLES && cycle < SETTLE_CYCLES) begin
+        want_cal    = 1'b1;
+        want_search = 1'b1;
+        want_trim   = 6'sd0;
       end else if (cycle >= SETTLE_CYCLES && cycle < SEARCH_END) begin
         position    = (cycle - SETTLE_CYCLES) % BIT_CYCLES;
         bit_number  = (cycle - SETTLE_CYCLES) / BIT_CYCLES;
