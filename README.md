@@ -107,7 +107,7 @@ output (run of 2026-12-25 on commit 08fac73).
 Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
 mismatch samples) is recorded in `doc/mc.rst`, and `make review` (the design review's runs) in
 `doc/review_runs.rst`. `make corners` prints VREF before and after calibration, the code and the
-box TC at each corner, and its table is not recorded in `doc/` yet. `make pex` runs tc and psrr
+box TC at each corner, and its table is recorded in `doc/corners.rst`. `make pex` runs tc and psrr
 on the drawn cells' extraction. The target itself has not been run, and its six runs are the tc
 and psrr runs of the CI run under Results.
 
