@@ -46,8 +46,8 @@ As in every tc run of signoff, ota_trim and res_array are simulated from their e
 Results
 -------
 
-``make corners`` was run on 2026-12-25, from 18:51 to 19:17 UTC, on commit 1779cd7 of branch
-``mctc`` (the same tree as main at that commit), in ngspice-45.
+``make corners`` was run on 2026-12-25, from 18:51 to 19:17 UTC, on commit 1779cd7 of main,
+in ngspice-45.
 
 .. list-table:: tc bench at the three corners, code held from the search
    :header-rows: 1
@@ -84,11 +84,11 @@ TC comes from ``tools/boxtc.tcl`` over both sweeps, and the last column from
 ``tools/crossover.tcl``, which gives the lowest temperature at which the current through R3
 exceeds 1 nA.
 
-Every corner is within the tc row's 30 ppm/C, and typical meets the 8 ppm/C stretch goal, which
-is stated at typical alone. The box spans 0.33 mV at typical (1.00102 to 1.00136 V), 2.11 mV at
-slow (1.00537 to 1.00748 V) and 1.57 mV at fast (0.99715 to 0.99871 V). The T·lnT current starts
-between 23 and 26 C at all three corners, and the search lands on the nominal code -1 every time.
-The fast and slow TC are about five and six times the typical one, although the T·lnT crossover hardly
+Every corner is within the tc row's 30 ppm/C, and typical meets the 8 ppm/C stretch goal, which is
+stated at typical alone. The box spans 0.33 mV at typical (1.00102 to 1.00136 V), 2.11 mV at slow
+(1.00537 to 1.00748 V) and 1.57 mV at fast (0.99715 to 0.99871 V). The T·lnT current starts between
+23 and 26 C at all three corners, and the search lands on the nominal code -1 every time. The fast
+and slow TC are about five and six times the typical one, although the T·lnT crossover hardly
 moves. The typical and slow figures are those of the tc rows in the CI run on commit e4a4d92
 (2.6749 and 16.769 ppm/C in the README), whose table gives no figure for fast.
 

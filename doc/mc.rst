@@ -72,18 +72,24 @@ Box TC over mismatch samples
 
 signoff draws mismatch only for rows that have samples, and the tc rows have none. So
 ``tools/mc.tcl`` writes its own decks from ``benches/tc.sp``, with the kit's mismatch libraries at
-typical, 3.3 V, and the seeds 7001 to 7005, and one more deck on the nominal libraries to compare
-against. Each deck runs the same trim search as the spread bench and then sweeps -40 to 85 C with
-its own code held. ``tools/boxtc.tcl`` gives the box TC and ``tools/crossover.tcl`` the temperature
-at which the T·lnT current starts. The ngspice settings are those of signoff's own runs, with one
-thread.
+typical, 3.3 V, and one more deck on the nominal libraries to compare against. Sample N has the
+seed 1000 times SEED plus N, so ``SEED=7`` gives 7001 to 7005 for the default five samples, and
+a larger ``TC_SAMPLES`` adds seeds after these without changing them. Each deck runs the same
+trim search as the spread bench (``benches/search.ng``) and then sweeps -40 to 85 C with its own
+code held. ``tools/boxtc.tcl`` gives the box TC and ``tools/crossover.tcl`` the temperature at
+which the T·lnT current starts. The ngspice settings are those of signoff's own runs, with one
+thread. Every cell is simulated from its schematic (``build/cells``), whereas the tc rows take
+ota_trim and res_array from their extraction.
 
 Results
 -------
 
-The figures below are from ``make mc SEED=7``, started on 2026-12-25 at 12:24 UTC on commit
-8417c20 of main, with ``tools/mc.tcl`` and its Makefile target as in commit 28d0381 of branch mc.
-All runs are at the typical corner, 3.3 V and 27 C, in ngspice-45.
+The spread by device group is from ``make mc SEED=7``, started on 2026-12-25 at 12:24 UTC on
+commit 8417c20 of main, with ``tools/mc.tcl`` and its Makefile target as in commit 28d0381 of
+branch mc. That run came before commit 1779cd7 put ``option chgtol=1e-16`` into
+``benches/search.ng``, so its search ran with ngspice's default charge tolerance. The box TC over
+mismatch samples is from a later run with the charge tolerance (see below). All runs are at the
+typical corner, 3.3 V and 27 C, in ngspice-45.
 
 .. list-table:: VREF sigma by device group, 12 samples a group, seed 7
    :header-rows: 1
@@ -163,17 +169,27 @@ are the one group within budget, at 0.37 mV.
 With every cell's mismatch on, VREF has 6.63 mV sigma after calibration over 11 samples, twice
 the specification's 3.33 mV and 3.30 mV over it. The five groups added in squares give 4.37 mV,
 so about 5 mV (in squares) comes from the cells outside every group or from terms that only
-appear together. The four TC samples that finished their search, also with every cell's mismatch
-on, give 6.95 mV sigma, a rough figure that agrees. The ``make mc`` target exits with an error,
-because runs failed.
+appear together. The four TC samples of the same run that finished their search, also with every
+cell's mismatch on, gave 6.95 mV sigma, a rough figure that agrees. The ``make mc`` target exited
+with an error, because runs failed.
 
-.. list-table:: Box TC from -40 to 85 C, typical, each sample with its own trim code
+The box TC over mismatch samples is from ``make mc SEED=7 MC_SAMPLES=0 TC_SAMPLES=6``, started on
+2026-12-25 at 19:28 UTC on commit 89183e2 of branch mctc, whose benches, cells and tools are those
+of commit 1779cd7 of main. ``MC_SAMPLES=0`` skips the spread runs, so only the seven tc decks ran,
+three at a time, in 16 minutes. Sample 3 failed again, so the run asked for a sixth sample (seed
+7006) to reach five samples with their own codes. A run with ``TC_SAMPLES=5`` just before it
+(19:17 UTC, commit 1779cd7) wrote the same sweep data for the nominal deck and samples 1 to 5,
+byte for byte, and samples 1 to 5 give the same figures as in the earlier run without the charge
+tolerance.
+
+.. list-table:: Box TC from -40 to 85 C, typical, own trim codes, with the charge tolerance
    :header-rows: 1
-   :widths: 12 10 10 14 12 14 28
+   :widths: 10 8 8 14 14 12 12 22
 
    * - Sample
      - Seed
      - Code
+     - VREF before calibration
      - VREF after calibration
      - Box TC
      - T·lnT current from
@@ -181,6 +197,7 @@ because runs failed.
    * - nominal
      - none
      - -1
+     - 1001.54 mV
      - 999.47 mV
      - 2.63 ppm/C
      - 24 C
@@ -188,6 +205,7 @@ because runs failed.
    * - 1
      - 7001
      - -3
+     - 996.32 mV
      - 1002.59 mV
      - 7.63 ppm/C
      - 24 C
@@ -195,20 +213,23 @@ because runs failed.
    * - 2
      - 7002
      - -1
+     - 1013.09 mV
      - 1011.27 mV
      - 40.45 ppm/C
      - 14 C
-     -
+     - over the tc row's 30 ppm/C
    * - 3
      - 7003
      - none
+     - 993.19 mV
      - none
      - none
      - none
-     - failed: the search stopped at 103 us (time step too small on QA1)
+     - failed: the search stopped at 103.008 us (time step too small on QA1)
    * - 4
      - 7004
      - -5
+     - 982.99 mV
      - 995.30 mV
      - 13.64 ppm/C
      - 39 C
@@ -216,36 +237,66 @@ because runs failed.
    * - 5
      - 7005
      - 6
+     - 1031.80 mV
      - 1007.85 mV
      - 11.95 ppm/C
      - 40 C
      -
+   * - 6
+     - 7006
+     - -5
+     - 988.83 mV
+     - 1002.33 mV
+     - 11.22 ppm/C
+     - 31 C
+     -
 
-The four mismatch samples that finished their search give 7.6 to 40.5 ppm/C, against 2.6 ppm/C on
+The five mismatch samples that finished their search give 7.6 to 40.5 ppm/C, against 2.6 ppm/C on
 the nominal models. Sample 2 is over the tc row's 30 ppm/C at typical, and only sample 1 meets the
-8 ppm/C stretch goal. The T·lnT current starts anywhere from 14 to 40 C. Design review S1 and R9
-name the two ways mismatch reaches the TC: ota_trim's MOS offset, which the trim cancels only at
-27 C, and the T·lnT loop's offset, which moves the crossover. This run does not separate them. The
-tc rows are judged on the nominal models, so these figures gate nothing, but the TC is not held
-over mismatch today. VREF in this table is read at 139 us in the search transient, before the
-sweeps.
+8 ppm/C stretch goal. The T·lnT current starts anywhere from 14 to 40 C, where the nominal deck and
+the three corners put it between 23 and 26 C (``doc/corners.rst``). Design review S1 and R9 name
+the two ways mismatch reaches the TC: ota_trim's MOS offset, which the trim cancels only at 27 C,
+and the T·lnT loop's offset, which moves the crossover. These runs do not separate them, but the
+crossovers point at the second. Sample 2's correction starts ten degrees early and those of samples
+4, 5 and 6 start 7 to 16 degrees late, so the T·lnT loop's offset is the likely cause of their TC.
+Sample 2 also keeps the nominal code -1 although it starts 11.5 mV above the nominal deck, like the
+spread samples in ``signoff/pending`` whose first decision is spoilt by the bias line's step at the
+search start. That would leave ota_trim's offset untrimmed and add the drift that S1 describes.
+Sample 5's code of 6, far from the others, goes with the largest VREF before calibration of the six
+(1031.80 mV).
+
+After calibration the five samples have 6.08 mV sigma (19.85 mV before), close to the 6.63 mV of
+group "all". The tc rows are judged on the nominal models, with ota_trim and res_array extracted,
+so these figures gate nothing, but the TC is not held over mismatch today. VREF before calibration
+is read at 63 us, just before the search starts, and VREF after calibration at 139 us, both in the
+search transient at 27 C and before the sweeps. The target exited with an error, because sample 3
+failed.
 
 Failed runs
 -----------
 
-Three runs stopped with a time step too small (1.25e-20 s) on QA1 (``xdut.xcore.xnpn.xqa1``),
-each within 10 ns of a rising edge of the search's control lines: npn samples 70004 (64.0 us, the
-start of the search) and 70007 (79.0 us, a strobe), and TC sample 3 (103.0 us, a strobe).
-Resistors sample 70007 stopped the same way at 103.0 us, and sample 70005 of "all" at 111.0 us
-(a strobe). These runs print a trim code from a search that never finished, so they count as failed
-and stay out of every sigma. TC sample 3 still ran its sweeps from the state the search left, and
-gave 29.4 ppm/C, which is not a figure of a calibrated die. It is the same symptom as the one in
-``doc/notes/alter-at-stop.rst``, now at the control edges rather than the trim steps. It is also
-marginal: in a two-sample trial before the full run, npn sample 70002 stopped this way at 95.1 us,
-but it ran through in the full run, where the only change was mismatch switched off on the level
-shifters' low-voltage MOS and on the MIM capacitors, far from QA. Its draw was the same in both,
-with 1016.01 mV before calibration. The spread row of ``signoff run`` would count such runs as
-missing samples.
+In the run without the charge tolerance, three runs stopped with a time step too small (1.25e-20 s)
+on QA1 (``xdut.xcore.xnpn.xqa1``), each within 10 ns of a rising edge of the search's control
+lines: npn samples 70004 (64.0 us, the start of the search) and 70007 (79.0 us, a strobe), and TC
+sample 3 (103.0 us, a strobe). Resistors sample 70007 stopped the same way at 103.0 us, and sample
+70005 of "all" at 111.0 us (a strobe). These runs print a trim code from a search that never
+finished, so they count as failed and stay out of every sigma. TC sample 3 still ran its sweeps
+from the state the search left, and gave 29.4 ppm/C, which is not a figure of a calibrated die. It
+is the same symptom as the one in ``doc/notes/alter-at-stop.rst``, now at the control edges rather
+than the trim steps. It is also marginal: in a two-sample trial before the full run, npn sample
+70002 stopped this way at 95.1 us, but it ran through in the full run, where the only change was
+mismatch switched off on the level shifters' low-voltage MOS and on the MIM capacitors, far from
+QA. Its draw was the same in both, with 1016.01 mV before calibration. The spread row of
+``signoff run`` would count such runs as missing samples.
+
+With ``option chgtol=1e-16`` in the search, TC sample 3 stopped exactly as before: time step too
+small (1.25e-20 s) on QA1 at 103.008 us, in both runs above (19:17 and 19:28 UTC). ngspice still
+exited with 0, and the deck went on to its sweeps from the state the search left, which again gave
+29.4 ppm/C with the T·lnT current from 24 C. The table lists the sample as failed and keeps it. The
+option was in force, because an ``option`` line in ``.control`` takes effect at the next analysis
+(a deck of one source and one resistor printed chgtol 1e-16 after its ``tran``), and
+``benches/search.ng`` sets it before its transient. So the tighter charge tolerance, which carried
+CI's spread sample 7 through, does not carry this draw through.
 
 The signoff run of the resistors group ended at 14:15 UTC without printing anything, while samples
 70010 to 70012 were still running, and their logs stop in the middle of the search. It was stopped
@@ -256,6 +307,7 @@ Running it again
 ----------------
 
 ``make mc SEED=7`` runs 12 samples a group and 5 TC samples. ``MC_SAMPLES`` and ``TC_SAMPLES`` set
-other counts, and ``tclsh tools/mc.tcl SEED SAMPLES TC_SAMPLES GROUP...`` runs some groups only.
+other counts, ``MC_SAMPLES=0`` runs the TC samples alone (the group netlists are still written),
+and ``tclsh tools/mc.tcl SEED SAMPLES TC_SAMPLES GROUP...`` runs some groups only.
 The runs, netlists and logs stay in ``build/mc``. The target never has more than three ngspice
 runs going at once, and takes a little over two hours on three free cores.
