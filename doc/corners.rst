@@ -47,7 +47,8 @@ Results
 -------
 
 ``make corners`` was run on 2026-12-25, from 18:51 to 19:17 UTC, on commit 1779cd7 of main,
-in ngspice-45.
+in ngspice-45, before commit 570bb14 raised CAL and SEARCH four cycles ahead of the first
+equalise. It has not been run again since.
 
 .. list-table:: tc bench at the three corners, code held from the search
    :header-rows: 1

@@ -111,7 +111,9 @@ Results
 Run with ``JOBS=3 make crossings`` on 25 Dec 2026 at commit e39c0fb, 40 cases in 144 s: 39
 passed, 0 failed and 1 listed miss. Two earlier runs of the same cases, before the miss was
 listed and at 5f039c8, gave the same figures. ``make blocks`` at e39c0fb, with the crossings in
-the harness, still gives 14 passed, 0 failed and 10 listed misses.
+the harness, still gives 14 passed, 0 failed and 10 listed misses. These runs predate commit
+570bb14, which raises CAL and SEARCH four cycles ahead of the first equalise, and the ota_trim
+crossings have not been run again since.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1

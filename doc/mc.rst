@@ -175,7 +175,8 @@ with an error, because runs failed.
 
 The box TC over mismatch samples is from ``make mc SEED=7 MC_SAMPLES=0 TC_SAMPLES=6``, started on
 2026-12-25 at 19:28 UTC on commit 89183e2 of branch mctc, whose benches, cells and tools are those
-of commit 1779cd7 of main. ``MC_SAMPLES=0`` skips the spread runs, so only the seven tc decks ran,
+of commit 1779cd7 of main, before commit 570bb14 raised CAL and SEARCH four cycles ahead of
+the first equalise. ``MC_SAMPLES=0`` skips the spread runs, so only the seven tc decks ran,
 three at a time, in 16 minutes. Sample 3 failed again, so the run asked for a sixth sample (seed
 7006) to reach five samples with their own codes. A run with ``TC_SAMPLES=5`` just before it
 (19:17 UTC, commit 1779cd7) wrote the same sweep data for the nominal deck and samples 1 to 5,
