@@ -101,8 +101,8 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
     make test             # build from source, unit and block tests, then signoff run on signoff/*.toml
 
 `make typ TEMP=-40` prints VREF, the six bias currents and the trim code. At typical process and
--40 C it printed VREF 1.0013 V, trim -1, CAL_DONE after 138.7 us and 5.017 uA in every bias
-output (run of 2026-12-25 on commit 08fac73).
+-40 C it printed VREF 1.0032 V, trim 0, CAL_DONE after 136.8 us and 5.027 uA in every bias
+output (run of 2026-12-25 on commit 5457408, 19 minutes).
 
 Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
 mismatch samples) is recorded in `doc/mc.rst`, and `make review` (the design review's runs) in
