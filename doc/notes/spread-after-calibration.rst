@@ -107,8 +107,8 @@ case of ``make blocks`` and on the slow cases of ``make review`` (M2 side), from
 a7e7680 (the same benches, with the charge tolerance set in the block deck) whose
 ``build/cells/ota_trim.spice`` had the same edit:
 
-* typical, 12 cases: 6 pass against 2 as drawn. The four ±0.6 mV cases and the two +3.1 mV
-  cases on M2 (-3.1 on M1) now reach the ideal code; ±12 mV and -3.1 mV on M2 still end one to
+* typical, 12 cases: 6 pass against 2 as drawn. The four ±0.6 mV cases now reach the ideal
+  code, +3.1 mV on M2 (-3.1 on M1) still does, and ±12 mV and -3.1 mV on M2 still end one to
   two codes low.
 * slow, 10 cases on M2: the code equals the ideal in 2 cases against 5 as drawn. +0.6 and +10 mV
   improve (1 against 2 and 24 against 25), but +3.1, -0.6, -6 and -10 mV each end one code
@@ -128,7 +128,7 @@ The logic now raises CAL and SEARCH, and sets the trial code to zero trim, four 
 the first equalise (12 cycles after RST_N and bg_ok), and the search's bits keep their timing,
 so the ready time does not change. The benches that drive the search from their own deck
 follow at 60 us. With the lead, in ``make blocks`` and in the slow ota_trim cases of
-``make review`` on main after 106dcc4:
+``make review``, run on the files of commit 570bb14:
 
 .. list-table:: ota_trim cases with the four-cycle lead
    :header-rows: 1
@@ -150,7 +150,7 @@ follow at 60 us. With the lead, in ``make blocks`` and in the slow ota_trim case
 The cases left are the R4 shortfall (``trim_search_short`` in ``signoff/pending``), which the
 lead does not change.
 
-Sample 7 of that run stopped at 103 us, within a few nanoseconds of a strobe, as five runs of
+Sample 7 of CI's run on e4a4d92 stopped at 103 us, within a few nanoseconds of a strobe, as five runs of
 ``make mc`` did (``doc/mc.rst``). A copy of its deck with ``option chgtol=1e-16`` added ahead of
 the search, the charge tolerance that the ota_trim block bench uses, ran through and gave code 3
 and 1001.79 mV. ``benches/search.ng`` now sets it for every bench that runs the search.
