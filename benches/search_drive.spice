@@ -27,7 +27,7 @@ req eq_s eq 1k
 rstrobe strobe_s strobe 1k
 vpd pd 0 0
 
-* trim code, stepped by search.ng through the PWL lists with 20 ns edges
+* trim code, stepped by search.ng through the PWL lists with 100 ns edges
 vtrim0 trim0_s 0 pwl(0 0 1 0)
 vtrim1 trim1_s 0 pwl(0 0 1 0)
 vtrim2 trim2_s 0 pwl(0 0 1 0)

@@ -1,0 +1,56 @@
+Trim search stopped at slow after the calibration lead
+=====================================================
+
+In CI on commit 5457408, the first run with CAL and SEARCH four cycles ahead of the first
+equalise, the tc, psrr and noise decks at slow all stopped at 95.9 us with a time step of
+1.25e-20 s on QA1. That is the first time point after the transient resumed from the decision
+of bit 3. The three decks share the search, so they failed alike, and tc, psrr_1k and noise_10k
+have no figure at slow in that run. The powerup bench, whose logic runs in d_cosim and needs no
+stop, calibrated at slow in the same run (code 0, VREF 1.0074 V, ready at 140.9 us).
+
+At that resume the deck had just put two trim steps into the PWL sources, 0.1 us ahead: trim 2
+back to zero after its trial and trim 1 up for the next one. Copies of CI's slow tc deck, each
+with one change to ``benches/search.ng``, were run on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Change
+     - Result
+   * - none (CI)
+     - stops at 95.9 us
+   * - charge tolerance left at its default
+     - stops at 95.9 us
+   * - decisions read 7.5 us into each bit instead of 7.9 us
+     - stops at 95.5 us, again at the resume after bit 3
+   * - both of the above
+     - stops at 95.5 us
+   * - reltol 1e-3 for the search
+     - stops at 95.9 us
+   * - trim steps with 100 ns edges instead of 20 ns
+     - runs through, code 0
+
+Fix
+---
+
+``benches/search.ng`` now moves the trim inputs over 100 ns. The copies of CI's decks with that
+change, run on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Deck
+     - Result
+   * - tc, slow
+     - runs through: code 0, VREF 1.0058 V at 139 us, box TC 2.57 ppm/C, T·lnT current from
+       25.7 C (16.8 ppm/C at code -1 in CI on e4a4d92)
+   * - tc, typical and fast
+     - code -1 and 2.67 and 12.55 ppm/C, as in CI on 5457408
+   * - spread, samples 7, 9 and 14
+     - the codes and VREF of CI on 5457408 (3, 1 and 3; 1001.77, 1002.78 and 996.75 mV)
+   * - ``make blocks``
+     - 16 passed, 0 failed, 8 listed misses, every ota_trim case at CI's code
+
+A whole CI run has not been made with the change.
