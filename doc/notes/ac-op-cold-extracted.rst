@@ -32,13 +32,27 @@ code -1):
      - no convergence
    * - nodesets on every named node of the circuit, or on every one outside res_array
      - converges at once: 52.7 dB at 1 kHz and 19.8 dB at 100 kHz
+   * - nodesets on the core's 16 nodes at -40 C and on every level shifter's nodes
+     - converges: 52.7 dB at 1 kHz
+   * - the same with the core's 16 nodes at 25 C
+     - no convergence
+   * - the same nodesets as parameters in ``benches/nodeset.spice``, set after the search by
+       ``alterparam`` and reloaded by ``reset``, at code -1
+     - no convergence, with or without the level-down nodes or the exact core values; at code
+       31 it converged (54.0 dB)
 
-The -40 C values came from a DC sweep of the held circuit from 25 C, which converges. So the
-solver can hold the point once it starts close to it everywhere outside res_array, ota_trim's
-nodes among them, but a bench has no way to set several hundred nodesets from a run's own
-results, and a fixed list would follow the extraction's net names. The cause of the difference
-from the schematic has not been found. The DC topology of the two extractions is that of the
+The -40 C values came from a DC sweep of the held circuit from 25 C, which converges. The level
+shifters are latches, and whether the solver finds the point depends on their states and so on
+the code: at code -1 all six trim inputs are high. In CI on commit 5457408 the slow search
+stopped early and left code 0, all trim inputs low, and there the ac analysis at slow did find
+its operating point (52.75 dB), though from a search that had not finished. So the point can be
+held once the solver starts close to it, but no nodeset list that a bench can write ahead of the
+run has done it at code -1. The cause of the difference from the schematic has not been found. The DC topology of the two extractions is that of the
 schematics (res_array's strings are connected end to end, and the only extra elements besides
 capacitors are 1e15 ohm resistors on poly pieces that connect to nothing).
 
-Not fixed. Both rows stay in ``signoff/pending`` with their figures at typical and fast.
+Not fixed. Since the calibration lead (commit 570bb14) and the slower trim edges (e66100f) the
+slow search finds code 0, and copies of CI's slow psrr and noise decks then find their operating
+point and give 52.75 dB and 0.435 uV/rtHz (``doc/notes/search-stop-slow.rst``). A sample or a
+change that brings the slow code back to -1 would meet the same failure, so the bench is still
+fragile there. Both rows stay in ``signoff/pending`` until a CI run gives them a figure.

@@ -52,5 +52,7 @@ change, run on 2026-12-25:
      - the codes and VREF of CI on 5457408 (3, 1 and 3; 1001.77, 1002.78 and 996.75 mV)
    * - ``make blocks``
      - 16 passed, 0 failed, 8 listed misses, every ota_trim case at CI's code
+   * - psrr and noise, slow
+     - code 0, 52.75 dB at 1 kHz, 19.7 dB at 100 kHz, 0.435 uV/rtHz at 10 kHz
 
 A whole CI run has not been made with the change.

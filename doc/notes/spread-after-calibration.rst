@@ -25,6 +25,10 @@ Three versions of the circuit have been run against it:
        step too small on QA1 at a strobe)
      - 11.1 mV
      - 4.00 mV
+   * - the same, with CAL and SEARCH four cycles ahead of the first equalise
+     - ``signoff run`` in CI on commit 5457408, 30 of 30 samples
+     - 11.2 mV
+     - 2.84 mV
 
 ``make mc SEED=7`` (``doc/mc.rst``) splits the spread by device group. Reading its samples one by
 one shows where most of it comes from. The search nulls node A against node C, so it should
@@ -155,6 +159,8 @@ Sample 7 of CI's run on e4a4d92 stopped at 103 us, within a few nanoseconds of a
 the search, the charge tolerance that the ota_trim block bench uses, ran through and gave code 3
 and 1001.79 mV. ``benches/search.ng`` now sets it for every bench that runs the search.
 
-The groups that the search cannot see (the mirror's copies into R4, 2.11 mV, and the resistor
-ratios, 0.91 mV) stay above their budgets, and the spread over 30 samples with the lead has not
-been run outside CI. The row stays open in ``signoff/pending`` until a run meets it.
+In CI on commit 5457408 all 30 samples ran through and the spread after calibration is 2.84 mV
+sigma, which meets the row's 3.33 mV. Samples 9 and 12, which kept code -1 at 1005.1 and
+1006.4 mV before, now take code 1 and end at 1002.8 and 1004.2 mV. The groups that the search
+cannot see (the mirror's copies into R4, 2.11 mV, and the resistor ratios, 0.91 mV, in
+``make mc`` before the lead) are still above their budgets, and they are most of what is left.

@@ -38,28 +38,28 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit e4a4d92, on 2026-12-25 (117 minutes on 8 cores). ota_trim
+`.ci/run` on a clean clone of commit 5457408, on 2026-12-25 (95 minutes on 8 cores). ota_trim
 and res_array are simulated from their extraction (capacitance only) and every other cell from
 its schematic, which signoff marks "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0011 | V | typical | 1.0011 | 1.0011 | met on the schematic |
-| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0054 | V | slow | 0.99715 | 1.0054 | met on the schematic |
-| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 142.41 | us | slow | 127.77 | 142.41 | met on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 16.769 | ppm/C | slow | 2.6749 | 16.769 | met on the schematic |
+| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99715 | 1.0074 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 140.87 | us | slow | 127.98 | 140.87 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 |  | ppm/C |  |  |  | not measured |
 | Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6749 | ppm/C | typical | 2.6749 | 2.6749 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 |  | mV |  |  |  | not measured |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 2.8354 | mV | typical, sigma of 30 samples | 2.8354 | 2.8354 | met on the schematic |
 | VREF supply rejection at 1 kHz (extracted core) | at least 50 |  | dB |  |  |  | not measured |
 | Stretch: VREF supply rejection at 100 kHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
 | VREF noise density at 10 kHz (transistors, .noise) | at most 1 |  | uV/rtHz |  |  |  | not measured |
-| Supply current excluding delivered bias, from a transient | at most 40 | 26.745 | uA | typical | 26.745 | 26.745 | met on the schematic |
-| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
-| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
-| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
-| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.1168 | % | slow | 0.1168 | 0.1168 | met on the schematic |
-| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048556 | % | slow | 0.048556 | 0.048556 | met on the schematic |
-| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048556 | % | slow | 0.048556 | 0.048556 | met on the schematic |
+| Supply current excluding delivered bias, from a transient | at most 40 | 26.746 | uA | typical | 26.746 | 26.746 | met on the schematic |
+| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
+| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
+| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
+| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
+| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048458 | % | slow | 0.048458 | 0.048458 | met on the schematic |
+| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048458 | % | slow | 0.048458 | 0.048458 | met on the schematic |
 | PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.044 | deg | fast temp=85 | 61.044 | 70.811 | met on the schematic |
 | CTAT loop phase margin at both ends of the temperature range | at least 45 | 62.794 | deg | fast temp=-40 | 62.794 | 74.705 | met on the schematic |
 | TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.391 | deg | fast temp=85 | 78.391 | 80.882 | met on the schematic |
@@ -69,29 +69,36 @@ its schematic, which signoff marks "on the schematic".
 | Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Router violations after the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Setup slack, slow corner, 5% derate | at least 0 | 99.407 | ns | typical | 99.407 | 99.407 | met |
-| Hold slack, slow corner, 5% derate | at least 0 | 0.233 | ns | typical | 0.233 | 0.233 | met |
-| Setup slack, fast corner, 5% derate | at least 0 | 99.754 | ns | typical | 99.754 | 99.754 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 99.398 | ns | typical | 99.398 | 99.398 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.231 | ns | typical | 0.231 | 0.231 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 99.75 | ns | typical | 99.75 | 99.75 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.069 | ns | typical | 0.069 | 0.069 | met |
 
 That run ended in `SIGNOFF FAIL` for `signoff/hanvex.toml` and `SIGNOFF PASS` for
 `signoff/core.toml` (DRC, LVS and one row on each drawn cell's extraction), with the unit tests
-at 135 passed, 0 failed and the block benches at 14 passed, 0 failed and 10 listed misses. Three
-rows gave no figure. At slow, the operating points of the psrr and noise analyses after the
-search did not converge on the extracted core (at typical and fast: 52.9 and 53.5 dB at 1 kHz,
-0.470 and 0.490 uV/rtHz). Sample 7 of the spread stopped with a time step too small at a strobe.
-The other 29 samples give 4.00 mV sigma after calibration (11.1 mV before), so the spread row is
-missed as well (`doc/notes/spread-after-calibration.rst`). The three rows are now in
-`signoff/pending`. No whole CI run was made after that change, so the verdict of the current
-commit is not known from a run. The stretch row at 100 kHz gives 18.0 and 18.7 dB at fast and
-typical, against 30.
+at 135 passed, 0 failed, the block benches at 16 passed, 0 failed and 8 listed misses, and a
+last line of "152 passed, 1 failed". The spread row is met: 2.84 mV sigma over all 30 samples
+after calibration, since the calibration switches close four cycles ahead of the first
+equalise (`doc/notes/spread-after-calibration.rst`). Three rows have no figure at slow, because
+the trim search in the tc, psrr and noise decks stopped at 95.9 us with a time step too small on
+QA1, right after the transient resumed from the decision of bit 3 (`signoff/pending`). At
+typical and fast they give 2.67 and 12.5 ppm/C, 52.9 and 53.5 dB at 1 kHz, and 0.470 and 0.490
+uV/rtHz. The stretch row at 100 kHz gives 18.0 and 18.7 dB at fast and typical, against 30.
+
+After that run the trim search's steps were slowed to 100 ns edges (commit e66100f,
+`doc/notes/search-stop-slow.rst`). Copies of that run's slow decks with the new search ran
+through at code 0 and gave 2.57 ppm/C, 52.75 dB at 1 kHz and 0.435 uV/rtHz, and copies of its
+typical and fast tc decks and of three spread samples gave the same figures as in the run. No
+whole CI run has been made on e66100f or later, so its verdict is not known from a run. At code
+-1 the slow psrr and noise analyses find no operating point on the extracted core
+(`doc/notes/ac-op-cold-extracted.rst`).
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
-The curve is the typical tc run of that CI run (trim -1), 0.34 mV from end to end. The T·lnT
-current starts near 24 C and bends the hot half back down. The plot is drawn by
-`tools/plot_tc.py` (matplotlib, from PyPI) from `doc/data/tc_typical.dat`, which is that run's
-two sweep files merged and sorted.
+The curve is the typical tc run of the CI run on 5457408 (trim -1), 0.34 mV from end to end,
+with the same points as in the CI run on e4a4d92. The T·lnT current starts near 24 C and bends
+the hot half back down. The plot is drawn by `tools/plot_tc.py` (matplotlib, from PyPI) from
+`doc/data/tc_typical.dat`, which is that run's two sweep files merged and sorted.
 
 ## Getting started
 
@@ -121,8 +128,8 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 row of the specification from the project's own benches. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. Hanvex is not signed off: the last CI run ended in
 `SIGNOFF FAIL` (see Results), and the rows listed in `signoff/pending` are not met or not built
-yet. `make test` took 117 minutes on 8 cores in that run, most of it the 30 spread samples and
-the slow-corner transients on the extracted core.
+yet. The whole `.ci/run` took 95 minutes on 8 cores in that run, against an aim of 30, most of
+it the 30 spread samples and the slow-corner transients on the extracted core.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
 calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
