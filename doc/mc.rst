@@ -261,8 +261,9 @@ and the T·lnT loop's offset, which moves the crossover. These runs do not separ
 crossovers point at the second. Sample 2's correction starts ten degrees early and those of samples
 4, 5 and 6 start 7 to 16 degrees late, so the T·lnT loop's offset is the likely cause of their TC.
 Sample 2 also keeps the nominal code -1 although it starts 11.5 mV above the nominal deck, like the
-spread samples in ``signoff/pending`` whose first decision is spoilt by the bias line's step at the
-search start. That would leave ota_trim's offset untrimmed and add the drift that S1 describes.
+spread samples whose first decision was wrong before the calibration switches moved four cycles
+ahead of the first equalise (``doc/notes/spread-after-calibration.rst``). That would leave
+ota_trim's offset untrimmed and add the drift that S1 describes.
 Sample 5's code of 6, far from the others, goes with the largest VREF before calibration of the six
 (1031.80 mV).
 

@@ -234,7 +234,9 @@ Findings:
   takes some 5 µs to recover. NX-NY rises to +68 mV and still reads +62 mV when the strobe of bit 5
   rises, although the closed loop needs a code above 0; the later bits agree with the closed loop to
   about 0.1 LSB. A later trial that removed the bias line's step left the decision as wrong, so
-  the step is not its cause (``doc/notes/spread-after-calibration.rst``).
+  the step is not its cause. Raising CAL and SEARCH four cycles ahead of the first equalise gave
+  the ideal code in both ±0.6 mV cases at typical and slow, and the logic now does so
+  (``doc/notes/spread-after-calibration.rst``).
 * Bench fault, not fixed: at fast (85 C) two to six of the seven DC analyses after the search
   end in NaN ("timestep too small" after gmin and source stepping). This happens with the
   bench's nodeset, with the latch's decision nodeset added, with OUT, VGP, VBA, NX and NY started
