@@ -236,8 +236,7 @@ Findings:
   about 0.1 LSB. A later trial that removed the bias line's step left the decision as wrong, so
   the step is not its cause. Raising CAL and SEARCH four cycles ahead of the first equalise gave
   the ideal code with +0.6 mV on M2 (and -0.6 mV on M1) at typical and slow, and the logic now
-  does so
-  (``doc/notes/spread-after-calibration.rst``).
+  does so (``doc/notes/spread-after-calibration.rst``).
 * Bench fault, not fixed: at fast (85 C) two to six of the seven DC analyses after the search
   end in NaN ("timestep too small" after gmin and source stepping). This happens with the
   bench's nodeset, with the latch's decision nodeset added, with OUT, VGP, VBA, NX and NY started
