@@ -54,5 +54,7 @@ change, run on 2026-12-25:
      - 16 passed, 0 failed, 8 listed misses, every ota_trim case at CI's code
    * - psrr and noise, slow
      - code 0, 52.75 dB at 1 kHz, 19.7 dB at 100 kHz, 0.435 uV/rtHz at 10 kHz
+   * - compliance, slow, and iq, typical
+     - the codes and figures of CI on 5457408 (0.117% and 0.048%, 26.75 uA)
 
 A whole CI run has not been made with the change.

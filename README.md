@@ -88,7 +88,8 @@ uV/rtHz. The stretch row at 100 kHz gives 18.0 and 18.7 dB at fast and typical, 
 After that run the trim search's steps were slowed to 100 ns edges (commit e66100f,
 `doc/notes/search-stop-slow.rst`). Copies of that run's slow decks with the new search ran
 through at code 0 and gave 2.57 ppm/C, 52.75 dB at 1 kHz and 0.435 uV/rtHz, and copies of its
-typical and fast tc decks and of three spread samples gave the same figures as in the run. No
+typical and fast tc decks, of three spread samples, of the slow compliance deck and of the iq
+deck gave the same codes and figures as in the run. No
 whole CI run has been made on e66100f or later, so its verdict is not known from a run. At code
 -1 the slow psrr and noise analyses find no operating point on the extracted core
 (`doc/notes/ac-op-cold-extracted.rst`).
