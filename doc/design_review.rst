@@ -40,7 +40,7 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        planted on either input device; ``powerup`` with the real logic. ``make review`` runs
        the block bench at slow and fast with ±6 and ±10 mV and ``powerup`` at slow with ±3 mV
        (``doc/review_runs.rst``). With CAL and SEARCH on the first equalise, +0.6 mV on M2
-       gave code -1 against 1 at typical and -1 against 2 at slow. With the four-cycle lead
+       gave code -1 against 1 at typical and -1 against 2 at slow. With the four-cycle head start
        both give the ideal code, and the other ota_trim cases at typical and slow (M2 side)
        keep their codes (``doc/notes/spread-after-calibration.rst``).
    * - R3

@@ -51,7 +51,7 @@ run has done it at code -1. The cause of the difference from the schematic has n
 schematics (res_array's strings are connected end to end, and the only extra elements besides
 capacitors are 1e15 ohm resistors on poly pieces that connect to nothing).
 
-Not fixed. Since the calibration lead (commit 570bb14) and the slower trim edges (e66100f) the
+Not fixed. Since the early calibration switches (commit 570bb14) and the slower trim edges (e66100f) the
 slow search finds code 0, and copies of CI's slow psrr and noise decks then find their operating
 point and give 52.75 dB and 0.435 uV/rtHz (``doc/notes/search-stop-slow.rst``). A sample or a
 change that brings the slow code back to -1 would meet the same failure, so the bench is still

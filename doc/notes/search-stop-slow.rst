@@ -1,5 +1,5 @@
-Trim search stopped at slow after the calibration lead
-=====================================================
+Trim search stopped at slow after the early calibration switches
+================================================================
 
 In CI on commit 5457408, the first run with CAL and SEARCH four cycles ahead of the first
 equalise, the tc, psrr and noise decks at slow all stopped at 95.9 us with a time step of

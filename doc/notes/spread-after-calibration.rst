@@ -123,7 +123,7 @@ left is the settling of the first stage from the edges of CAL and SEARCH themsel
 switch moves inn from node B to node C, the half step is steered onto NY and the output is
 held, all at the first equalise. A third trial, with CAL and SEARCH raised 8 us and then 4 us
 before the first equalise in a copy of ``benches/search_drive.spice``, gave the ideal code at
-+0.6 mV with either lead.
++0.6 mV with either head start.
 
 Fix
 ---
@@ -131,16 +131,16 @@ Fix
 The logic now raises CAL and SEARCH, and sets the trial code to zero trim, four cycles ahead of
 the first equalise (12 cycles after RST_N and bg_ok), and the search's bits keep their timing,
 so the ready time does not change. The benches that drive the search from their own deck
-follow at 60 us. With the lead, in ``make blocks`` and in the slow ota_trim cases of
+follow at 60 us. With the early switches, in ``make blocks`` and in the slow ota_trim cases of
 ``make review``, run on the files of commit 570bb14:
 
-.. list-table:: ota_trim cases with the four-cycle lead
+.. list-table:: ota_trim cases with the early switches
    :header-rows: 1
    :widths: 30 35 35
 
    * - Cases
      - As drawn, CAL on the first equalise
-     - With the lead
+     - With the early switches
    * - typical, 12 cases
      - 2 passed, 10 listed misses
      - 4 passed, 8 listed misses
@@ -152,7 +152,7 @@ follow at 60 us. With the lead, in ``make blocks`` and in the slow ota_trim case
      - the same codes
 
 The cases left are the R4 shortfall (``trim_search_short`` in ``signoff/pending``), which the
-lead does not change.
+early switches do not change.
 
 Sample 7 of CI's run on e4a4d92 stopped at 103 us, within a few nanoseconds of a strobe, as five runs of
 ``make mc`` did (``doc/mc.rst``). A copy of its deck with ``option chgtol=1e-16`` added ahead of
@@ -163,4 +163,4 @@ In CI on commit 5457408 all 30 samples ran through and the spread after calibrat
 sigma, which meets the row's 3.33 mV. Samples 9 and 12, which kept code -1 at 1005.1 and
 1006.4 mV before, now take code 1 and end at 1002.8 and 1004.2 mV. The groups that the search
 cannot see (the mirror's copies into R4, 2.11 mV, and the resistor ratios, 0.91 mV, in
-``make mc`` before the lead) are still above their budgets, and they are most of what is left.
+``make mc`` before the early switches) are still above their budgets, and they are most of what is left.
