@@ -4,7 +4,7 @@
 module hanvex_cal_tb;
 
   localparam int SETTLE_CYCLES  = 16;
-  localparam int LEAD_CYCLES    = 4;
+  localparam int AHEAD_CYCLES   = 4;
   localparam int BIT_CYCLES     = 8;
   localparam int SEARCH_END     = SETTLE_CYCLES + 6 * BIT_CYCLES;
   localparam int RELEASE_START  = SEARCH_END + 2;
@@ -109,7 +109,7 @@ module hanvex_cal_tb;
 
       if (cycle < 0) begin
         want_done = done_before;
-      end else if (cycle >= SETTLE_CYCLES - LEAD_CYCLES && cycle < SETTLE_CYCLES) begin
+      end else if (cycle >= SETTLE_CYCLES - AHEAD_CYCLES && cycle < SETTLE_CYCLES) begin
         want_cal    = 1'b1;
         want_search = 1'b1;
         want_trim   = 6'sd0;
