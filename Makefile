@@ -22,7 +22,7 @@ NPLUS_CELLS := npn_array ota_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: build netlists cosim schematics typ unit blocks review crossings test rules layout layout_plots corners mc pex model cal datasheet clean
+.PHONY: build netlists cosim schematics typ unit blocks review crossings test rules layout layout_plots corners mc pex model model_fits cal datasheet clean
 
 build: netlists cosim
 
@@ -113,7 +113,27 @@ pex: build layout
 	  grep -E '^row' $$log || status=1; \
 	done; done; exit $$status
 
-model cal datasheet:
+# The model bench at typical: block runs, the fit, the model in Icarus and its VREF against the
+# transistors'. model_fits runs it at every corner and keeps each corner's fit for the logic bench.
+model: build layout
+	@mkdir -p build/model; log=build/model/typical.log; \
+	signoff sim signoff/hanvex.toml model --corner typical --out build/model/typical >$$log 2>&1; status=$$?; \
+	grep -E '^(model|row)' $$log || status=1; exit $$status
+
+model_fits: build layout
+	@mkdir -p build/model; status=0; for corner in typical slow fast; do \
+	  log=build/model/$$corner.log; \
+	  signoff sim signoff/hanvex.toml model --corner $$corner --out build/model/$$corner >$$log 2>&1 || status=1; \
+	  grep -E '^(model|row)' $$log || status=1; \
+	  cp build/model/$$corner/spec/model/$$corner/model_fit.svh tests/cases/model_fit_$$corner.svh || status=1; \
+	done; exit $$status
+
+# the calibration logic: its bench around the model, its reset test, and the OpenROAD flow
+cal: build
+	tclsh tests/logic/run.tcl
+	tclsh flow/run.tcl
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,22 @@
+Trim DAC's MSB short by about 1.2 LSB
+=====================================
+
+The model bench fits the DAC's curve from ota_trim's offset at eight codes. Positive codes lie on
+a straight line of 0.495 mV a step at 27 C, but every negative code sits about 0.6 mV below that
+line, so the step from code 0 to -1 goes the wrong way by roughly 0.1 mV. The bench prints this as
+trim_msb_shortfall_27_lsb: 1.21 at typical, 1.21 at slow and 1.19 at fast (signoff sim
+signoff/hanvex.toml model, each corner, 2026-12-26, on the commit that adds the model). The whole
+circuit shows it too: at slow and 25 C, code +4 moves VREF by -14.4 mV but code -4 by only
++10.3 mV (the model bench's core runs).
+
+Cause: the MSB's current source is one 2u/50u device, while the lower bits are built from 1 um wide
+devices (T4 is 1u/50u). The wider device does not give exactly twice T4's current, and the sign
+bit steers it against the sum of the other five, so the whole shortfall appears at the carry
+between 0 and -1.
+
+Effect: near zero the search cannot land closer than about 0.6 mV at the amplifier's input for
+offsets that fall into the gap, about 4 mV at VREF. It adds to the spread after calibration.
+
+The model carries the shortfall as a fitted term, so it agrees with the transistors. The circuit
+is not mended yet. The fix is to build the MSB from two 1u/50u devices in parallel, each equal to
+T4's, and to draw them beside T4 in ota_trim's layout.
