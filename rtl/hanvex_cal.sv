@@ -6,7 +6,9 @@
 // search on an offset-binary register, MSB first, eight cycles a bit
 // (equalise, six to settle, strobe). The loop is then restored and settles
 // for 24 cycles before cal_done rises, and a recal edge seen after that
-// starts over.
+// starts over. If test_short is high when the calibration switches close,
+// short_inputs follows cal for that calibration, so the search nulls the
+// amplifier's own offset without the core's.
 
 module hanvex_cal (
   input  logic       clk,
@@ -15,7 +17,9 @@ module hanvex_cal (
   input  logic       recal,
   input  logic       bg_ok,
   input  logic       dec,
+  input  logic       test_short,
   output logic       cal,
+  output logic       short_inputs,
   output logic       search,
   output logic       eq,
   output logic       strobe,
@@ -38,6 +42,7 @@ module hanvex_cal (
   logic       recal_last;
   logic       recal_edge;
   logic       recal_pending;
+  logic [1:0] short_sync;
 
   logic [2:0] state;
   logic [4:0] count;
@@ -71,6 +76,13 @@ module hanvex_cal (
 
   assign recal_edge = recal_sync[1] & ~recal_last;
 
+  // Test select synchroniser
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n)
+      short_sync <= 2'b00;
+    else
+      short_sync <= {short_sync[0], test_short};
+
   // Sequencer
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
@@ -79,6 +91,7 @@ module hanvex_cal (
       code          <= ZERO_TRIM;
       trial         <= '0;
       cal           <= 1'b0;
+      short_inputs  <= 1'b0;
       search        <= 1'b0;
       eq            <= 1'b0;
       strobe        <= 1'b0;
@@ -94,11 +107,15 @@ module hanvex_cal (
           // The calibration switches close 4 cycles ahead of the first
           // equalise. The first stage takes some microseconds to settle from
           // their edges, and a sign bit strobed before that can be wrong.
+          // The test select is taken here and held to the end of the
+          // calibration. short_inputs is its own flop on cal's edges rather
+          // than an AND of two flops, which could glitch when both switch.
           if (count == 5'd11) begin
-            code   <= ZERO_TRIM;
-            trial  <= ZERO_TRIM;
-            cal    <= 1'b1;
-            search <= 1'b1;
+            code         <= ZERO_TRIM;
+            trial        <= ZERO_TRIM;
+            cal          <= 1'b1;
+            short_inputs <= short_sync[1];
+            search       <= 1'b1;
           end
           if (count == 5'd15) begin
             state <= SEARCH;
@@ -126,9 +143,10 @@ module hanvex_cal (
 
         RESTORE:
           if (count == 5'd1) begin
-            state <= RELEASE;
-            count <= '0;
-            cal   <= 1'b0;
+            state        <= RELEASE;
+            count        <= '0;
+            cal          <= 1'b0;
+            short_inputs <= 1'b0;
           end
 
         RELEASE:

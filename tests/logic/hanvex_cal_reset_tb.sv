@@ -10,25 +10,27 @@ module hanvex_cal_reset_tb;
   logic       recal;
   logic       bg_ok;
   logic       dec;
+  logic       test_short;
   logic       cal;
+  logic       short_inputs;
   logic       search;
   logic       eq;
   logic       strobe;
   logic [5:0] trim;
   logic       cal_done;
 
-  logic [10:0] outputs;
-  logic [10:0] unknown = '0;
+  logic [11:0] outputs;
+  logic [11:0] unknown = '0;
   bit          checking = 1'b0;
   int          checks = 0;
   int          x_outputs;
 
   hanvex_cal dut (
-    .clk, .rst_n, .pd, .recal, .bg_ok, .dec,
-    .cal, .search, .eq, .strobe, .trim, .cal_done
+    .clk, .rst_n, .pd, .recal, .bg_ok, .dec, .test_short,
+    .cal, .short_inputs, .search, .eq, .strobe, .trim, .cal_done
   );
 
-  assign outputs = {cal_done, trim, strobe, eq, search, cal};
+  assign outputs = {short_inputs, cal_done, trim, strobe, eq, search, cal};
 
   always begin
     #500;
@@ -48,7 +50,7 @@ module hanvex_cal_reset_tb;
   // Checks on every output change and on a 10 ns grid
   function automatic void check_outputs();
     checks++;
-    for (int b = 0; b < 11; b++)
+    for (int b = 0; b < $bits(outputs); b++)
       if ($isunknown(outputs[b]) && !unknown[b]) begin
         unknown[b] = 1'b1;
         $display("unknown output bit %0d at %t", b, $time);
@@ -80,17 +82,19 @@ module hanvex_cal_reset_tb;
     #1;
     checking = 1'b1;
     #1000;
-    pd    = 1'b0;
-    bg_ok = 1'b1;
-    recal = 1'b0;
+    pd         = 1'b0;
+    bg_ok      = 1'b1;
+    recal      = 1'b0;
+    test_short = 1'b0;
     #1000;
     clk     = 1'b0;
     clk_run = 1'b1;
     cycles(5);
 
-    // Full calibration, RECAL, PD and loss of bg_ok
+    // Full calibration, RECAL with the test select, PD and loss of bg_ok
     rst_n = 1'b1;
     cycles(100);
+    test_short = 1'b1;
     recal = 1'b1;
     cycles(3);
     recal = 1'b0;
@@ -103,6 +107,7 @@ module hanvex_cal_reset_tb;
     cycles(3);
     pd = 1'b0;
     cycles(50);
+    test_short = 1'b0;
     bg_ok = 1'b0;
     cycles(3);
     bg_ok = 1'b1;

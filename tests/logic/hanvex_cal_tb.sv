@@ -19,20 +19,24 @@ module hanvex_cal_tb;
   logic       recal;
   logic       bg_ok;
   logic       dec;
+  logic       test_short;
   logic       cal;
+  logic       short_inputs;
   logic       search;
   logic       eq;
   logic       strobe;
   logic [5:0] trim;
   logic       cal_done;
 
-  real offset_mv = 0.0;
-  int  failures  = 0;
-  int  clk_edges = 0;
+  real amplifier_mv = 0.0;
+  real core_mv      = 0.0;
+  bit  expect_short = 1'b0;
+  int  failures     = 0;
+  int  clk_edges    = 0;
 
   hanvex_cal dut (
-    .clk, .rst_n, .pd, .recal, .bg_ok, .dec,
-    .cal, .search, .eq, .strobe, .trim, .cal_done
+    .clk, .rst_n, .pd, .recal, .bg_ok, .dec, .test_short,
+    .cal, .short_inputs, .search, .eq, .strobe, .trim, .cal_done
   );
 
   // 1 MHz clock that can be stopped low
@@ -48,10 +52,15 @@ module hanvex_cal_tb;
   // Latch model
   // The output is unknown between strobes so that any use of dec outside
   // the strobe cycle shows up as a wrong code. 0.25 mV is the half-LSB
-  // shift that the DAC applies during the search.
+  // shift that the DAC applies during the search. With short_inputs high
+  // both amplifier inputs sit on node A and the core's offset drops out.
   always @(posedge strobe) begin
     #100;
-    dec = (offset_mv + 0.5 * real'($signed(trim)) - 0.25 > 0.0);
+    if ($isunknown(short_inputs))
+      dec = 1'bx;
+    else
+      dec = (amplifier_mv + (short_inputs ? 0.0 : core_mv)
+             + 0.5 * real'($signed(trim)) - 0.25 > 0.0);
   end
 
   always @(negedge strobe)
@@ -64,9 +73,9 @@ module hanvex_cal_tb;
   endfunction
 
   function automatic void expect_cleared(string scenario);
-    if ({cal, search, eq, strobe, cal_done} !== 5'b0)
-      fail($sformatf("%s: cal search eq strobe cal_done = %b%b%b%b%b, expected all low",
-                     scenario, cal, search, eq, strobe, cal_done));
+    if ({cal, short_inputs, search, eq, strobe, cal_done} !== 6'b0)
+      fail($sformatf("%s: cal short_inputs search eq strobe cal_done = %b%b%b%b%b%b, expected all low",
+                     scenario, cal, short_inputs, search, eq, strobe, cal_done));
     if (trim !== 6'sd0)
       fail($sformatf("%s: trim = %b, expected zero trim", scenario, trim));
   endfunction
@@ -77,20 +86,22 @@ module hanvex_cal_tb;
       1:       return "search";
       2:       return "eq";
       3:       return "strobe";
-      default: return "cal_done";
+      4:       return "cal_done";
+      default: return "short_inputs";
     endcase
   endfunction
 
   // Follow one calibration cycle by cycle. Cycle 0 is the first settle cycle,
   // which begins lag rising edges after the trigger. One failure is counted
-  // for each signal that leaves its expected waveform.
+  // for each signal that leaves its expected waveform. short_inputs must
+  // follow cal if expect_short is set and stay low otherwise.
   task automatic follow(string scenario, int lag, logic done_before,
                         logic signed [5:0] held_trim, logic signed [5:0] final_trim,
                         int last_cycle);
-    logic [5:0] failed = '0;
+    logic [6:0] failed = '0;
     logic [5:0] bit_trim = '0;
     logic       want_cal, want_search, want_eq, want_strobe, want_done;
-    logic [5:0] got, want;
+    logic [6:0] got, want;
     int         cycle, position, bit_number;
     bit         check_trim;
     logic signed [5:0] want_trim;
@@ -141,11 +152,12 @@ module hanvex_cal_tb;
         want_trim = final_trim;
       end
 
-      got  = {trim == want_trim, cal_done, strobe, eq, search, cal};
-      want = {1'b1, want_done, want_strobe, want_eq, want_search, want_cal};
+      got  = {short_inputs, trim == want_trim, cal_done, strobe, eq, search, cal};
+      want = {want_cal & expect_short, 1'b1, want_done, want_strobe, want_eq, want_search,
+              want_cal};
       if (!check_trim)
         got[5] = 1'b1;
-      for (int s = 0; s < 6; s++)
+      for (int s = 0; s < 7; s++)
         if (got[s] !== want[s] && !failed[s]) begin
           failed[s] = 1'b1;
           if (s == 5)
@@ -181,19 +193,22 @@ module hanvex_cal_tb;
     #2000;
   endtask
 
-  // Offset cases, and the cycles at which bg_ok falls or an early RECAL rises
-  real               offsets      [6];
-  logic signed [5:0] codes        [6];
-  int                drop_cycles  [7];
-  int                recal_cycles [8];
+  // Offset cases, and the cycles at which bg_ok falls, an early RECAL rises
+  // or test_short changes
+  real               amplifier_offsets [6];
+  real               core_offsets      [6];
+  logic signed [5:0] codes             [6];
+  int                drop_cycles       [7];
+  int                recal_cycles      [8];
+  int                select_cycles     [7];
 
   task automatic load_cases;
-    offsets[0] = 0.3;    codes[0] = -6'sd1;
-    offsets[1] = -0.3;   codes[1] = 6'sd1;
-    offsets[2] = 3.0;    codes[2] = -6'sd6;
-    offsets[3] = -3.0;   codes[3] = 6'sd6;
-    offsets[4] = 15.7;   codes[4] = -6'sd31;
-    offsets[5] = -15.7;  codes[5] = 6'sd31;
+    amplifier_offsets[0] = 1.1;   core_offsets[0] = -0.8;  codes[0] = -6'sd1;
+    amplifier_offsets[1] = -0.5;  core_offsets[1] = 0.2;   codes[1] = 6'sd1;
+    amplifier_offsets[2] = 4.2;   core_offsets[2] = -1.2;  codes[2] = -6'sd6;
+    amplifier_offsets[3] = 0.9;   core_offsets[3] = -3.9;  codes[3] = 6'sd6;
+    amplifier_offsets[4] = 5.4;   core_offsets[4] = 10.3;  codes[4] = -6'sd31;
+    amplifier_offsets[5] = -6.9;  core_offsets[5] = -8.8;  codes[5] = 6'sd31;
 
     drop_cycles[0] = 5;
     drop_cycles[1] = SETTLE_CYCLES;
@@ -207,19 +222,45 @@ module hanvex_cal_tb;
       recal_cycles[i] = drop_cycles[i];
     recal_cycles[6] = DONE_START - 4;
     recal_cycles[7] = DONE_START - 3;
+
+    select_cycles[0] = SETTLE_CYCLES - AHEAD_CYCLES;
+    select_cycles[1] = SETTLE_CYCLES - AHEAD_CYCLES + 1;
+    select_cycles[2] = SETTLE_CYCLES;
+    select_cycles[3] = SETTLE_CYCLES + 7;
+    select_cycles[4] = 40;
+    select_cycles[5] = SEARCH_END + 1;
+    select_cycles[6] = RELEASE_START + 10;
   endtask
 
-  int edges_before;
+  task automatic set_offsets(real amplifier, real core);
+    amplifier_mv = amplifier;
+    core_mv      = core;
+  endtask
+
+  function automatic string reset_name(int input_index);
+    case (input_index)
+      0:       return "rst_n low";
+      1:       return "bg_ok low";
+      default: return "pd high";
+    endcase
+  endfunction
+
+  int                edges_before;
+  logic signed [5:0] held_trim;
+  bit                select_before;
+  string             direction;
 
   task automatic expect_done(string scenario, logic signed [5:0] final_trim, int count);
     bit failed = 0;
     repeat (count) begin
       @(posedge clk);
       @(negedge clk);
-      if (!failed && ({cal, search, eq, strobe, cal_done} !== 5'b00001 || trim !== final_trim)) begin
+      if (!failed && ({cal, short_inputs, search, eq, strobe, cal_done} !== 6'b000001 ||
+                      trim !== final_trim)) begin
         failed = 1;
-        fail($sformatf("%s: cal search eq strobe cal_done = %b%b%b%b%b, trim = %0d, expected done at %0d",
-                       scenario, cal, search, eq, strobe, cal_done, $signed(trim), final_trim));
+        fail($sformatf("%s: cal short_inputs search eq strobe cal_done = %b%b%b%b%b%b, trim = %0d, expected done at %0d",
+                       scenario, cal, short_inputs, search, eq, strobe, cal_done, $signed(trim),
+                       final_trim));
       end
     end
   endtask
@@ -238,30 +279,33 @@ module hanvex_cal_tb;
     $timeformat(-6, 3, " us", 0);
     load_cases();
     #10;
-    rst_n   = 1'b0;
-    pd      = 1'b0;
-    recal   = 1'b0;
-    bg_ok   = 1'b1;
-    clk_run = 1'b1;
+    rst_n      = 1'b0;
+    pd         = 1'b0;
+    recal      = 1'b0;
+    bg_ok      = 1'b1;
+    test_short = 1'b0;
+    clk_run    = 1'b1;
 
     cycles(4);
     expect_cleared("rst_n low with clock running");
 
     // Final codes, each released by a different input
-    foreach (offsets[i]) begin
-      offset_mv = offsets[i];
-      hold_in_reset($sformatf("reset before offset %.1f mV", offsets[i]), i % 3);
+    foreach (codes[i]) begin
+      set_offsets(amplifier_offsets[i], core_offsets[i]);
+      hold_in_reset($sformatf("reset before offset %.1f + %.1f mV", amplifier_mv, core_mv),
+                    i % 3);
       rst_n = 1'b1;
       bg_ok = 1'b1;
       pd    = 1'b0;
-      follow($sformatf("offset %.1f mV", offsets[i]), RESET_LAG, 1'b0, 6'sd0, codes[i],
-             DONE_START + 10);
-      $display("offset %5.1f mV: trim = %0d", offsets[i], $signed(trim));
-      hold_in_reset($sformatf("reset after offset %.1f mV", offsets[i]), (i + 1) % 3);
+      follow($sformatf("offset %.1f + %.1f mV", amplifier_mv, core_mv), RESET_LAG, 1'b0,
+             6'sd0, codes[i], DONE_START + 10);
+      $display("offset %4.1f + %5.1f mV: trim = %0d", amplifier_mv, core_mv, $signed(trim));
+      hold_in_reset($sformatf("reset after offset %.1f + %.1f mV", amplifier_mv, core_mv),
+                    (i + 1) % 3);
     end
 
     // RECAL held high across reset, then a RECAL after cal_done
-    offset_mv = 3.0;
+    set_offsets(1.0, 2.0);
     recal = 1'b1;
     hold_in_reset("reset with recal high", 1);
     bg_ok = 1'b1;
@@ -269,7 +313,7 @@ module hanvex_cal_tb;
     expect_done("recal high after cal_done", -6'sd6, 40);
     recal = 1'b0;
     expect_done("recal falling", -6'sd6, 10);
-    offset_mv = -3.0;
+    set_offsets(-1.0, -2.0);
     fork
       follow("recal after cal_done", RECAL_LAG, 1'b1, -6'sd6, 6'sd6, DONE_START);
       pulse_recal(3);
@@ -278,7 +322,7 @@ module hanvex_cal_tb;
 
     // RECAL edges while calibrating wait for cal_done
     foreach (recal_cycles[i]) begin
-      offset_mv = 15.7;
+      set_offsets(5.4, 10.3);
       hold_in_reset($sformatf("reset before early recal at cycle %0d", recal_cycles[i]), 1);
       bg_ok = 1'b1;
       fork
@@ -290,7 +334,7 @@ module hanvex_cal_tb;
           pulse_recal(2);
         end
       join
-      offset_mv = 0.3;
+      set_offsets(1.1, -0.8);
       follow($sformatf("early recal at cycle %0d, second run", recal_cycles[i]), 1, 1'b1,
              -6'sd31, -6'sd1, DONE_START);
       expect_done($sformatf("early recal at cycle %0d, after second run", recal_cycles[i]),
@@ -298,7 +342,7 @@ module hanvex_cal_tb;
     end
 
     // An early RECAL is forgotten on reset
-    offset_mv = 3.0;
+    set_offsets(1.0, 2.0);
     fork
       follow("recal before bg_ok drop", RECAL_LAG, 1'b1, -6'sd1, -6'sd6, 30);
       pulse_recal(1);
@@ -317,7 +361,7 @@ module hanvex_cal_tb;
     expect_done("no recal after reset", -6'sd6, 40);
 
     // PD after cal_done and mid-search
-    offset_mv = -15.7;
+    set_offsets(-6.9, -8.8);
     pd = 1'b1;
     #5;
     expect_cleared("pd after cal_done");
@@ -336,7 +380,10 @@ module hanvex_cal_tb;
 
     // bg_ok falling in each state
     foreach (drop_cycles[i]) begin
-      offset_mv = (i % 2) ? 3.0 : -3.0;
+      if (i % 2)
+        set_offsets(1.0, 2.0);
+      else
+        set_offsets(-1.0, -2.0);
       hold_in_reset($sformatf("bg_ok low before cycle %0d", drop_cycles[i]), 1);
       bg_ok = 1'b1;
       follow($sformatf("bg_ok up before cycle %0d", drop_cycles[i]), RESET_LAG, 1'b0,
@@ -352,7 +399,7 @@ module hanvex_cal_tb;
     end
 
     // rst_n low mid-search
-    offset_mv = 0.3;
+    set_offsets(1.1, -0.8);
     hold_in_reset("rst_n low", 0);
     rst_n = 1'b1;
     follow("rst_n up", RESET_LAG, 1'b0, 6'sd0, -6'sd1, 33);
@@ -399,6 +446,93 @@ module hanvex_cal_tb;
     rst_n = 1'b1;
     clk_run = 1'b1;
     follow("clock restarted after rst_n", RESET_LAG, 1'b0, 6'sd0, -6'sd1, DONE_START + 5);
+
+    // Test select on a RECAL, then a normal RECAL
+    // The amplifier alone gives -8 and with the core 5.
+    set_offsets(4.2, -6.9);
+    test_short   = 1'b1;
+    expect_short = 1'b1;
+    fork
+      follow("recal with test_short high", RECAL_LAG, 1'b1, -6'sd1, -6'sd8, DONE_START);
+      pulse_recal(3);
+    join
+    expect_done("test_short high after cal_done", -6'sd8, 40);
+    $display("offset %4.1f mV, inputs shorted: trim = %0d", amplifier_mv, $signed(trim));
+
+    test_short   = 1'b0;
+    expect_short = 1'b0;
+    fork
+      follow("recal with test_short low", RECAL_LAG, 1'b1, -6'sd8, 6'sd5, DONE_START);
+      pulse_recal(3);
+    join
+    expect_done("test_short low after cal_done", 6'sd5, 40);
+    $display("offset %4.1f + %5.1f mV: trim = %0d", amplifier_mv, core_mv, $signed(trim));
+
+    // Test select at power-up, cut short by each reset input
+    for (int input_index = 0; input_index < 3; input_index++) begin
+      test_short   = 1'b1;
+      expect_short = 1'b1;
+      hold_in_reset($sformatf("%s with test_short high", reset_name(input_index)), input_index);
+      rst_n = 1'b1;
+      bg_ok = 1'b1;
+      pd    = 1'b0;
+      follow($sformatf("test_short high after %s", reset_name(input_index)), RESET_LAG, 1'b0,
+             6'sd0, -6'sd8, 30);
+      hold_in_reset($sformatf("%s with inputs shorted", reset_name(input_index)), input_index);
+      test_short   = 1'b0;
+      expect_short = 1'b0;
+      rst_n = 1'b1;
+      bg_ok = 1'b1;
+      pd    = 1'b0;
+      follow($sformatf("test_short low after %s with inputs shorted", reset_name(input_index)),
+             RESET_LAG, 1'b0, 6'sd0, 6'sd5, DONE_START + 5);
+    end
+
+    // test_short changed during a calibration, high and low in turn
+    foreach (select_cycles[i]) begin
+      select_before = (i % 2 == 1);
+      test_short    = select_before;
+      expect_short  = select_before;
+      held_trim     = trim;
+      direction     = select_before ? "falling" : "rising";
+      fork
+        follow($sformatf("test_short %s at cycle %0d", direction, select_cycles[i]),
+               RECAL_LAG, 1'b1, held_trim, select_before ? -6'sd8 : 6'sd5, DONE_START);
+        pulse_recal(3);
+        begin
+          repeat (RECAL_LAG + select_cycles[i]) @(posedge clk);
+          between_edges();
+          test_short = ~select_before;
+        end
+      join
+      expect_short = ~select_before;
+      held_trim    = trim;
+      fork
+        follow($sformatf("next recal after test_short changed at cycle %0d", select_cycles[i]),
+               RECAL_LAG, 1'b1, held_trim, select_before ? 6'sd5 : -6'sd8, DONE_START);
+        pulse_recal(3);
+      join
+    end
+
+    // test_short toggling off the clock grid through a normal search
+    test_short   = 1'b0;
+    expect_short = 1'b0;
+    held_trim    = trim;
+    fork
+      follow("test_short toggling during the search", RECAL_LAG, 1'b1, held_trim, 6'sd5,
+             DONE_START);
+      pulse_recal(3);
+      begin
+        repeat (RECAL_LAG + SETTLE_CYCLES - AHEAD_CYCLES) @(posedge clk);
+        between_edges();
+        repeat (130) begin
+          #370;
+          test_short = ~test_short;
+        end
+        test_short = 1'b0;
+      end
+    join
+    expect_done("after test_short toggling", 6'sd5, 40);
 
     $display("failures = %0d", failures);
     $finish;
