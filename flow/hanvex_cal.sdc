@@ -7,7 +7,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks clk]
 }
 
-set async_inputs [get_ports {rst_n pd recal bg_ok}]
+set async_inputs [get_ports {rst_n pd recal bg_ok test_short}]
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
 
