@@ -25,7 +25,7 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │     │              latch ──dec     res_array (R1..R4, one rppd segment each)            │
  ──────┼─────┼────────────────┼──────────────────────────────────────────────────────────────────┘
        │ level_down      level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
- VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL
+ VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL TEST_SHORT
                                                  └──▶ CAL_DONE, TRIM[5:0]
 ```
 
@@ -149,8 +149,23 @@ module ($PYTHON_EXE) for the drawn cells, Icarus Verilog, and the OpenROAD flow 
 | RST_N | input | VDDD | asynchronous reset, from the chip's power-on reset |
 | PD | input | VDDD | power-down, active high |
 | RECAL | input | VDDD | a rising edge forces a new calibration |
+| TEST_SHORT | input | VDDD | test select, from the chip's test controller, low in normal use |
 | CAL_DONE | output | VDDD | high once calibrated and settled |
 | TRIM[5:0] | output | VDDD | trim code in use, two's complement |
+
+A normal calibration reads ota_trim with one input moved from node B to node C, and the search
+nulls the amplifier's offset together with the QA and QB mismatch. TEST_SHORT lets us measure
+the amplifier alone. If it is high when the calibration switches close, the logic's
+short_inputs output follows cal for that calibration, both amplifier inputs sit on node A, and
+TRIM reports the code for the amplifier's own offset. VREF then carries the core's mismatch
+untrimmed until a RECAL with TEST_SHORT low brings back the normal code. TEST_SHORT passes a
+two-flop synchroniser and may change at any time, but a change during a calibration takes
+effect at the next one. Reset, PD and a loss of bg_ok clear short_inputs like the rest of the
+logic. As an example, the logic bench's latch model with 4.2 mV in the amplifier and -6.9 mV in
+the core gives TRIM 5 normally and -8 with the select (`tclsh tests/logic/run.tcl` on commit
+ab6e0c9, 2026-12-26). The circuit has no shorting switch yet. short_inputs is not connected in
+spice/hanvex.spice and the d_cosim wrapper ties TEST_SHORT low, so no transistor bench runs the
+select.
 
 ## Integration rules
 
