@@ -11,6 +11,7 @@ module model_sweep;
   logic rst_n = 1'b0;
   logic pd    = 1'b0;
   logic recal = 1'b0;
+  logic test_short = 1'b0;
   logic cal_done;
   logic [5:0] trim;
   realtime rise;
@@ -20,7 +21,8 @@ module model_sweep;
   ) dut (
     .VDD(vdd), .VDDD(vddd), .VSS(vss), .VREF(vref),
     .IBN0(ibn0), .IBN1(ibn1), .IBN2(ibn2), .IBN3(ibn3), .IBP0(ibp0), .IBP1(ibp1),
-    .CLK(clk), .RST_N(rst_n), .PD(pd), .RECAL(recal), .CAL_DONE(cal_done), .TRIM(trim)
+    .CLK(clk), .RST_N(rst_n), .PD(pd), .RECAL(recal), .TEST_SHORT(test_short),
+    .CAL_DONE(cal_done), .TRIM(trim)
   );
 
   always #500 clk = ~clk;

@@ -22,7 +22,10 @@
 //
 // temperature_c, amp_offset_mv and core_offset_mv are set by a bench through
 // hierarchical assignment: the die temperature, the PTAT amplifier's own
-// offset, and the core's mismatch as an error of QA's VBE against QB's.
+// offset (its sensed input above its reference input at balance), and the
+// core's mismatch as an excess of QA's VBE over QB's. With TEST_SHORT the
+// calibration reads the amplifier with both inputs on node A, so it nulls
+// amp_offset_mv alone.
 
 module hanvex_model #(
   // VBE of one npn13G2 unit: VT*(n0 + n1*tau)*ln(I/1A) + VT*b + VT*c*ln(T/T0)
@@ -93,6 +96,7 @@ module hanvex_model #(
   input  logic       RST_N,
   input  logic       PD,
   input  logic       RECAL,
+  input  logic       TEST_SHORT,
   output logic       CAL_DONE,
   output logic [5:0] TRIM
 );
@@ -107,22 +111,25 @@ module hanvex_model #(
 
   logic bg_ok = 1'b0;
   logic dec   = 1'b0;
-  logic cal, search, eq, strobe;
+  logic cal, short_inputs, search, eq, strobe;
   logic running;
+  int   starts = 0;
 
   hanvex_cal u_cal (
-    .clk      (CLK),
-    .rst_n    (RST_N),
-    .pd       (PD),
-    .recal    (RECAL),
-    .bg_ok    (bg_ok),
-    .dec      (dec),
-    .cal      (cal),
-    .search   (search),
-    .eq       (eq),
-    .strobe   (strobe),
-    .trim     (TRIM),
-    .cal_done (CAL_DONE)
+    .clk          (CLK),
+    .rst_n        (RST_N),
+    .pd           (PD),
+    .recal        (RECAL),
+    .bg_ok        (bg_ok),
+    .dec          (dec),
+    .test_short   (TEST_SHORT),
+    .cal          (cal),
+    .short_inputs (short_inputs),
+    .search       (search),
+    .eq           (eq),
+    .strobe       (strobe),
+    .trim         (TRIM),
+    .cal_done     (CAL_DONE)
   );
 
   // Curve helpers
@@ -205,30 +212,39 @@ module hanvex_model #(
   endfunction
 
   // Latch decision during the search: high when the trial code is above the
-  // code that nulls the amplifier at equal density. The DAC lowers the
-  // offset as the code rises, and the search input shifts it by half an LSB.
-  function automatic logic decide(logic [5:0] pins, real temp_c, real supply);
+  // code that nulls the amplifier, which reads node C against node A at equal
+  // density, or node A against itself with its inputs shorted. The DAC lowers
+  // the offset as the code rises, and the search input shifts it by half an
+  // LSB.
+  function automatic logic decide(logic [5:0] pins, logic shorted, real temp_c, real supply);
     real reading;
-    reading = -core_offset_mv * 1e-3
+    reading = (shorted ? 0.0 : -core_offset_mv * 1e-3)
               - ptat_offset(real'($signed(pins)) - 0.5, pins[5], temp_c, supply);
     return reading > 0.0;
   endfunction
 
   // Power and start-up
+  // Each power-up starts its own timer, and only the latest may raise bg_ok.
   assign running = (VDD > VDD_START) && (VDDD > VDDD_LOGIC) && (PD !== 1'b1);
 
+  task automatic start_timer(int ticket);
+    #(START_NS);
+    if (running && ticket == starts)
+      bg_ok = 1'b1;
+  endtask
+
   always @(running) begin
-    bg_ok = 1'b0;
-    if (running) begin
-      #(START_NS);
-      if (running)
-        bg_ok = 1'b1;
-    end
+    starts = starts + 1;
+    bg_ok  = 1'b0;
+    if (running)
+      fork
+        start_timer(starts);
+      join_none
   end
 
   always @(posedge strobe) begin
     #100;
-    dec = decide(TRIM, temperature_c, VDD);
+    dec = decide(TRIM, short_inputs, temperature_c, VDD);
   end
 
   // Outputs follow every change of state, supply or temperature

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Self-checking bench for hanvex_cal with a behavioural latch
+// Self-checking bench for hanvex_cal inside the real-number model, at one corner's fit
 module hanvex_cal_tb;
 
   localparam int SETTLE_CYCLES  = 16;
@@ -18,7 +18,6 @@ module hanvex_cal_tb;
   logic       pd;
   logic       recal;
   logic       bg_ok;
-  logic       dec;
   logic       test_short;
   logic       cal;
   logic       short_inputs;
@@ -28,16 +27,36 @@ module hanvex_cal_tb;
   logic [5:0] trim;
   logic       cal_done;
 
+  real vdd  = 0.0;
+  real vddd = `VDDD_SUPPLY;
+  real vss  = 0.0;
+  real vref, ibn0, ibn1, ibn2, ibn3, ibp0, ibp1;
+
   real amplifier_mv = 0.0;
   real core_mv      = 0.0;
   bit  expect_short = 1'b0;
   int  failures     = 0;
   int  clk_edges    = 0;
 
-  hanvex_cal dut (
-    .clk, .rst_n, .pd, .recal, .bg_ok, .dec, .test_short,
-    .cal, .short_inputs, .search, .eq, .strobe, .trim, .cal_done
+  hanvex_model #(
+`include `MODEL_FIT
+  ) dut (
+    .VDD(vdd), .VDDD(vddd), .VSS(vss), .VREF(vref),
+    .IBN0(ibn0), .IBN1(ibn1), .IBN2(ibn2), .IBN3(ibn3), .IBP0(ibp0), .IBP1(ibp1),
+    .CLK(clk), .RST_N(rst_n), .PD(pd), .RECAL(recal), .TEST_SHORT(test_short),
+    .CAL_DONE(cal_done), .TRIM(trim)
   );
+
+  assign cal          = dut.cal;
+  assign short_inputs = dut.short_inputs;
+  assign search       = dut.search;
+  assign eq           = dut.eq;
+  assign strobe       = dut.strobe;
+
+  // bg_ok is the model's. The bench takes it away with the supply, and gets it
+  // back START_NS after the supply returns, a whole number of clock periods.
+  always @(bg_ok)
+    vdd = bg_ok ? `SUPPLY : 0.0;
 
   // 1 MHz clock that can be stopped low
   always begin
@@ -48,23 +67,6 @@ module hanvex_cal_tb;
 
   always @(posedge clk)
     clk_edges++;
-
-  // Latch model
-  // The output is unknown between strobes so that any use of dec outside
-  // the strobe cycle shows up as a wrong code. 0.25 mV is the half-LSB
-  // shift that the DAC applies during the search. With short_inputs high
-  // both amplifier inputs sit on node A and the core's offset drops out.
-  always @(posedge strobe) begin
-    #100;
-    if ($isunknown(short_inputs))
-      dec = 1'bx;
-    else
-      dec = (amplifier_mv + (short_inputs ? 0.0 : core_mv)
-             + 0.5 * real'($signed(trim)) - 0.25 > 0.0);
-  end
-
-  always @(negedge strobe)
-    dec = 1'bx;
 
   // Checks
   function automatic void fail(string message);
@@ -106,6 +108,7 @@ module hanvex_cal_tb;
     bit         check_trim;
     logic signed [5:0] want_trim;
 
+    wait (dut.bg_ok === 1'b1);
     for (int n = 1; n <= lag + last_cycle; n++) begin
       @(posedge clk);
       @(negedge clk);
@@ -187,6 +190,12 @@ module hanvex_cal_tb;
     recal = 1'b0;
   endtask
 
+  // The supply back, and the model's bg_ok up after its start-up delay
+  task automatic raise_bg_ok;
+    bg_ok = 1'b1;
+    wait (dut.bg_ok === 1'b1);
+  endtask
+
   task automatic stop_clock;
     @(negedge clk);
     clk_run = 1'b0;
@@ -197,18 +206,17 @@ module hanvex_cal_tb;
   // or test_short changes
   real               amplifier_offsets [6];
   real               core_offsets      [6];
-  logic signed [5:0] codes             [6];
   int                drop_cycles       [7];
   int                recal_cycles      [8];
   int                select_cycles     [7];
 
   task automatic load_cases;
-    amplifier_offsets[0] = 1.1;   core_offsets[0] = -0.8;  codes[0] = -6'sd1;
-    amplifier_offsets[1] = -0.5;  core_offsets[1] = 0.2;   codes[1] = 6'sd1;
-    amplifier_offsets[2] = 4.2;   core_offsets[2] = -1.2;  codes[2] = -6'sd6;
-    amplifier_offsets[3] = 0.9;   core_offsets[3] = -3.9;  codes[3] = 6'sd6;
-    amplifier_offsets[4] = 5.4;   core_offsets[4] = 10.3;  codes[4] = -6'sd31;
-    amplifier_offsets[5] = -6.9;  core_offsets[5] = -8.8;  codes[5] = 6'sd31;
+    amplifier_offsets[0] = 1.1;   core_offsets[0] = -0.8;
+    amplifier_offsets[1] = -0.5;  core_offsets[1] = 0.2; 
+    amplifier_offsets[2] = 4.2;   core_offsets[2] = -1.2;
+    amplifier_offsets[3] = 0.9;   core_offsets[3] = -3.9;
+    amplifier_offsets[4] = 5.4;   core_offsets[4] = 10.3;
+    amplifier_offsets[5] = -6.9;  core_offsets[5] = -8.8;
 
     drop_cycles[0] = 5;
     drop_cycles[1] = SETTLE_CYCLES;
@@ -233,9 +241,33 @@ module hanvex_cal_tb;
   endtask
 
   task automatic set_offsets(real amplifier, real core);
-    amplifier_mv = amplifier;
-    core_mv      = core;
+    amplifier_mv       = amplifier;
+    core_mv            = core;
+    dut.amp_offset_mv  = amplifier;
+    dut.core_offset_mv = core;
   endtask
+
+  // The code that a search must find, from the model's own comparator, by
+  // successive approximation on an offset-binary register
+  function automatic logic signed [5:0] code_for(real amplifier, real core, bit shorted);
+    real        saved_amplifier, saved_core;
+    logic [5:0] code, trial;
+    saved_amplifier    = dut.amp_offset_mv;
+    saved_core         = dut.core_offset_mv;
+    dut.amp_offset_mv  = amplifier;
+    dut.core_offset_mv = core;
+    code  = 6'b100000;
+    trial = 6'b100000;
+    for (int n = 0; n < 6; n++) begin
+      if (dut.decide(code ^ 6'b100000, shorted, dut.temperature_c, `SUPPLY))
+        code = code & ~trial;
+      code  = code | (trial >> 1);
+      trial = trial >> 1;
+    end
+    dut.amp_offset_mv  = saved_amplifier;
+    dut.core_offset_mv = saved_core;
+    return code ^ 6'b100000;
+  endfunction
 
   function automatic string reset_name(int input_index);
     case (input_index)
@@ -277,6 +309,7 @@ module hanvex_cal_tb;
 
   initial begin
     $timeformat(-6, 3, " us", 0);
+    dut.temperature_c = `CORNER_TEMP;
     load_cases();
     #10;
     rst_n      = 1'b0;
@@ -290,15 +323,15 @@ module hanvex_cal_tb;
     expect_cleared("rst_n low with clock running");
 
     // Final codes, each released by a different input
-    foreach (codes[i]) begin
+    foreach (amplifier_offsets[i]) begin
       set_offsets(amplifier_offsets[i], core_offsets[i]);
       hold_in_reset($sformatf("reset before offset %.1f + %.1f mV", amplifier_mv, core_mv),
                     i % 3);
       rst_n = 1'b1;
-      bg_ok = 1'b1;
       pd    = 1'b0;
+      raise_bg_ok();
       follow($sformatf("offset %.1f + %.1f mV", amplifier_mv, core_mv), RESET_LAG, 1'b0,
-             6'sd0, codes[i], DONE_START + 10);
+             6'sd0, code_for(amplifier_offsets[i], core_offsets[i], 0), DONE_START + 10);
       $display("offset %4.1f + %5.1f mV: trim = %0d", amplifier_mv, core_mv, $signed(trim));
       hold_in_reset($sformatf("reset after offset %.1f + %.1f mV", amplifier_mv, core_mv),
                     (i + 1) % 3);
@@ -308,26 +341,26 @@ module hanvex_cal_tb;
     set_offsets(1.0, 2.0);
     recal = 1'b1;
     hold_in_reset("reset with recal high", 1);
-    bg_ok = 1'b1;
-    follow("recal high across reset", RESET_LAG, 1'b0, 6'sd0, -6'sd6, DONE_START);
-    expect_done("recal high after cal_done", -6'sd6, 40);
+    raise_bg_ok();
+    follow("recal high across reset", RESET_LAG, 1'b0, 6'sd0, code_for(1.0, 2.0, 0), DONE_START);
+    expect_done("recal high after cal_done", code_for(1.0, 2.0, 0), 40);
     recal = 1'b0;
-    expect_done("recal falling", -6'sd6, 10);
+    expect_done("recal falling", code_for(1.0, 2.0, 0), 10);
     set_offsets(-1.0, -2.0);
     fork
-      follow("recal after cal_done", RECAL_LAG, 1'b1, -6'sd6, 6'sd6, DONE_START);
+      follow("recal after cal_done", RECAL_LAG, 1'b1, code_for(1.0, 2.0, 0), code_for(-1.0, -2.0, 0), DONE_START);
       pulse_recal(3);
     join
-    expect_done("after recal", 6'sd6, 40);
+    expect_done("after recal", code_for(-1.0, -2.0, 0), 40);
 
     // RECAL edges while calibrating wait for cal_done
     foreach (recal_cycles[i]) begin
       set_offsets(5.4, 10.3);
       hold_in_reset($sformatf("reset before early recal at cycle %0d", recal_cycles[i]), 1);
-      bg_ok = 1'b1;
+      raise_bg_ok();
       fork
         follow($sformatf("early recal at cycle %0d, first run", recal_cycles[i]), RESET_LAG,
-               1'b0, 6'sd0, -6'sd31, DONE_START);
+               1'b0, 6'sd0, code_for(5.4, 10.3, 0), DONE_START);
         begin
           repeat (RESET_LAG + recal_cycles[i]) @(posedge clk);
           between_edges();
@@ -336,29 +369,29 @@ module hanvex_cal_tb;
       join
       set_offsets(1.1, -0.8);
       follow($sformatf("early recal at cycle %0d, second run", recal_cycles[i]), 1, 1'b1,
-             -6'sd31, -6'sd1, DONE_START);
+             code_for(5.4, 10.3, 0), code_for(1.1, -0.8, 0), DONE_START);
       expect_done($sformatf("early recal at cycle %0d, after second run", recal_cycles[i]),
-                  -6'sd1, 40);
+                  code_for(1.1, -0.8, 0), 40);
     end
 
     // An early RECAL is forgotten on reset
     set_offsets(1.0, 2.0);
     fork
-      follow("recal before bg_ok drop", RECAL_LAG, 1'b1, -6'sd1, -6'sd6, 30);
+      follow("recal before bg_ok drop", RECAL_LAG, 1'b1, code_for(1.1, -0.8, 0), code_for(1.0, 2.0, 0), 30);
       pulse_recal(1);
     join
     cycles(1);
     pulse_recal(1);
     cycles(3);
-    if (dut.recal_pending !== 1'b1)
+    if (dut.u_cal.recal_pending !== 1'b1)
       fail("early recal was not remembered");
     bg_ok = 1'b0;
     #5;
     expect_cleared("bg_ok low with recal pending");
     cycles(3);
-    bg_ok = 1'b1;
-    follow("recal pending cleared by reset", RESET_LAG, 1'b0, 6'sd0, -6'sd6, DONE_START);
-    expect_done("no recal after reset", -6'sd6, 40);
+    raise_bg_ok();
+    follow("recal pending cleared by reset", RESET_LAG, 1'b0, 6'sd0, code_for(1.0, 2.0, 0), DONE_START);
+    expect_done("no recal after reset", code_for(1.0, 2.0, 0), 40);
 
     // PD after cal_done and mid-search
     set_offsets(-6.9, -8.8);
@@ -368,14 +401,14 @@ module hanvex_cal_tb;
     cycles(5);
     expect_cleared("pd held high");
     pd = 1'b0;
-    follow("pd low, then search", RESET_LAG, 1'b0, 6'sd0, 6'sd31, 40);
+    follow("pd low, then search", RESET_LAG, 1'b0, 6'sd0, code_for(-6.9, -8.8, 0), 40);
     pd = 1'b1;
     #5;
     expect_cleared("pd mid-search");
     cycles(5);
     expect_cleared("pd held high mid-search");
     pd = 1'b0;
-    follow("pd low after search interrupted", RESET_LAG, 1'b0, 6'sd0, 6'sd31,
+    follow("pd low after search interrupted", RESET_LAG, 1'b0, 6'sd0, code_for(-6.9, -8.8, 0),
            DONE_START + 10);
 
     // bg_ok falling in each state
@@ -385,30 +418,30 @@ module hanvex_cal_tb;
       else
         set_offsets(-1.0, -2.0);
       hold_in_reset($sformatf("bg_ok low before cycle %0d", drop_cycles[i]), 1);
-      bg_ok = 1'b1;
+      raise_bg_ok();
       follow($sformatf("bg_ok up before cycle %0d", drop_cycles[i]), RESET_LAG, 1'b0,
-             6'sd0, (i % 2) ? -6'sd6 : 6'sd6, drop_cycles[i]);
+             6'sd0, (i % 2) ? code_for(1.0, 2.0, 0) : code_for(-1.0, -2.0, 0), drop_cycles[i]);
       bg_ok = 1'b0;
       #5;
       expect_cleared($sformatf("bg_ok low at cycle %0d", drop_cycles[i]));
       cycles(2);
       expect_cleared($sformatf("bg_ok held low after cycle %0d", drop_cycles[i]));
-      bg_ok = 1'b1;
+      raise_bg_ok();
       follow($sformatf("bg_ok up after cycle %0d", drop_cycles[i]), RESET_LAG, 1'b0,
-             6'sd0, (i % 2) ? -6'sd6 : 6'sd6, DONE_START + 5);
+             6'sd0, (i % 2) ? code_for(1.0, 2.0, 0) : code_for(-1.0, -2.0, 0), DONE_START + 5);
     end
 
     // rst_n low mid-search
     set_offsets(1.1, -0.8);
     hold_in_reset("rst_n low", 0);
     rst_n = 1'b1;
-    follow("rst_n up", RESET_LAG, 1'b0, 6'sd0, -6'sd1, 33);
+    follow("rst_n up", RESET_LAG, 1'b0, 6'sd0, code_for(1.1, -0.8, 0), 33);
     rst_n = 1'b0;
     #5;
     expect_cleared("rst_n low mid-search");
     cycles(2);
     rst_n = 1'b1;
-    follow("rst_n up after search interrupted", RESET_LAG, 1'b0, 6'sd0, -6'sd1,
+    follow("rst_n up after search interrupted", RESET_LAG, 1'b0, 6'sd0, code_for(1.1, -0.8, 0),
            DONE_START + 5);
 
     // CLK stopped after cal_done
@@ -424,20 +457,20 @@ module hanvex_cal_tb;
     if (clk_edges != edges_before)
       fail("clock edges while stopped");
     clk_run = 1'b1;
-    follow("clock restarted after pd", RESET_LAG, 1'b0, 6'sd0, -6'sd1, DONE_START + 5);
+    follow("clock restarted after pd", RESET_LAG, 1'b0, 6'sd0, code_for(1.1, -0.8, 0), DONE_START + 5);
 
     stop_clock();
     edges_before = clk_edges;
     bg_ok = 1'b0;
     #50;
     expect_cleared("bg_ok low with clock stopped");
-    bg_ok = 1'b1;
+    raise_bg_ok();
     #5000;
     expect_cleared("bg_ok high with clock still stopped");
     if (clk_edges != edges_before)
       fail("clock edges while stopped");
     clk_run = 1'b1;
-    follow("clock restarted after bg_ok", RESET_LAG, 1'b0, 6'sd0, -6'sd1, DONE_START + 5);
+    follow("clock restarted after bg_ok", RESET_LAG, 1'b0, 6'sd0, code_for(1.1, -0.8, 0), DONE_START + 5);
 
     stop_clock();
     rst_n = 1'b0;
@@ -445,7 +478,7 @@ module hanvex_cal_tb;
     expect_cleared("rst_n low with clock stopped");
     rst_n = 1'b1;
     clk_run = 1'b1;
-    follow("clock restarted after rst_n", RESET_LAG, 1'b0, 6'sd0, -6'sd1, DONE_START + 5);
+    follow("clock restarted after rst_n", RESET_LAG, 1'b0, 6'sd0, code_for(1.1, -0.8, 0), DONE_START + 5);
 
     // Test select on a RECAL, then a normal RECAL
     // The amplifier alone gives -8 and with the core 5.
@@ -453,19 +486,19 @@ module hanvex_cal_tb;
     test_short   = 1'b1;
     expect_short = 1'b1;
     fork
-      follow("recal with test_short high", RECAL_LAG, 1'b1, -6'sd1, -6'sd8, DONE_START);
+      follow("recal with test_short high", RECAL_LAG, 1'b1, code_for(1.1, -0.8, 0), code_for(4.2, -6.9, 1), DONE_START);
       pulse_recal(3);
     join
-    expect_done("test_short high after cal_done", -6'sd8, 40);
+    expect_done("test_short high after cal_done", code_for(4.2, -6.9, 1), 40);
     $display("offset %4.1f mV, inputs shorted: trim = %0d", amplifier_mv, $signed(trim));
 
     test_short   = 1'b0;
     expect_short = 1'b0;
     fork
-      follow("recal with test_short low", RECAL_LAG, 1'b1, -6'sd8, 6'sd5, DONE_START);
+      follow("recal with test_short low", RECAL_LAG, 1'b1, code_for(4.2, -6.9, 1), code_for(4.2, -6.9, 0), DONE_START);
       pulse_recal(3);
     join
-    expect_done("test_short low after cal_done", 6'sd5, 40);
+    expect_done("test_short low after cal_done", code_for(4.2, -6.9, 0), 40);
     $display("offset %4.1f + %5.1f mV: trim = %0d", amplifier_mv, core_mv, $signed(trim));
 
     // Test select at power-up, cut short by each reset input
@@ -474,18 +507,18 @@ module hanvex_cal_tb;
       expect_short = 1'b1;
       hold_in_reset($sformatf("%s with test_short high", reset_name(input_index)), input_index);
       rst_n = 1'b1;
-      bg_ok = 1'b1;
       pd    = 1'b0;
+      raise_bg_ok();
       follow($sformatf("test_short high after %s", reset_name(input_index)), RESET_LAG, 1'b0,
-             6'sd0, -6'sd8, 30);
+             6'sd0, code_for(4.2, -6.9, 1), 30);
       hold_in_reset($sformatf("%s with inputs shorted", reset_name(input_index)), input_index);
       test_short   = 1'b0;
       expect_short = 1'b0;
       rst_n = 1'b1;
-      bg_ok = 1'b1;
       pd    = 1'b0;
+      raise_bg_ok();
       follow($sformatf("test_short low after %s with inputs shorted", reset_name(input_index)),
-             RESET_LAG, 1'b0, 6'sd0, 6'sd5, DONE_START + 5);
+             RESET_LAG, 1'b0, 6'sd0, code_for(4.2, -6.9, 0), DONE_START + 5);
     end
 
     // test_short changed during a calibration, high and low in turn
@@ -497,7 +530,7 @@ module hanvex_cal_tb;
       direction     = select_before ? "falling" : "rising";
       fork
         follow($sformatf("test_short %s at cycle %0d", direction, select_cycles[i]),
-               RECAL_LAG, 1'b1, held_trim, select_before ? -6'sd8 : 6'sd5, DONE_START);
+               RECAL_LAG, 1'b1, held_trim, select_before ? code_for(4.2, -6.9, 1) : code_for(4.2, -6.9, 0), DONE_START);
         pulse_recal(3);
         begin
           repeat (RECAL_LAG + select_cycles[i]) @(posedge clk);
@@ -509,7 +542,7 @@ module hanvex_cal_tb;
       held_trim    = trim;
       fork
         follow($sformatf("next recal after test_short changed at cycle %0d", select_cycles[i]),
-               RECAL_LAG, 1'b1, held_trim, select_before ? 6'sd5 : -6'sd8, DONE_START);
+               RECAL_LAG, 1'b1, held_trim, select_before ? code_for(4.2, -6.9, 0) : code_for(4.2, -6.9, 1), DONE_START);
         pulse_recal(3);
       join
     end
@@ -519,7 +552,7 @@ module hanvex_cal_tb;
     expect_short = 1'b0;
     held_trim    = trim;
     fork
-      follow("test_short toggling during the search", RECAL_LAG, 1'b1, held_trim, 6'sd5,
+      follow("test_short toggling during the search", RECAL_LAG, 1'b1, held_trim, code_for(4.2, -6.9, 0),
              DONE_START);
       pulse_recal(3);
       begin
@@ -532,7 +565,34 @@ module hanvex_cal_tb;
         test_short = 1'b0;
       end
     join
-    expect_done("after test_short toggling", 6'sd5, 40);
+    expect_done("after test_short toggling", code_for(4.2, -6.9, 0), 40);
+
+    // Offsets across the trim range and a little beyond, amplifier and core
+    // together, then the amplifier alone through the test select
+    test_short   = 1'b0;
+    expect_short = 1'b0;
+    for (int step = -8; step <= 8; step++) begin
+      held_trim = trim;
+      set_offsets(1.3 * step, 0.7 * step);
+      fork
+        follow($sformatf("offset %.1f + %.1f mV", amplifier_mv, core_mv), RECAL_LAG, 1'b1,
+               held_trim, code_for(amplifier_mv, core_mv, 0), DONE_START);
+        pulse_recal(3);
+      join
+      $display("offset %5.1f + %5.1f mV: trim = %0d", amplifier_mv, core_mv, $signed(trim));
+    end
+    test_short   = 1'b1;
+    expect_short = 1'b1;
+    for (int step = -4; step <= 4; step++) begin
+      held_trim = trim;
+      set_offsets(3.9 * step, -5.0);
+      fork
+        follow($sformatf("offset %.1f mV, inputs shorted", amplifier_mv), RECAL_LAG, 1'b1,
+               held_trim, code_for(amplifier_mv, core_mv, 1), DONE_START);
+        pulse_recal(3);
+      join
+      $display("offset %5.1f mV, inputs shorted: trim = %0d", amplifier_mv, $signed(trim));
+    end
 
     $display("failures = %0d", failures);
     $finish;

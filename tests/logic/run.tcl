@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Logic bench and reset test of hanvex_cal, in Icarus
+# Logic bench of hanvex_cal around the real-number model at each corner's fit, and its reset test, in Icarus
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
@@ -29,22 +29,20 @@ proc run {log args} {
     return $output
 }
 
-set rtl [file join $root rtl hanvex_cal.sv]
-set benches {
-    hanvex_cal_tb       failures
-    hanvex_cal_reset_tb x_outputs
-}
-
-set figures {}
-foreach {bench figure} $benches {
-    set source [file join $root tests logic $bench.sv]
-    set image [file join $build $bench.vvp]
+# Compile and run one bench; print its other lines and return the value of its figure
+proc simulate {name figure sources defines} {
+    global build
+    set image [file join $build $name.vvp]
     file delete -force $image
-    run [file join $build $bench.compile.log] iverilog -g2012 -o $image $source $rtl
+    set options {}
+    foreach define $defines {
+        lappend options -D$define
+    }
+    run [file join $build $name.compile.log] iverilog -g2012 {*}$options -o $image {*}$sources
     if {![file exists $image]} {
         fail "iverilog wrote no $image"
     }
-    set output [run [file join $build $bench.log] vvp -n $image]
+    set output [run [file join $build $name.log] vvp -n $image]
 
     set value ""
     foreach line [split $output \n] {
@@ -57,11 +55,35 @@ foreach {bench figure} $benches {
         }
     }
     if {$value eq ""} {
-        fail "$bench printed no '$figure = N' line"
+        fail "$name printed no '$figure = N' line"
     }
-    lappend figures "$figure = $value"
+    return $value
 }
 
-foreach line $figures {
-    puts $line
+set rtl [file join $root rtl hanvex_cal.sv]
+set model [file join $root rtl hanvex_model.sv]
+
+# Corners of the specification: temperature, VDD and VDDD, each with the model's fit that
+# make model_fits keeps in tests/cases
+set corners {
+    typical  27 3.3 1.2
+    slow    -40 3.0 1.08
+    fast     85 3.6 1.32
 }
+
+set failures 0
+foreach {corner temperature supply logic_supply} $corners {
+    set fit [file join $root tests cases model_fit_$corner.svh]
+    if {![file isfile $fit]} {
+        fail "$fit: no such file; make model_fits writes it"
+    }
+    puts "== $corner"
+    set defines [list "MODEL_FIT=\"$fit\"" CORNER_TEMP=$temperature SUPPLY=$supply VDDD_SUPPLY=$logic_supply]
+    incr failures [simulate hanvex_cal_tb_$corner failures \
+        [list [file join $root tests logic hanvex_cal_tb.sv] $model $rtl] $defines]
+}
+
+set unknown [simulate hanvex_cal_reset_tb x_outputs [list [file join $root tests logic hanvex_cal_reset_tb.sv] $rtl] {}]
+
+puts "failures = $failures"
+puts "x_outputs = $unknown"
