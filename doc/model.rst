@@ -95,12 +95,12 @@ difference as vref_err_mv. The model_agreement row holds it to 1 mV at every cor
      - 1.19 LSB
      - 0
 
-The VBE fit leaves 25 to 29 uV and the DAC curve about 13 uV at the amplifier's input. Each
-corner's bench took 5 to 9 minutes on one thread beside a CI run. The MSB shortfall is a fault
+The VBE fit leaves 25 to 29 uV and the DAC curve about 13 uV at the amplifier's input. The three
+corners took 20 minutes on one thread beside a CI run. The MSB shortfall is a fault
 of the DAC, not of the model (doc/notes/dac-msb-shortfall.rst).
 
 The planted circuit fault tests/faults/npn_array_qb_unit_as_dummy.patch wires one QB unit like a
-dummy. On a copy with it, ``signoff sim signoff/hanvex.toml model --corner typical`` gave
+dummy. On a copy of commit 340b7c9 with it, ``signoff sim signoff/hanvex.toml model --corner typical`` gave
 vref_err_mv = 4.85 and a VBE fit error of 733 uV, so model_agreement fails.
 
 Use
