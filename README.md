@@ -38,7 +38,7 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit 5457408, on 2026-12-25 (95 minutes on 8 cores). ota_trim
+`.ci/run` on a clean clone of commit 8a7a14a, on 2026-12-26 (106 minutes on 8 cores). ota_trim
 and res_array are simulated from their extraction (capacitance only) and every other cell from
 its schematic, which signoff marks "on the schematic".
 
@@ -47,12 +47,12 @@ its schematic, which signoff marks "on the schematic".
 | VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0011 | V | typical | 1.0011 | 1.0011 | met on the schematic |
 | VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99715 | 1.0074 | met on the schematic |
 | Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 140.87 | us | slow | 127.98 | 140.87 | met on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 |  | ppm/C |  |  |  | not measured |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.547 | ppm/C | fast | 2.5747 | 12.547 | met on the schematic |
 | Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6749 | ppm/C | typical | 2.6749 | 2.6749 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 2.8354 | mV | typical, sigma of 30 samples | 2.8354 | 2.8354 | met on the schematic |
-| VREF supply rejection at 1 kHz (extracted core) | at least 50 |  | dB |  |  |  | not measured |
-| Stretch: VREF supply rejection at 100 kHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
-| VREF noise density at 10 kHz (transistors, .noise) | at most 1 |  | uV/rtHz |  |  |  | not measured |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 |  | mV |  |  |  | not measured |
+| VREF supply rejection at 1 kHz (extracted core) | at least 50 | 52.754 | dB | slow | 52.754 | 53.505 | met on the schematic |
+| Stretch: VREF supply rejection at 100 kHz | at least 30 | 18.045 | dB | fast | 18.045 | 19.67 | missed on the schematic (stretch) |
+| VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.48968 | uV/rtHz | fast | 0.43538 | 0.48968 | met on the schematic |
 | Supply current excluding delivered bias, from a transient | at most 40 | 26.746 | uA | typical | 26.746 | 26.746 | met on the schematic |
 | Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
 | Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
@@ -77,27 +77,29 @@ its schematic, which signoff marks "on the schematic".
 That run ended in `SIGNOFF FAIL` for `signoff/hanvex.toml` and `SIGNOFF PASS` for
 `signoff/core.toml` (DRC, LVS and one row on each drawn cell's extraction), with the unit tests
 at 135 passed, 0 failed, the block benches at 16 passed, 0 failed and 8 listed misses, and a
-last line of "152 passed, 1 failed". The spread row is met: 2.84 mV sigma over all 30 samples
-after calibration, since the calibration switches close four cycles ahead of the first
-equalise (`doc/notes/spread-after-calibration.rst`). Three rows have no figure at slow, because
-the trim search in the tc, psrr and noise decks stopped at 95.9 us with a time step too small on
-QA1, right after the transient resumed from the decision of bit 3 (`signoff/pending`). At
-typical and fast they give 2.67 and 12.5 ppm/C, 52.9 and 53.5 dB at 1 kHz, and 0.470 and 0.490
-uV/rtHz. The stretch row at 100 kHz gives 18.0 and 18.7 dB at fast and typical, against 30.
+last line of "152 passed, 1 failed". Every transistor row has a figure at every corner and is
+met, but for the spread: mismatch sample 15 stopped at 114.009 us with a time step too small on
+QA1, right at the 20 ns fall of cal that ends the calibration, so vref_spread had 29 values of
+30 and no figure. The model row was open, with no model yet.
 
-After that run the trim search's steps were slowed to 100 ns edges (commit e66100f,
-`doc/notes/search-stop-slow.rst`). Copies of that run's slow decks with the new search ran
-through at code 0 and gave 2.57 ppm/C, 52.75 dB at 1 kHz and 0.435 uV/rtHz, and copies of its
-typical and fast tc decks, of three spread samples, of the slow compliance deck and of the iq
-deck gave the same codes and figures as in the run. No
-whole CI run has been made on e66100f or later, so its verdict is not known from a run. At code
--1 the slow psrr and noise analyses find no operating point on the extracted core
-(`doc/notes/ac-op-cold-extracted.rst`).
+Since that run:
+
+- cal and search move over 100 ns in the benches' calibration drive, as the trim inputs do.
+  Sample 15's deck from that run, with this change alone, ran through at code -1 and 996.96 mV,
+  and copies of other decks are listed in `doc/notes/search-stop-slow.rst`.
+- The real-number model (`rtl/hanvex_model.sv`, `doc/model.rst`) and its bench are built. On
+  `make model_fits` (commit c2312fd) its VREF agreed with the transistors' within 0.18, 0.54 and
+  0.57 mV at typical, slow and fast, against 1 mV.
+- The logic bench runs around the model at each corner's fit, and the logic has its test select
+  (TEST_SHORT).
+
+No whole CI run has been made on these changes, so their verdict is not known from a run.
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
 The curve is the typical tc run of the CI run on 5457408 (trim -1), 0.34 mV from end to end,
-with the same points as in the CI run on e4a4d92. The T·lnT current starts near 24 C and bends
+with the same points as in the CI run on e4a4d92. The CI run on 8a7a14a gave the same 2.67
+ppm/C at typical. The T·lnT current starts near 24 C and bends
 the hot half back down. The plot is drawn by `tools/plot_tc.py` (matplotlib, from PyPI) from
 `doc/data/tc_typical.dat`, which is that run's two sweep files merged and sorted.
 
@@ -123,13 +125,18 @@ and psrr runs of the CI run under Results.
 `make layout` draws npn_array, res_array and ota_trim, and `make rules` measures the
 specification's latch-up and wide-metal spacing rules on them (`doc/layout_rules.rst`).
 
+`make model` fits the real-number model at typical from its block runs and compares its VREF
+with the transistors' (`doc/model.rst`), and `make model_fits` does so at every corner and keeps
+the fits that the logic bench uses. `make cal` runs the logic bench around the model, the reset
+test and the OpenROAD flow, and prints the codes, failures, route violations and slacks.
+
 `.ci/run` runs `make test` in a clean HOME and ends with a count of passed and failed checks.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 row of the specification from the project's own benches. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. Hanvex is not signed off: the last CI run ended in
 `SIGNOFF FAIL` (see Results), and the rows listed in `signoff/pending` are not met or not built
-yet. The whole `.ci/run` took 95 minutes on 8 cores in that run, against an aim of 30, most of
+yet. The whole `.ci/run` took 106 minutes on 8 cores in that run, against an aim of 30, most of
 it the 30 spread samples and the slow-corner transients on the extracted core.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
@@ -161,9 +168,9 @@ TRIM reports the code for the amplifier's own offset. VREF then carries the core
 untrimmed until a RECAL with TEST_SHORT low brings back the normal code. TEST_SHORT passes a
 two-flop synchroniser and may change at any time, but a change during a calibration takes
 effect at the next one. Reset, PD and a loss of bg_ok clear short_inputs like the rest of the
-logic. As an example, the logic bench's latch model with 4.2 mV in the amplifier and -6.9 mV in
-the core gives TRIM 5 normally and -8 with the select (`tclsh tests/logic/run.tcl` on commit
-ab6e0c9, 2026-12-26). The circuit has no shorting switch yet. short_inputs is not connected in
+logic. As an example, the logic bench around the model at typical, with 4.2 mV in the amplifier and
+-6.9 mV in the core, gives TRIM -7 normally and 9 with the select (`tclsh tests/logic/run.tcl`
+on commit e2b75c8, 2026-12-26). The circuit has no shorting switch yet. short_inputs is not connected in
 spice/hanvex.spice and the d_cosim wrapper ties TEST_SHORT low, so no transistor bench runs the
 select.
 
@@ -182,8 +189,8 @@ select.
 | cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them, the two arrays from tables that their layouts read too |
 | layout/ | Magic scripts that draw npn_array, res_array and ota_trim (`make layout`, see `doc/layout.rst`) |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
-| rtl/ | hanvex_cal.sv and its d_cosim wrapper |
-| benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice |
+| rtl/ | hanvex_cal.sv, its d_cosim wrapper, and the real-number model hanvex_model.sv |
+| benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice; model.tcl runs the block decks in benches/model, fits the model and compares it with the transistors |
 | tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses, the layout rule script, and the `make typ`, `corners` and `mc` scripts (Tcl) |
 | tests/ | unit tests of the extractors and the rule script, the logic bench and reset test, block benches, test inputs and case lists (tests/cases), planted faults |
 | flow/ | the OpenROAD flow script for the logic |
