@@ -21,6 +21,8 @@ DRAWN := $(LAYOUTS)
 NPLUS_CELLS := npn_array ota_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+REPORT ?= build/signoff/hanvex
+VENV := build/venv
 
 .PHONY: build netlists cosim schematics typ unit blocks review crossings test rules layout layout_plots corners mc pex model cal datasheet clean
 
@@ -113,7 +115,17 @@ pex: build layout
 	  grep -E '^row' $$log || status=1; \
 	done; done; exit $$status
 
-model cal datasheet:
+# doc/datasheet.md and its plots from the signoff report in REPORT; the plots need matplotlib,
+# which goes into a virtual environment under build/ so that a fresh machine can draw them
+datasheet: netlists layout $(VENV)/matplotlib.stamp
+	tclsh tools/datasheet.tcl -python $(VENV)/bin/python $(REPORT)
+
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --disable-pip-version-check --no-cache-dir --quiet matplotlib
+	touch $@
+
+model cal:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

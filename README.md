@@ -123,6 +123,11 @@ and psrr runs of the CI run under Results.
 `make layout` draws npn_array, res_array and ota_trim, and `make rules` measures the
 specification's latch-up and wide-metal spacing rules on them (`doc/layout_rules.rst`).
 
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/plots` from the last signoff
+report of `signoff/hanvex.toml` (`build/signoff/hanvex`, or another folder given as
+`REPORT=dir`), with the area of the drawn cells and estimates for the others. It installs
+matplotlib from PyPI into a virtual environment under `build/` before it draws.
+
 `.ci/run` runs `make test` in a clean HOME and ends with a count of passed and failed checks.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
@@ -169,7 +174,7 @@ module ($PYTHON_EXE) for the drawn cells, Icarus Verilog, and the OpenROAD flow 
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv and its d_cosim wrapper |
 | benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice |
-| tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses, the layout rule script, and the `make typ`, `corners` and `mc` scripts (Tcl) |
+| tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses, the layout rule script, the `make typ`, `corners` and `mc` scripts (Tcl), and the datasheet generator with its plots and GDS box reader |
 | tests/ | unit tests of the extractors and the rule script, the logic bench and reset test, block benches, test inputs and case lists (tests/cases), planted faults |
 | flow/ | the OpenROAD flow script for the logic |
 | signoff/ | the configuration, the locked limits and the pending list |
