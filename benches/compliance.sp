@@ -64,5 +64,6 @@ let source1_up = abs(source1_high - source1_mid)
 let source1_down = abs(source1_low - source1_mid)
 let source1_pct = 100*(((source1_up gt source1_down)*source1_up + (source1_up le source1_down)*source1_down))/abs(source1_mid)
 echo "source1_pct = $&source1_pct"
+wrdata compliance.dat i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
 .endc
 .end

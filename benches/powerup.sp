@@ -71,5 +71,6 @@ let ibp1_ua = 1e6*abs(ibp1_a)
 echo "ibp1_ua = $&ibp1_ua"
 let max_vgs_v = vecmax(v(vdd))
 echo "max_vgs_v = $&max_vgs_v"
+wrdata powerup.dat v(vdd) v(vddd) v(bg_ok) v(cal_done) v(cal) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 .endc
 .end

@@ -13,6 +13,7 @@ source benches/search.ng
 alter @vsup[acmag] = 1
 ac dec 10 10 1meg
 let rejection = -db(v(vref))
+wrdata psrr.dat rejection
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_100k_db find rejection at=100k
 .endc
