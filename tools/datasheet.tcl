@@ -589,6 +589,7 @@ say ""
 
 say "## Integration" ""
 say "RST_N must come from the chip's power-on reset and stay low until VDD and VDDD are both in range."
+say "The testbenches ramp VDD and VDDD together (over 1 us, 10 us or 1 ms, through 20 ohm), and no bench ramps them in another order."
 say "The core's bg_ok can rise early on a slow ramp, and only RST_N then keeps the search from starting on a core that has not settled."
 say "At the slow corner with a 1 ms ramp, bg_ok rose at VDD 1.41 V while VREF was 0.28 V (make review, doc/review_runs.rst, runs of 2026-12-25 on the files of 10d5ee2 and 7024029)."
 say ""
@@ -662,6 +663,35 @@ foreach spec $specs {
 }
 say ""
 
+set unmet {}
+dict for {check body} [dict get $summary checks] {
+    if {![dict exists $body items]} {
+        continue
+    }
+    foreach item [dict get $body items] {
+        if {[dict get $item status] ni {pass n/a}} {
+            set line "- $check [dict get $item name], [dict get $item status]: [dict get $item text]"
+            if {[dict exists $item pending]} {
+                append line " (listed in signoff/pending)"
+            }
+            lappend unmet $line
+        }
+    }
+    if {[dict exists $body notes]} {
+        foreach note [dict get $body notes] {
+            if {[regexp {^stretch row (\S+), (.*)$} $note -> name words] && ![string match met* $words]} {
+                lappend unmet "- $check $name (stretch): $words"
+            }
+        }
+    }
+}
+if {[llength $unmet]} {
+    say "These items of the report were not met, in signoff's words."
+    say ""
+    say {*}$unmet
+    say ""
+}
+
 say "## Plots" ""
 say "Each plot is drawn from files in the run folders of the report named at the top."
 say ""
@@ -674,7 +704,7 @@ foreach item $made {
     foreach skip $skipped {
         lassign $skip plot where reason
         if {$plot eq $name} {
-            say "The $where run is left out, because $reason."
+            say "[string toupper $where 0 0] is left out, because $reason."
         }
     }
     say ""

@@ -116,8 +116,9 @@ class Plots:
         self.lines.append(f"missing\t{name}\t\t{reason}")
 
     def skipped(self, name, skipped):
-        for corner, reason in skipped:
-            self.lines.append(f"skipped\t{name}\t{corner}\t{reason}")
+        for which, reason in skipped:
+            which = which if which.startswith("sample") else f"the {which} run"
+            self.lines.append(f"skipped\t{name}\t{which}\t{reason}")
 
     def vref_tc(self):
         files, skipped = {}, []
@@ -243,7 +244,7 @@ class Plots:
             if len(values) == 2:
                 samples.append((number, values["raw_mv"], values["vref_mv"]))
             else:
-                skipped.append((f"sample {number}", "its run printed no raw_mv and vref_mv"))
+                skipped.append((f"sample {number}", "its run printed no raw_mv and vref_mv (see the items under the table of rows)"))
         self.skipped("spread", skipped)
         if len(samples) < 2:
             raise Broken(f"{base}: fewer than 2 samples printed raw_mv and vref_mv")
@@ -259,7 +260,7 @@ class Plots:
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=8)
         figure.tight_layout()
-        self.made("spread", f"VREF of {len(samples)} mismatch samples at typical before and after the trim search (spread bench, raw_mv and vref_mv of each run.log)")
+        self.made("spread", f"VREF of {len(samples)} mismatch samples at typical before and after the trim search, with the sigma of the samples shown (spread bench, raw_mv and vref_mv of each run.log)")
 
     def compliance(self):
         files, skipped = self.data("compliance", "compliance.dat", "sink0_compliance")
