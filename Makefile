@@ -21,6 +21,8 @@ DRAWN := $(LAYOUTS)
 NPLUS_CELLS := npn_array ota_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+REPORT ?= build/signoff/hanvex
+VENV := build/venv
 
 .PHONY: build netlists cosim schematics typ unit blocks review crossings test rules layout layout_plots corners mc pex model model_fits cal datasheet clean
 
@@ -133,8 +135,15 @@ cal: build
 	tclsh tests/logic/run.tcl
 	tclsh flow/run.tcl
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# doc/datasheet.md and its plots from the signoff report in REPORT; the plots need matplotlib,
+# which goes into a virtual environment under build/ so that a fresh machine can draw them
+datasheet: netlists layout $(VENV)/matplotlib.stamp
+	tclsh tools/datasheet.tcl -python $(VENV)/bin/python $(REPORT)
+
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --disable-pip-version-check --no-cache-dir --quiet matplotlib
+	touch $@
 
 clean:
 	rm -rf build

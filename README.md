@@ -130,6 +130,11 @@ with the transistors' (`doc/model.rst`), and `make model_fits` does so at every 
 the fits that the logic bench uses. `make cal` runs the logic bench around the model, the reset
 test and the OpenROAD flow, and prints the codes, failures, route violations and slacks.
 
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/plots` from the last signoff
+report of `signoff/hanvex.toml` (`build/signoff/hanvex`, or another folder given as
+`REPORT=dir`), with the area of the drawn cells and estimates for the others. It installs
+matplotlib from PyPI into a virtual environment under `build/` before it draws.
+
 `.ci/run` runs `make test` in a clean HOME and ends with a count of passed and failed checks.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
@@ -191,7 +196,7 @@ select.
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv, its d_cosim wrapper, and the real-number model hanvex_model.sv |
 | benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice; model.tcl runs the block decks in benches/model, fits the model and compares it with the transistors |
-| tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses, the layout rule script, and the `make typ`, `corners` and `mc` scripts (Tcl) |
+| tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses, the layout rule script, and the `make typ`, `corners` and `mc` scripts (Tcl), and the datasheet generator with its plots and GDS box reader |
 | tests/ | unit tests of the extractors and the rule script, the logic bench and reset test, block benches, test inputs and case lists (tests/cases), planted faults |
 | flow/ | the OpenROAD flow script for the logic |
 | signoff/ | the configuration, the locked limits and the pending list |
