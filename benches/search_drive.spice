@@ -12,8 +12,9 @@ rsupd vddd_s vddd 20
 vload vload_s 0 pwl(0 0 {ramp} {vdd})
 rload vload_s vload 20
 
-* sequence, 20 ns edges through 1 kohm
-vcal cal_s 0 pwl(0 0 60u 0 60.02u {vddd} 114u {vddd} 114.02u 0)
+* sequence, 20 ns edges through 1 kohm, but the fall of cal that ends the calibration takes
+* 100 ns: in 20 ns it stopped one mismatch sample on QA1 with a time step too small
+vcal cal_s 0 pwl(0 0 60u 0 60.02u {vddd} 114u {vddd} 114.1u 0)
 vsearch search_s 0 pwl(0 0 60u 0 60.02u {vddd} 112u {vddd} 112.02u 0)
 veq eq_s 0 pwl(0 0 64u 0 64.02u {vddd} 65u {vddd} 65.02u 0 72u 0 72.02u {vddd} 73u {vddd} 73.02u 0
 + 80u 0 80.02u {vddd} 81u {vddd} 81.02u 0 88u 0 88.02u {vddd} 89u {vddd} 89.02u 0

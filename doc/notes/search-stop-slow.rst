@@ -57,4 +57,43 @@ change, run on 2026-12-25:
    * - compliance, slow, and iq, typical
      - the codes and figures of CI on 5457408 (0.117% and 0.048%, 26.75 uA)
 
-A whole CI run has not been made with the change.
+CI on commit 8a7a14a (2026-12-26) ran with the change. tc, psrr and noise then had figures at
+slow (2.57 ppm/C, 52.75 dB and 0.435 uV/rtHz).
+
+The fall of cal
+---------------
+
+In that run mismatch sample 15 of the spread stopped at 114.009 us, with a time step of
+1.25e-20 s on QA1. That is inside the 20 ns fall of cal that ends the calibration, when the
+output switch closes and QB's extra copies leave node C, and not at a resume. Copies of that
+run's decks were run on 2026-12-26 with these changes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Result
+   * - none, sample 15
+     - stops at 114.009 us
+   * - maxord=2, sample 15
+     - stops at 114.009 us
+   * - itl4=100, sample 15
+     - stops at 114.009 us
+   * - cal and search rise and fall in 100 ns, sample 15
+     - runs through: code -1, 996.96 mV
+   * - the same, tc, psrr and noise at slow
+     - all three stop at 95.9 us, at the resume after bit 3, as before e66100f
+   * - itl4=100 with those edges, psrr at slow
+     - stops at 95.9 us
+   * - only the fall of cal in 100 ns, sample 15
+     - runs through: code -1, 996.96 mV
+   * - the same, samples 3, 7 and 14
+     - the codes of the CI run, VREF within 0.02 mV of it
+   * - the same, tc, psrr and noise at slow
+     - code 0 in all three, 2.57 ppm/C, 52.75 dB and 0.435 uV/rtHz, as in the CI run
+
+Before the fall of cal the deck's sources are unchanged, so every run follows the CI run's path
+up to 114 us. ``benches/search_drive.spice`` now lets cal fall over 100 ns. The stops depend on
+small changes of the path, which is why a change that mends one run can stop another. A search
+driven by the logic through d_cosim, as in the powerup bench, would have no resumes at all.

@@ -84,9 +84,10 @@ QA1, right at the 20 ns fall of cal that ends the calibration, so vref_spread ha
 
 Since that run:
 
-- cal and search move over 100 ns in the benches' calibration drive, as the trim inputs do.
-  Sample 15's deck from that run, with this change alone, ran through at code -1 and 996.96 mV,
-  and copies of other decks are listed in `doc/notes/search-stop-slow.rst`.
+- In the benches' calibration drive the fall of cal, which ends the calibration, takes 100 ns
+  instead of 20 ns. Sample 15's deck from that run, with this change alone, ran through at code
+  -1 and 996.96 mV. Copies of samples 3, 7 and 14 and of the slow tc, psrr and noise decks gave
+  that run's figures (`doc/notes/search-stop-slow.rst`).
 - The real-number model (`rtl/hanvex_model.sv`, `doc/model.rst`) and its bench are built. On
   `make model_fits` (commit c2312fd) its VREF agreed with the transistors' within 0.18, 0.54 and
   0.57 mV at typical, slow and fast, against 1 mV.
