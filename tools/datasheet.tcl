@@ -469,18 +469,22 @@ set pending_path [file join $root signoff pending]
 set preamble {}
 set open_sections {}
 set heading "Rows of the specification"
+# the file's opening comment runs to its first blank line; later comments are headings
+set in_preamble 1
 foreach line [split [slurp $pending_path] \n] {
     if {[string trim $line] eq ""} {
+        set in_preamble 0
         continue
     }
     if {[regexp {^#\s*(.*)$} $line -> comment]} {
-        if {[llength $open_sections] == 0} {
+        if {$in_preamble} {
             lappend preamble $comment
         } else {
             set heading $comment
         }
         continue
     }
+    set in_preamble 0
     if {![regexp {^(\S+)\s+(.*)$} $line -> key reason]} {
         fail "$pending_path: cannot read '$line'"
     }
