@@ -38,9 +38,11 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit 8a7a14a, on 2026-12-26 (106 minutes on 8 cores). ota_trim
-and res_array are simulated from their extraction (capacitance only) and every other cell from
-its schematic, which signoff marks "on the schematic".
+`.ci/run` on a clean clone of commit be5c68a, on 2026-12-26 (106 minutes on 8 cores). The commit
+after it changes only this README and the generated datasheet. ota_trim and res_array are
+simulated from their extraction (capacitance only) and every other cell from its schematic,
+which signoff marks "on the schematic". The model row compares the real-number model with the
+transistors (`doc/model.rst`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +51,7 @@ its schematic, which signoff marks "on the schematic".
 | Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 140.87 | us | slow | 127.98 | 140.87 | met on the schematic |
 | VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.547 | ppm/C | fast | 2.5747 | 12.547 | met on the schematic |
 | Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6749 | ppm/C | typical | 2.6749 | 2.6749 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 |  | mV |  |  |  | not measured |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 2.8349 | mV | typical, sigma of 30 samples | 2.8349 | 2.8349 | met on the schematic |
 | VREF supply rejection at 1 kHz (extracted core) | at least 50 | 52.754 | dB | slow | 52.754 | 53.505 | met on the schematic |
 | Stretch: VREF supply rejection at 100 kHz | at least 30 | 18.045 | dB | fast | 18.045 | 19.67 | missed on the schematic (stretch) |
 | VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.48968 | uV/rtHz | fast | 0.43538 | 0.48968 | met on the schematic |
@@ -65,36 +67,23 @@ its schematic, which signoff marks "on the schematic".
 | TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.391 | deg | fast temp=85 | 78.391 | 80.882 | met on the schematic |
 | End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 40.891 | us | typical | 33.695 | 40.891 | met on the schematic |
 | End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0 | us | typical | 0 | 0 | met on the schematic |
-| Largest model VREF error against the transistors, -40 to 85 C | at most 1 |  | mV |  |  |  | not measured |
+| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.56691 | mV | fast | 0.17575 | 0.56691 | met on the schematic |
 | Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Router violations after the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Setup slack, slow corner, 5% derate | at least 0 | 99.398 | ns | typical | 99.398 | 99.398 | met |
-| Hold slack, slow corner, 5% derate | at least 0 | 0.231 | ns | typical | 0.231 | 0.231 | met |
-| Setup slack, fast corner, 5% derate | at least 0 | 99.75 | ns | typical | 99.75 | 99.75 | met |
-| Hold slack, fast corner, 5% derate | at least 0 | 0.069 | ns | typical | 0.069 | 0.069 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 99.402 | ns | typical | 99.402 | 99.402 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.243 | ns | typical | 0.243 | 0.243 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 99.752 | ns | typical | 99.752 | 99.752 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.074 | ns | typical | 0.074 | 0.074 | met |
 
-That run ended in `SIGNOFF FAIL` for `signoff/hanvex.toml` and `SIGNOFF PASS` for
-`signoff/core.toml` (DRC, LVS and one row on each drawn cell's extraction), with the unit tests
-at 135 passed, 0 failed, the block benches at 16 passed, 0 failed and 8 listed misses, and a
-last line of "152 passed, 1 failed". Every transistor row has a figure at every corner and is
-met, but for the spread: mismatch sample 15 stopped at 114.009 us with a time step too small on
-QA1, right at the 20 ns fall of cal that ends the calibration, so vref_spread had 29 values of
-30 and no figure. The model row was open, with no model yet.
-
-Since that run:
-
-- In the benches' calibration drive the fall of cal, which ends the calibration, takes 100 ns
-  instead of 20 ns. Sample 15's deck from that run, with this change alone, ran through at code
-  -1 and 996.96 mV. Copies of samples 3, 7 and 14 and of the slow tc, psrr and noise decks gave
-  that run's figures (`doc/notes/search-stop-slow.rst`).
-- The real-number model (`rtl/hanvex_model.sv`, `doc/model.rst`) and its bench are built. On
-  `make model_fits` (commit c2312fd) its VREF agreed with the transistors' within 0.18, 0.54 and
-  0.57 mV at typical, slow and fast, against 1 mV.
-- The logic bench runs around the model at each corner's fit, and the logic has its test select
-  (TEST_SHORT).
-
-No whole CI run has been made on these changes, so their verdict is not known from a run.
+That run ended in `SIGNOFF PASS` for both `signoff/hanvex.toml` and `signoff/core.toml` (DRC,
+LVS and one row on each drawn cell's extraction), with the unit tests at 144 passed, 0 failed,
+the block benches at 16 passed, 0 failed and 8 listed misses, the three planted faults of
+hanvex.toml caught, and a last line of "162 passed, 0 failed". All 30 spread samples ran
+through, since the fall of cal that ends the calibration takes 100 ns in the benches
+(`doc/notes/search-stop-slow.rst`). The one missed row is the stretch row at 100 kHz (18.0 to
+19.7 dB against 30), which gates nothing. `signoff/pending` still lists what is not built, the
+test select's switch in the circuit above all, and the findings of the reviews and the model.
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
@@ -140,10 +129,11 @@ matplotlib from PyPI into a virtual environment under `build/` before it draws.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 row of the specification from the project's own benches. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. Hanvex is not signed off: the last CI run ended in
-`SIGNOFF FAIL` (see Results), and the rows listed in `signoff/pending` are not met or not built
-yet. The whole `.ci/run` took 106 minutes on 8 cores in that run, against an aim of 30, most of
-it the 30 spread samples and the slow-corner transients on the extracted core.
+only `SIGNOFF PASS` is signed off. The last CI run ended in `SIGNOFF PASS` for both
+configurations (see Results), while `signoff/pending` lists the parts of the specification that
+are not built yet and the open findings. The whole `.ci/run` took 106 minutes on 8 cores in that
+run, against an aim of 30, most of it the 30 spread samples and the slow-corner transients on
+the extracted core.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
 calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
