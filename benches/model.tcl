@@ -135,6 +135,18 @@ proc least_squares {rows values} {
     return $result
 }
 
+proc largest_residual {rows values coefficients} {
+    set worst 0.0
+    foreach row $rows value $values {
+        set fitted 0.0
+        foreach x $row c $coefficients {
+            set fitted [expr {$fitted + $x * $c}]
+        }
+        set worst [expr {max($worst, abs($fitted - $value))}]
+    }
+    return $worst
+}
+
 # Quadratic in temperature about 27 C
 proc fit_quadratic {temperatures values} {
     set rows {}
@@ -238,15 +250,7 @@ foreach {file scale} {npn_1.dat 1 npn_4.dat 4} {
     }
 }
 set vbe_fit [least_squares $rows $values]
-set worst 0.0
-foreach row $rows value $values {
-    set fitted 0.0
-    foreach x $row c $vbe_fit {
-        set fitted [expr {$fitted + $x * $c}]
-    }
-    set worst [expr {max($worst, abs($fitted - $value))}]
-}
-figure vbe_fit_err_uv [expr {1e6 * $worst}]
+figure vbe_fit_err_uv [expr {1e6 * [largest_residual $rows $values $vbe_fit]}]
 
 # Resistor strings
 set columns [read_columns res.dat 4 26]
@@ -379,14 +383,7 @@ foreach code $trim_codes {
     }
 }
 set trim_fit [least_squares $rows $changes]
-set worst 0.0
-foreach row $rows change $changes {
-    set fitted 0.0
-    foreach x $row c $trim_fit {
-        set fitted [expr {$fitted + $x * $c}]
-    }
-    set worst [expr {max($worst, abs($fitted - $change))}]
-}
+set worst [largest_residual $rows $changes $trim_fit]
 foreach name $trim_names value $trim_fit {
     lappend parameters $name $value
     set trim($name) $value

@@ -4,10 +4,10 @@ Trim DAC's MSB short by about 1.2 LSB
 The model bench fits the DAC's curve from ota_trim's offset at eight codes. Positive codes lie on
 a straight line of 0.495 mV a step at 27 C, but every negative code sits about 0.6 mV below that
 line, so the step from code 0 to -1 goes the wrong way by roughly 0.1 mV. The bench prints this as
-trim_msb_shortfall_27_lsb: 1.21 at typical, 1.21 at slow and 1.19 at fast (signoff sim
-signoff/hanvex.toml model, each corner, 2026-12-26, on the commit that adds the model). The whole
-circuit shows it too: at slow and 25 C, code +4 moves VREF by -14.4 mV but code -4 by only
-+10.3 mV (the model bench's core runs).
+trim_msb_shortfall_27_lsb: 1.21 at typical, 1.21 at slow and 1.19 at fast (the model bench in CI
+on commit be5c68a, 2026-12-26, as in make model_fits on c2312fd). The whole circuit shows it too:
+at slow and 25 C, code +4 moves VREF by -14.4 mV but code -4 by only +10.3 mV (the bench's DC
+sweeps of the whole IP in that CI run).
 
 Cause: the MSB's current source is one 2u/50u device, while the lower bits are built from 1 um wide
 devices (T4 is 1u/50u). The wider device does not give exactly twice T4's current, and the sign
@@ -34,5 +34,7 @@ misses passed, and the +3.1 mV case on M2 and its mirror on M1 ended at code 5 a
 In the whole circuit at slow the search then ended at code -1 instead of 0. The tc deck gave
 13.2 ppm/C against 2.57, and the psrr and noise decks found no operating point for their ac
 analysis at -40 C, the failure of doc/notes/ac-op-cold-extracted.rst (signoff sim
-signoff/hanvex.toml tc, psrr and noise at slow, 2026-12-26). The change waits until that
+signoff/hanvex.toml tc, psrr and noise at slow, 2026-12-26, on commit e887011, which holds the
+two-device MSB). The figures on ota_trim alone and the block results are from runs on that
+branch of the work, on 2026-12-26, and are not repeated on main. The change waits until that
 operating point is robust at every code.
