@@ -13,6 +13,7 @@ C {devices/ipin.sym} -1300 -1100 0 0 {name=p_inb lab=INB}
 C {devices/ipin.sym} -1300 -1060 0 0 {name=p_inc lab=INC}
 C {devices/opin.sym} -1300 -1020 0 0 {name=p_out lab=OUT}
 C {devices/ipin.sym} -1300 -980 0 0 {name=p_cal lab=CAL}
+C {devices/ipin.sym} -1300 -540 0 0 {name=p_short lab=SHORT}
 C {devices/ipin.sym} -1300 -940 0 0 {name=p_search lab=SEARCH}
 C {devices/ipin.sym} -1300 -900 0 0 {name=p_eq lab=EQ}
 C {devices/ipin.sym} -1300 -860 0 0 {name=p_t0 lab=T0}
@@ -24,7 +25,8 @@ C {devices/ipin.sym} -1300 -660 0 0 {name=p_t5 lab=T5}
 C {devices/opin.sym} -1300 -620 0 0 {name=p_nx lab=NX}
 C {devices/opin.sym} -1300 -580 0 0 {name=p_ny lab=NY}
 T {PTAT-loop OTA with 6-bit offset trim and calibration switches} -1300 -1800 0 0 0.4 0.4 {}
-T {INA (node A) drives the output side. The inverting input comes from INB, or from INC while CAL is high.
+T {INA (node A) drives the output side. The inverting input comes from INB, or from INC while CAL is high,
+or from INA itself while CAL and SHORT are both high (the test select).
 The output drives the PTAT transconductor, which inverts, so node B sits on the diode side.} -1300 -1740 0 0 0.2 0.2 {}
 
 T {Control inverters} -950 -1640 0 0 0.3 0.3 {}
@@ -142,6 +144,21 @@ C {devices/lab_pin.sym} 480 -1350 0 0 {name=l62 sig_type=std_logic lab=T5}
 C {devices/lab_pin.sym} 520 -1320 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -1350 0 1 {name=l64 sig_type=std_logic lab=VSS}
 
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -1500 0 0 {name=MISHP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 720 -1530 0 1 {name=l304 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 -1500 0 0 {name=l305 sig_type=std_logic lab=SHORT}
+C {devices/lab_pin.sym} 720 -1470 0 1 {name=l306 sig_type=std_logic lab=shortb}
+C {devices/lab_pin.sym} 720 -1500 0 1 {name=l307 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -1350 0 0 {name=MISHN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 720 -1380 0 1 {name=l308 sig_type=std_logic lab=shortb}
+C {devices/lab_pin.sym} 680 -1350 0 0 {name=l309 sig_type=std_logic lab=SHORT}
+C {devices/lab_pin.sym} 720 -1320 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -1350 0 1 {name=l311 sig_type=std_logic lab=VSS}
+
 T {Input select} -950 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -900 -850 0 0 {name=MSB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -155,9 +172,25 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -680 -880 0 1 {name=l69 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -720 -850 0 0 {name=l70 sig_type=std_logic lab=CAL}
-C {devices/lab_pin.sym} -680 -820 0 1 {name=l71 sig_type=std_logic lab=INC}
+C {devices/lab_pin.sym} -680 -820 0 1 {name=l71 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} -680 -850 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {NMOS pass gates, both inputs sit near 0.64 V} -950 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 -700 0 0 {name=MSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -880 -730 0 1 {name=l312 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} -920 -700 0 0 {name=l313 sig_type=std_logic lab=shortb}
+C {devices/lab_pin.sym} -880 -670 0 1 {name=l314 sig_type=std_logic lab=INC}
+C {devices/lab_pin.sym} -880 -700 0 1 {name=l315 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 -700 0 0 {name=MSS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -680 -730 0 1 {name=l316 sig_type=std_logic lab=sel}
+C {devices/lab_pin.sym} -720 -700 0 0 {name=l317 sig_type=std_logic lab=SHORT}
+C {devices/lab_pin.sym} -680 -670 0 1 {name=l318 sig_type=std_logic lab=INA}
+C {devices/lab_pin.sym} -680 -700 0 1 {name=l319 sig_type=std_logic lab=VSS}
+T {NMOS pass gates, inputs near 0.64 V.
+SHORT alone never joins
+node A to B or C} -950 -640 0 0 0.2 0.2 {}
 
 T {First stage} -500 -1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -1050 0 0 {name=MT l=20u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
