@@ -3,8 +3,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set output [file join $root build layout ota_trim.gds]
 
-# Sizes in um, as in cells/ota_trim.sch: type, W, L. MS is MSB and MSC, INVP and INVN
-# the control inverters (MI*P, MI*N), SW the DAC's switches (MD*ON, MD*OF).
+# Sizes in um, as in cells/ota_trim.sch: type, W, L. MS is MSB and MSC, MST is MSN and
+# MSS, INVP and INVN the control inverters (MI*P, MI*N), SW the DAC's switches (MD*ON, MD*OF).
 set sizes {
     MT     {pmos 12    20}
     M1     {pmos 128   6}
@@ -17,6 +17,7 @@ set sizes {
     MMC    {pmos 2     0.4}
     MEQ    {nmos 1     0.45}
     MS     {nmos 1     0.45}
+    MST    {nmos 1     0.45}
     INVP   {pmos 1     0.4}
     INVN   {nmos 0.5   0.45}
     SW     {pmos 1     0.4}
@@ -228,7 +229,7 @@ proc step {name} {
 set pitch 0.7
 
 # Columns of the left part: each bit's inverter beside its switch pair, then the
-# SEARCH inverter, the switch pair of the extra half step, and the CAL inverter
+# SEARCH inverter, the switch pair of the extra half step, and the CAL and SHORT inverters
 set left_x 1.5
 set left_step 2.8
 set bits {0 1 2 3 4 5 H}
@@ -239,10 +240,12 @@ foreach bit {0 1 2 3 4 5} {
 set inverter_x(H) [grid [expr {$left_x + 12 * $left_step}]]
 set switch_x(H) [grid [expr {$left_x + 13 * $left_step}]]
 set inverter_x(C) [grid [expr {$left_x + 14 * $left_step}]]
+set inverter_x(S) [grid [expr {$left_x + 15 * $left_step}]]
 
 # Middle part of the small-device rows, then M5 and the output stage
-set select_x [grid [expr {$inverter_x(C) + 3.3}]]
-set equalise_x [grid [expr {$select_x + 3.2}]]
+set select_x [grid [expr {$inverter_x(S) + 3.3}]]
+set test_x [grid [expr {$select_x + 3.6}]]
+set equalise_x [grid [expr {$test_x + 3.2}]]
 set m5s_x [grid [expr {$equalise_x + 3.0}]]
 set m5_x [grid [expr {$m5s_x + [step M5S] + 1.2 + [step M5]}]]
 set moutn_x [grid [expr {$m5_x + [step M5] + 1.2 + [step MOUTN]}]]
@@ -316,10 +319,11 @@ proc small_nmos {name type_name x {nf 1}} {
     set w [lindex [size $type_name] 1]
     mos $name $type_name up $x [expr {$small_nmos_end + $w / 2.0 + 0.025}] $nf
 }
-foreach bit {0 1 2 3 4 5 H C} {
+foreach bit {0 1 2 3 4 5 H C S} {
     small_nmos INVN$bit INVN $inverter_x($bit)
 }
 small_nmos MS MS $select_x 2
+small_nmos MST MST $test_x 2
 small_nmos MEQ MEQ $equalise_x
 small_nmos M5S M5S $m5s_x
 small_nmos M5 M5 $m5_x
@@ -327,13 +331,18 @@ small_nmos MOUTN MOUTN $moutn_x
 
 # Gate tracks between the two small-device rows
 set top_gate 0
-foreach name {INVN0 MS MEQ M5S M5 MOUTN} {
+foreach name {INVN0 MS MST MEQ M5S M5 MOUTN} {
     set top_gate [expr {max($top_gate, [gate_edge $name])}]
 }
 set g0 [expr {$top_gate + 0.65}]
 for {set k 1} {$k <= 4} {incr k} {
     set g$k [expr {$g0 + $k * $pitch}]
 }
+
+# Test select tracks, under g0 where only M5S, M5 and MOUTN reach higher
+set s1 [expr {[gate_edge MST] + 0.65}]
+set s2 [expr {$s1 + $pitch}]
+
 set widest_p 0
 foreach name {INVP SW MMC MOUT M6} {
     set widest_p [expr {max($widest_p, [lindex [size $name] 1])}]
@@ -346,7 +355,7 @@ proc small_pmos {name type_name x {nf 1}} {
     set w [lindex [size $type_name] 1]
     mos $name $type_name down $x [expr {$small_pmos_end - $w / 2.0 - 0.025}] $nf
 }
-foreach bit {0 1 2 3 4 5 H C} {
+foreach bit {0 1 2 3 4 5 H C S} {
     small_pmos INVP$bit INVP $inverter_x($bit)
 }
 foreach bit $bits {
@@ -460,9 +469,14 @@ proc most {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+proc least {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
 # Load: gates on NY below and above the rows, M3 drains onto their own gates, sources
-# onto the tie between the rows, M4 drains on NX beside that tie
-set reach [dict create $ny_low {} $ny_high {} $nx_low {} $nx_high {}]
+# onto the tie between the rows, M4 drains on NX beside that tie. The NY riser stands
+# right of the first load gates, so each track runs from its leftmost point to its rightmost.
+set reach [dict create $ny_low $ny_x $ny_high $ny_x $nx_low $nx_x $nx_high $nx_x]
 foreach name $load_names {
     set low [expr {[field $name gate] eq "down"}]
     set ny_level [expr {$low ? $ny_low : $ny_high}]
@@ -477,19 +491,26 @@ foreach name $load_names {
         dict lappend reach $nx_level [column $name right]
     }
 }
-track $ny_low $ny_x [most [dict get $reach $ny_low]]
-track $ny_high $ny_x [most [dict get $reach $ny_high]]
-track $nx_low $nx_x [most [dict get $reach $nx_low]]
-track $nx_high $nx_x [most [dict get $reach $nx_high]]
+foreach level [list $ny_low $ny_high $nx_low $nx_high] {
+    track $level [least [dict get $reach $level]] [most [dict get $reach $level]]
+}
 
 # Small NMOS row: sources down onto the tie, drains to stacks or tracks below the row
-foreach bit {0 1 2 3 4 5 H C} {
+foreach bit {0 1 2 3 4 5 H C S} {
     sd INVN$bit left $tie_nmos none
     sd INVN$bit right $level_a none
 }
 sd MS left $level_b none
 sd MS middle $level_a stack
-sd MS right $level_b none
+sd MS right $level_a
+
+# sel from MS to MST, INA from MST under MEQ to its riser
+sd MST left $level_b none
+sd MST middle $level_a
+track $level_a [column MS right] [column MST middle]
+sd MST right $level_b
+track $level_b [column MST right] $ina_x
+
 sd MEQ left $level_a stack
 sd MEQ right $level_a stack
 sd M5S left $tie_nmos none
@@ -502,7 +523,7 @@ track $level_b [column M5 right] [column MOUTN left]
 sd MOUTN right $level_a stack
 
 # Small PMOS row: inverter sources up onto the tie, drains to stacks above the row
-foreach bit {0 1 2 3 4 5 H C} {
+foreach bit {0 1 2 3 4 5 H C S} {
     sd INVP$bit left $tie_pmos none
     sd INVP$bit right $p0 none
 }
@@ -530,7 +551,7 @@ track $p1 [column MMC right] [column M6 left]
 
 # Inverters: input straight from the NMOS gate to the PMOS gate, output on Metal3
 # from the NMOS drain to the PMOS drain
-foreach bit {0 1 2 3 4 5 H C} {
+foreach bit {0 1 2 3 4 5 H C S} {
     set x $inverter_x($bit)
     draw m1 [expr {$x - 0.15}] [gate_inner INVN$bit] [expr {$x + 0.15}] [gate_inner INVP$bit]
     set output_x($bit) [column INVP$bit right]
@@ -568,6 +589,14 @@ square v1 $inverter_x(C) $g4 0.15
 gate MS $g4 right
 gate MOUT $g4
 track $g4 $inverter_x(C) [gate_x MOUT]
+
+# SHORT: shortb and SHORT pick INC or INA for the CAL input
+riser $output_x(S) [list $level_a $s1 $p0]
+track $s1 $output_x(S) [gate_x MST left]
+gate MST $s1 left
+square v1 $inverter_x(S) $s2 0.15
+track $s2 $inverter_x(S) [gate_x MST right]
+gate MST $s2 right
 
 # M5's gate on NX, near its left end; MEQ and M6 gates are ports
 set m5_gate_offset [expr {[column M5 left] + 1.5 - [field M5 x]}]
@@ -663,7 +692,7 @@ draw m2 [expr {$vbt_x - 0.15}] [expr {$t3 - 0.15}] [expr {$vbt_x + 0.15}] [expr 
 
 # Vertical nets
 riser $inn_x [list $level_a $q2 $t1]
-riser $ina_x [list $q1 $t2]
+riser $ina_x [list $level_b $q1 $t2]
 riser [column MOUTN left] [list $level_b $p1]
 riser [column SWH right] [list $tie_nmos $p0]
 stack [column SWH right] $tie_nmos
@@ -777,8 +806,9 @@ climb $out_x $jog_y 3
 top_via $out_x $jog_y
 draw m6 [expr {$out_x - 0.9}] [expr {$cap_top - 2.0}] [expr {$out_x + 0.9}] $jog_y
 
-# CHO's bottom plate up to the lowest tie, on VSS
-set vss_x [grid [expr {$cho_x + $cho_half - 2.0}]]
+# CHO's bottom plate up to the lowest tie, on VSS. The tap is on CHO's left side
+# because its right side passes the end of the tie.
+set vss_x [grid [expr {$cho_x - $cho_half + 2.0}]]
 draw m5 [expr {$vss_x - 0.5}] [expr {$cap_top - 0.5}] [expr {$vss_x + 0.5}] [expr {$tie_low + 0.25}]
 climb $vss_x $tie_low
 
@@ -798,13 +828,15 @@ set x $inverter_x(H)
 label_on SEARCH metal1 [expr {$x - 0.15}] [expr {$g0 - 0.15}] [expr {$x + 0.15}] [expr {$g0 + 0.15}]
 set x $inverter_x(C)
 label_on CAL metal1 [expr {$x - 0.15}] [expr {$g0 - 0.15}] [expr {$x + 0.15}] [expr {$g0 + 0.15}]
+set x $inverter_x(S)
+label_on SHORT metal1 [expr {$x - 0.15}] [expr {$g0 - 0.15}] [expr {$x + 0.15}] [expr {$g0 + 0.15}]
 set y [expr {[gate_edge MEQ] + 0.45}]
 label_on EQ metal1 [expr {$equalise_x - 0.15}] [expr {$y - 0.15}] [expr {$equalise_x + 0.15}] [expr {$y + 0.15}]
 set y [expr {[gate_edge M6] - 0.45}]
 label_on VBL metal1 [expr {$m6_x - 0.15}] [expr {$y - 0.15}] [expr {$m6_x + 0.15}] [expr {$y + 0.15}]
 label_on VBT metal2 [expr {$vbt_x - 0.15}] [expr {$t3 - 0.15}] [expr {$vbt_x + 0.15}] [expr {$t3 + 0.15}]
-foreach {port side} {INB left INC right} {
-    set x [column MS $side]
+foreach {port name} {INB MS INC MST} {
+    set x [column $name left]
     label_on $port metal1 [expr {$x - 0.13}] [expr {$level_b - 0.15}] [expr {$x + 0.13}] [expr {$level_b + 0.15}]
 }
 foreach {port x y} [list INA $ina_x $q1 OUT $out_x $level_a NX $nx_x $level_a NY $ny_x $level_a] {
