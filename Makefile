@@ -24,7 +24,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 REPORT ?= build/signoff/hanvex
 VENV := build/venv
 
-.PHONY: build netlists cosim schematics typ unit blocks review crossings test rules layout layout_plots corners mc pex model model_fits cal datasheet clean
+.PHONY: build netlists cosim schematics typ unit blocks review crossings test_select test rules layout layout_plots corners mc pex model model_fits cal datasheet clean
 
 build: netlists cosim
 
@@ -79,6 +79,11 @@ blocks: build
 # CASES picks cases by glob patterns, JOBS sets the runs at once (2 unless given)
 review: build
 	JOBS=$${JOBS:-2} tclsh tests/blocks/run.tcl -cases tests/cases/review.tcl $(CASES)
+
+# the test select on transistors: powerup at typical with TEST_SHORT low and high, on a planted
+# amplifier offset and a planted core offset (doc/test_select.rst), outside CI
+test_select: build
+	JOBS=$${JOBS:-4} tclsh tests/blocks/run.tcl -cases tests/cases/test_select.tcl $(CASES)
 
 # each block's shortest bench at the crossings of the ranges (doc/crossings.rst), outside CI;
 # CASES and JOBS as for review

@@ -6,7 +6,7 @@
 .include spice/hanvex.spice
 .include benches/search_drive.spice
 
-xdut vdd vddd 0 vref ibn0 ibn1 ibn2 ibn3 ibp0 ibp1 pd cal search eq strobe
+xdut vdd vddd 0 vref ibn0 ibn1 ibn2 ibn3 ibp0 ibp1 pd cal short search eq strobe
 + t0 t1 t2 t3 t4 t5 bg_ok dec hanvex
 cvref vref 0 2p
 vout out 0 pwl(0 0.5 300u 0.5 400u {vdd-0.7})

@@ -12,6 +12,7 @@ xbl vbl vbl vdd vdd sg13_hv_pmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u 
 vina ina 0 0.64
 vinc inc 0 0.64
 vcal cal 0 0
+vshort short 0 0
 vsearch search 0 0
 veq eq 0 0
 vt0 t0 0 0
@@ -21,7 +22,7 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
 
-xdut vdd 0 vbt vbl ina out inc out cal search eq t0 t1 t2 t3 t4 t5 nx ny ota_trim
+xdut vdd 0 vbt vbl ina out inc out cal short search eq t0 t1 t2 t3 t4 t5 nx ny ota_trim
 
 .control
 * code 0 is every trim input low, since the MSB is wired inverted; each op opens a new plot,

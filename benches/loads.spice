@@ -1,7 +1,7 @@
 * The IP as the chip sees it: hanvex with VREF on 2 pF and every bias output on the next
 * stage's diode-connected device, through an ammeter, from the load supply vload so that iq
 * can tell delivered bias from the IP's own current.
-xdut vdd vddd 0 vref ibn0 ibn1 ibn2 ibn3 ibp0 ibp1 pd cal search eq strobe
+xdut vdd vddd 0 vref ibn0 ibn1 ibn2 ibn3 ibp0 ibp1 pd cal short search eq strobe
 + t0 t1 t2 t3 t4 t5 bg_ok dec hanvex
 cvref vref 0 2p
 vmn0 ibn0 ln0 0

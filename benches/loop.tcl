@@ -16,7 +16,7 @@ set bias_line vba
 
 # bgr's ports: logic inputs held low (powered up, no calibration, zero trim), the rest on
 # their own nets
-set held_low {pd cal search eq strobe t0 t1 t2 t3 t4 t5}
+set held_low {pd cal short search eq strobe t0 t1 t2 t3 t4 t5}
 set own_nets {vdd vref ibn0 ibn1 ibn2 ibn3 ibp0 ibp1 bgok dec}
 
 set sweep {dec 20 10m 100meg}

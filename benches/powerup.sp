@@ -21,14 +21,16 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 vrecal recal_s 0 0
 rrecal recal_s recal_a 1k
+vtest test_s 0 0
+rtest test_s test_a 1k
 
 * calibration logic
-abridge_in [clk_a rst_a pd recal_a bg_ok dec] [clk_d rst_d pd_d recal_d bgok_d dec_d] to_logic
+abridge_in [clk_a rst_a pd recal_a bg_ok dec test_a] [clk_d rst_d pd_d recal_d bgok_d dec_d test_d] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
-acal [dec_d bgok_d recal_d pd_d rst_d clk_d] [done_d t5_d t4_d t3_d t2_d t1_d t0_d strobe_d eq_d search_d cal_d] calibration
+acal [test_d dec_d bgok_d recal_d pd_d rst_d clk_d] [short_d done_d t5_d t4_d t3_d t2_d t1_d t0_d strobe_d eq_d search_d cal_d] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hanvex_cal.vvp"]
-abridge_out [cal_d search_d eq_d strobe_d t0_d t1_d t2_d t3_d t4_d t5_d done_d]
-+ [cal search eq strobe t0 t1 t2 t3 t4 t5 cal_done] to_chip
+abridge_out [cal_d search_d eq_d strobe_d t0_d t1_d t2_d t3_d t4_d t5_d done_d short_d]
++ [cal search eq strobe t0 t1 t2 t3 t4 t5 cal_done short] to_chip
 .model to_chip dac_bridge out_low=0 out_high={vddd} t_rise=10n t_fall=10n
 
 .control

@@ -27,6 +27,7 @@ rsearch search_s search 1k
 req eq_s eq 1k
 rstrobe strobe_s strobe 1k
 vpd pd 0 0
+vshort short 0 0
 
 * trim code, stepped by search.ng through the PWL lists with 100 ns edges
 vtrim0 trim0_s 0 pwl(0 0 1 0)

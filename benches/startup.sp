@@ -9,6 +9,7 @@ rsupd vddd_s vddd 20
 vload vload_s 0 pwl(0 0 {ramp} {vdd})
 rload vload_s vload 20
 vcal cal 0 0
+vshort short 0 0
 vsearch search 0 0
 veq eq 0 0
 vstrobe strobe 0 0

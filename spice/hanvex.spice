@@ -1,13 +1,14 @@
 * Hanvex top: core on VDD, level shifters to the 1.2 V calibration logic
 
 .subckt hanvex VDD VDDD VSS VREF IBN0 IBN1 IBN2 IBN3 IBP0 IBP1
-+ PD CAL SEARCH EQ STROBE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BG_OK DEC
-xcore VDD VSS VREF IBN0 IBN1 IBN2 IBN3 IBP0 IBP1 pd_h cal_h search_h eq_h strobe_h
++ PD CAL SHORT SEARCH EQ STROBE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BG_OK DEC
+xcore VDD VSS VREF IBN0 IBN1 IBN2 IBN3 IBP0 IBP1 pd_h cal_h short_h search_h eq_h strobe_h
 + t0_h t1_h t2_h t3_h t4_h t5_h bgok_h dec_h bgr
 
 * logic to VDD
 xupd VDD VDDD VSS PD pd_h level_up
 xucal VDD VDDD VSS CAL cal_h level_up
+xushort VDD VDDD VSS SHORT short_h level_up
 xusearch VDD VDDD VSS SEARCH search_h level_up
 xueq VDD VDDD VSS EQ eq_h level_up
 xustrobe VDD VDDD VSS STROBE strobe_h level_up

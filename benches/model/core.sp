@@ -7,6 +7,7 @@ vsupd vddd 0 {vddd}
 vload vload 0 {vdd}
 vpd pd 0 0
 vcal cal 0 0
+vshort short 0 0
 vsearch search 0 0
 veq eq 0 0
 vstrobe strobe 0 0

@@ -8,6 +8,7 @@
 vsup vdd 0 {vdd}
 vload vload 0 {vdd}
 vcal cal 0 0
+vshort short 0 0
 vsearch search 0 0
 veq eq 0 0
 vpd pd 0 0
@@ -44,7 +45,7 @@ xmir vdd 0 gate_p gate_c gate_t cal vgp vgc vgt vba a_m b_m c_m d_m e_m p_m k_m 
 bib b_in 0 v = v(a) + rsense*(i(vsb) - ptat_scale*1.51u*(temper + 273.15)/300.15)
 bid d_in 0 v = v(a) + rsense*(i(vsd) - ctat_scale*v(d)/383k)
 bie e_in 0 v = v(p) + rsense*(i(vse) - tlnt_scale*20n)
-xptat vdd 0 vba vba a b_in c gate_p cal search eq t0 t1 t2 t3 t4 t5 nx ny ota_trim
+xptat vdd 0 vba vba a b_in c gate_p cal short search eq t0 t1 t2 t3 t4 t5 nx ny ota_trim
 xctat vdd 0 vba vba a d_in gate_c ota
 xtlnt vdd 0 vba vba p e_in gate_t ota
 

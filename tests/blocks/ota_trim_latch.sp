@@ -40,7 +40,7 @@ cfb bfb 0 0.5p
 * starting point for the DC analyses after the search, away from the zero-current state
 .nodeset v(out)=1.6 v(vgp)={vdd-1.3} v(vba)={vdd-1.3}
 
-xdut vdd 0 vba vba ina bfb ina out cal search eq t0 t1 t2 t3 t4 t5 nx ny ota_trim
+xdut vdd 0 vba vba ina bfb ina out cal short search eq t0 t1 t2 t3 t4 t5 nx ny ota_trim
 xlatch vdd 0 nx ny strobe dec latch
 
 .control
