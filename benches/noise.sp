@@ -15,5 +15,11 @@ noise v(vref) vsup lin 1 10k 10k
 setplot noise1
 let vn_10k_uv = onoise_spectrum*1e6
 echo "vn_10k_uv = $&vn_10k_uv"
+
+* spectrum for the datasheet; the one-point analysis above made no integrated-noise plot,
+* so this spectrum is noise2
+noise v(vref) vsup dec 10 10 1meg
+setplot noise2
+wrdata noise.dat onoise_spectrum
 .endc
 .end
