@@ -5,7 +5,8 @@ npn_array and res_array are drawn by the Magic scripts ``layout/npn_array.tcl`` 
 ``layout/res_array.tcl``. Each reads the same table as its schematic generator
 (``cells/npn_array_table.tcl`` and ``cells/res_array_table.tcl``), so the drawn devices and the
 listed ones cannot drift apart. ``make layout`` writes ``build/layout/npn_array.gds`` and
-``build/layout/res_array.gds``. ota_trim, the third cell of the drawn core, is not drawn yet.
+``build/layout/res_array.gds``. ota_trim, the third cell of the drawn core, is drawn by
+``layout/ota_trim.tcl`` (below).
 
 To change a string length, edit its count in ``cells/res_array_table.tcl`` and run
 ``make schematics layout``. The layout script stops if a string has no segment in some row,
@@ -243,10 +244,12 @@ The cell is built in bands, from the bottom up.
      - RZ as ten rppd segments of 77 um in series, then CC (68 um square) and CHO (58 um)
    * - NMOS
      - Two rows of load fingers between substrate ties, then the small NMOS row: the
-       inverters' NMOS, MSB and MSC as one two-finger device, MEQ, M5S, M5 and MOUTN
+       inverters' NMOS, MSB and MSC as one two-finger device, MSN and MSS (the test select)
+       as another, MEQ, M5S, M5 and MOUTN
    * - Gate channel
      - The control tracks (each bit's input and its inverse, SEARCH, searchb, CAL, calb) and
-       M5's gate on NX
+       M5's gate on NX. SHORT and shortb take two short tracks below them, where only M5S, M5
+       and MOUTN reach higher
    * - PMOS
      - One NWell, tied along three strips and both sides. The small PMOS row (each bit's
        inverter beside the switch pair it drives, then MMC, MOUT and M6), the input pair with
@@ -292,7 +295,7 @@ Every port is labelled in the top cell.
    * - VSS
      - Metal1
      - lowest substrate tie, joined to every tie of the NMOS band
-   * - T0 to T5, SEARCH, CAL
+   * - T0 to T5, SEARCH, CAL, SHORT
      - Metal1
      - each inverter's input, in the gate channel
    * - EQ, VBL
@@ -300,7 +303,7 @@ Every port is labelled in the top cell.
      - MEQ's and M6's gate, in the gate channel
    * - INB, INC
      - Metal1
-     - MSB's and MSC's outer columns, below the small NMOS row
+     - the left columns of MSB and MSN, below the small NMOS row
    * - VBT
      - Metal2
      - the VBT track above the pair

@@ -24,7 +24,7 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │     │                │ NX/NY       npn_array (QA 4, QB 32, QP 16, QK 16, dummy ring)    │
        │     │              latch ──dec     res_array (R1..R4, one rppd segment each)            │
  ──────┼─────┼────────────────┼──────────────────────────────────────────────────────────────────┘
-       │ level_down      level_down          level_up ×11 (pd, cal, search, eq, strobe, trim)
+       │ level_down      level_down          level_up ×12 (pd, cal, short, search, eq, strobe, trim)
  VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL TEST_SHORT
                                                  └──▶ CAL_DONE, TRIM[5:0]
 ```
@@ -105,8 +105,9 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
 output (run of 2026-12-25 on commit 5457408, 19 minutes).
 
 Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
-mismatch samples) is recorded in `doc/mc.rst`, and `make review` (the design review's runs) in
-`doc/review_runs.rst`. `make crossings` runs each block's shortest bench at the five crossings of
+mismatch samples) is recorded in `doc/mc.rst`, `make review` (the design review's runs) in
+`doc/review_runs.rst`, and `make test_select` (the test select on transistors) in
+`doc/test_select.rst`. `make crossings` runs each block's shortest bench at the five crossings of
 the ranges (`doc/crossings.rst`). `make corners` prints VREF before and after calibration, the
 code and the box TC at each corner, and its table is recorded in `doc/corners.rst`. `make pex` runs tc and psrr
 on the drawn cells' extraction. The target itself has not been run, and its six runs are the tc
@@ -166,9 +167,11 @@ two-flop synchroniser and may change at any time, but a change during a calibrat
 effect at the next one. Reset, PD and a loss of bg_ok clear short_inputs like the rest of the
 logic. As an example, the logic bench around the model at typical, with 4.2 mV in the amplifier and
 -6.9 mV in the core, gives TRIM -7 normally and 9 with the select (`tclsh tests/logic/run.tcl`
-on commit e2b75c8, 2026-12-26). The circuit has no shorting switch yet. short_inputs is not connected in
-spice/hanvex.spice and the d_cosim wrapper ties TEST_SHORT low, so no transistor bench runs the
-select.
+on commit e2b75c8, 2026-12-26). In the circuit, ota_trim's input select passes node A instead of
+node C while short_inputs is high. `make test_select` runs the powerup bench at typical with the
+select low and high (`doc/test_select.rst`). With a core offset planted that puts node A 1.34 mV
+below node C, it gave TRIM -5 normally and -1 (the nominal code) with the select, and with +3 mV
+planted in the amplifier it gave 6 both ways.
 
 ## Integration rules
 
