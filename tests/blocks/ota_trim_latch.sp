@@ -62,6 +62,10 @@ else
   alter @n.xdut.xm2.nsg13_hv_pmos[delvto] = offset*1e-3
 end
 
+* The truncation error is held tighter than ngspice's default (trtol 7), because with the test
+* select's series switch on M1's input the search at +3.1 mV on M1 stopped with a time step too
+* small at the strobe of bit 2.
+option trtol=1
 let t_stop = 160e-6
 set logic_node = vddd
 source benches/search.ng
