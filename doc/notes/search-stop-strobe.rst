@@ -22,8 +22,9 @@ three trim searches with "timestep too small" within a few nanoseconds of a stro
      - QA1
 
 The same runs with gmin at 1e-15 S instead of 1e-12 S went through. The spread samples were rerun
-from CI's own decks with ``.option gmin=1e-15`` added, and sample 8 gave trim -2 and VREF
-1005.01 mV. It also went through with ``option trtol=1``. The block case went through with either
+from CI's own decks with ``.option gmin=1e-15`` added. Sample 8 gave trim -2 and VREF
+1005.01 mV, and sample 13 trim -1 and 999.06 mV. Both also went through with ``option trtol=1``
+set in the deck, with the same codes. The block case went through with either
 option as well, and with trtol=1 it gave the same codes in all twelve typical cases as before.
 
 While trying these we found that ``option chgtol=1e-16`` in ``benches/search.ng`` never took
