@@ -7,7 +7,7 @@ ignores the core's, so TRIM reports the amplifier alone. In the circuit, MSC sti
 but now passes the net sel, which MSN joins to node C (gate shortb) or MSS joins to node A (gate
 SHORT). SHORT high without CAL only ties sel to node A, so it can never join node A to node B or
 node C in normal use. With SHORT low, the calibration path to node C gains one series NMOS
-(1u/0.45u), and nothing else in the amplifier changes.
+(1u/0.45u) and the SHORT inverter sits idle. The rest of the amplifier is unchanged.
 
 Transistor run
 --------------
