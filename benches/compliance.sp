@@ -21,14 +21,7 @@ vmp1 ibp1 out 0
 save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s) i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
 let t_stop = 401e-6
 set logic_node = vddd
-* once more with gmin 1e-15 if the search stopped short (benches/search.ng)
 source benches/search.ng
-if time[length(time) - 1] lt t_stop - 1e-7
-  reset
-  option gmin=1e-15
-  source benches/search.ng
-  echo "search_retried = 1"
-end
 meas tran sink0_mid find i(vmn0) at=350u
 meas tran sink0_high max i(vmn0) from=300u to=400u
 meas tran sink0_low min i(vmn0) from=300u to=400u

@@ -8,14 +8,7 @@
 save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s) i(vsup) i(vsupd) i(vmp0) i(vmp1) i(vmn0)
 let t_stop = 160e-6
 set logic_node = vddd
-* once more with gmin 1e-15 if the search stopped short (benches/search.ng)
 source benches/search.ng
-if time[length(time) - 1] lt t_stop - 1e-7
-  reset
-  option gmin=1e-15
-  source benches/search.ng
-  echo "search_retried = 1"
-end
 meas tran supply avg i(vsup) from=145u to=160u
 meas tran digital avg i(vsupd) from=145u to=160u
 meas tran source0 avg i(vmp0) from=145u to=160u

@@ -9,14 +9,7 @@
 save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s)
 let t_stop = 140e-6
 set logic_node = vddd
-* once more with gmin 1e-15 if the search stopped short (benches/search.ng)
 source benches/search.ng
-if time[length(time) - 1] lt t_stop - 1e-7
-  reset
-  option gmin=1e-15
-  source benches/search.ng
-  echo "search_retried = 1"
-end
 alter @vsup[acmag] = 1
 ac dec 10 10 1meg
 let rejection = -db(v(vref))

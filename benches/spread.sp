@@ -8,14 +8,9 @@
 save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s)
 let t_stop = 140e-6
 set logic_node = vddd
-* once more with gmin 1e-15 if the search stopped short (benches/search.ng)
+* gmin 1e-15 S: with the default two samples stopped at a strobe (doc/notes/search-stop-strobe.rst)
+option gmin=1e-15
 source benches/search.ng
-if time[length(time) - 1] lt t_stop - 1e-7
-  reset
-  option gmin=1e-15
-  source benches/search.ng
-  echo "search_retried = 1"
-end
 meas tran raw_v find v(vref) at=59u
 meas tran cal_v find v(vref) at=139u
 let raw_mv = 1000*raw_v

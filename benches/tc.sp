@@ -14,14 +14,7 @@ ircopy 0 r3_copy 100n
 save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s) v(xdut.xcore.e) v(xdut.xcore.k) v(r3_copy)
 let t_stop = 140e-6
 set logic_node = vddd
-* once more with gmin 1e-15 if the search stopped short (benches/search.ng)
 source benches/search.ng
-if time[length(time) - 1] lt t_stop - 1e-7
-  reset
-  option gmin=1e-15
-  source benches/search.ng
-  echo "search_retried = 1"
-end
 meas tran vref_raw_v find v(vref) at=59u
 meas tran vref_cal_v find v(vref) at=139u
 

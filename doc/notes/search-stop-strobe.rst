@@ -32,12 +32,20 @@ effect. ngspice 45 ignores an option set in a sourced script, and a ``reset`` dr
 before it. A 300 us RC transient gave 3367 points with trtol 0.1 set in a sourced file, the same
 as with no option, and 3464 with it set in the deck.
 
-Fix: every deck that runs the search checks whether its transient reached t_stop. If it did not,
-the deck resets, sets gmin 1e-15, applies its own alters again and runs the search once more, and
-prints ``search_retried = 1``. A run that does not stop is not changed, and the search prints its
-trim_code only when the transient reached its end. The chgtol line was removed from search.ng.
-With this the twelve typical ota_trim block cases gave the same codes and residuals as before,
-the +3.1 mV case on M1 after one retry.
+A retry was tried first: every search deck checked whether its transient reached t_stop and, if
+not, reset, set gmin 1e-15 and ran the search again. It carried the block case and both spread
+samples through (sample 8 to 1005.01 mV, sample 13 to 999.06 mV in CI on ee43314), but signoff
+counts a run whose log holds a time step error as a run with no value, so vref_spread still had
+2 of 30 samples missing there and the row ended in an error. The retry was taken out.
+
+Fix: the spread bench sets gmin 1e-15 before its search, and the ota_trim block bench sets trtol 1
+before its search (the twelve typical cases give the same codes as before). The other search
+benches (tc, psrr, noise, compliance, iq) keep ngspice's defaults, with which every corner of them
+passed in CI on ee43314. The chgtol line was removed from search.ng, and the search now prints its
+trim_code only when its transient reached the end. Eight more spread samples (1 to 7 and 9) were
+run from CI's decks of ee43314 with gmin 1e-15 set before the search. All eight had run past
+80 us without a stop when this note was written, and their ends are not recorded here. The whole spread row
+with gmin has not been run in CI yet.
 
 The lasting fix is a search driven by the logic through d_cosim, as in the powerup bench, with no
 stops and resumes (signoff/pending, solver_stops_at_strobes).

@@ -62,23 +62,13 @@ else
   alter @n.xdut.xm2.nsg13_hv_pmos[delvto] = offset*1e-3
 end
 
+* The truncation error is held tighter than ngspice's default (trtol 7), because with the test
+* select's series switch on M1's input the search at +3.1 mV on M1 stopped with a time step too
+* small at the strobe of bit 2.
+option trtol=1
 let t_stop = 160e-6
 set logic_node = vddd
-* once more with gmin 1e-15 if the search stopped short (benches/search.ng)
 source benches/search.ng
-if time[length(time) - 1] lt t_stop - 1e-7
-  reset
-  option gmin=1e-15
-  alter vina dc = $&node_a
-  alter vcfb dc = $&node_c
-  if offset_side eq 1
-    alter @n.xdut.xm1.nsg13_hv_pmos[delvto] = offset*1e-3
-  else
-    alter @n.xdut.xm2.nsg13_hv_pmos[delvto] = offset*1e-3
-  end
-  source benches/search.ng
-  echo "search_retried = 1"
-end
 let reached = time[length(time) - 1]
 if reached lt 159.9e-6
   echo "tran stopped at $&reached"

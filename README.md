@@ -38,36 +38,36 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit be5c68a, on 2026-12-26 (106 minutes on 8 cores). The commit
-after it changes only this README and the generated datasheet. ota_trim and res_array are
-simulated from their extraction (capacitance only) and every other cell from its schematic,
-which signoff marks "on the schematic". The model row compares the real-number model with the
-transistors (`doc/model.rst`).
+`.ci/run` on a clean clone of commit ee43314, on 2026-12-26. That run did not pass, as told
+below, and the commits after it change the spread bench and the ota_trim block bench. ota_trim and
+res_array are simulated from their extraction (capacitance only) and every other cell from its
+schematic, which signoff marks "on the schematic". The model row compares the real-number model
+with the transistors (`doc/model.rst`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0011 | V | typical | 1.0011 | 1.0011 | met on the schematic |
 | VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99715 | 1.0074 | met on the schematic |
-| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 140.87 | us | slow | 127.98 | 140.87 | met on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.547 | ppm/C | fast | 2.5747 | 12.547 | met on the schematic |
-| Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6749 | ppm/C | typical | 2.6749 | 2.6749 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 2.8349 | mV | typical, sigma of 30 samples | 2.8349 | 2.8349 | met on the schematic |
-| VREF supply rejection at 1 kHz (extracted core) | at least 50 | 52.754 | dB | slow | 52.754 | 53.505 | met on the schematic |
-| Stretch: VREF supply rejection at 100 kHz | at least 30 | 18.045 | dB | fast | 18.045 | 19.67 | missed on the schematic (stretch) |
-| VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.48968 | uV/rtHz | fast | 0.43538 | 0.48968 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 140.88 | us | slow | 127.99 | 140.88 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.541 | ppm/C | fast | 2.5747 | 12.541 | met on the schematic |
+| Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6786 | ppm/C | typical | 2.6786 | 2.6786 | met on the schematic (stretch) |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 |  | mV |  |  |  | not measured |
+| VREF supply rejection at 1 kHz (extracted core) | at least 50 | 52.735 | dB | slow | 52.735 | 53.487 | met on the schematic |
+| Stretch: VREF supply rejection at 100 kHz | at least 30 | 18.028 | dB | fast | 18.028 | 19.655 | missed on the schematic (stretch) |
+| VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.48968 | uV/rtHz | fast | 0.43539 | 0.48968 | met on the schematic |
 | Supply current excluding delivered bias, from a transient | at most 40 | 26.746 | uA | typical | 26.746 | 26.746 | met on the schematic |
-| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
-| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
-| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
-| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11652 | % | slow | 0.11652 | 0.11652 | met on the schematic |
-| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048458 | % | slow | 0.048458 | 0.048458 | met on the schematic |
-| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048458 | % | slow | 0.048458 | 0.048458 | met on the schematic |
-| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.044 | deg | fast temp=85 | 61.044 | 70.811 | met on the schematic |
+| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
+| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
+| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
+| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
+| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048437 | % | slow | 0.048437 | 0.048437 | met on the schematic |
+| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048437 | % | slow | 0.048437 | 0.048437 | met on the schematic |
+| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.037 | deg | fast temp=85 | 61.037 | 70.804 | met on the schematic |
 | CTAT loop phase margin at both ends of the temperature range | at least 45 | 62.794 | deg | fast temp=-40 | 62.794 | 74.705 | met on the schematic |
 | TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.391 | deg | fast temp=85 | 78.391 | 80.882 | met on the schematic |
-| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 40.891 | us | typical | 33.695 | 40.891 | met on the schematic |
+| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 40.892 | us | typical | 33.695 | 40.892 | met on the schematic |
 | End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0 | us | typical | 0 | 0 | met on the schematic |
-| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.56691 | mV | fast | 0.17575 | 0.56691 | met on the schematic |
+| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.56697 | mV | fast | 0.17581 | 0.56697 | met on the schematic |
 | Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Router violations after the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -76,14 +76,18 @@ transistors (`doc/model.rst`).
 | Setup slack, fast corner, 5% derate | at least 0 | 99.752 | ns | typical | 99.752 | 99.752 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.074 | ns | typical | 0.074 | 0.074 | met |
 
-That run ended in `SIGNOFF PASS` for both `signoff/hanvex.toml` and `signoff/core.toml` (DRC,
-LVS and one row on each drawn cell's extraction), with the unit tests at 144 passed, 0 failed,
-the block benches at 16 passed, 0 failed and 8 listed misses, the three planted faults of
-hanvex.toml caught, and a last line of "162 passed, 0 failed". All 30 spread samples ran
-through, since the fall of cal that ends the calibration takes 100 ns in the benches
-(`doc/notes/search-stop-slow.rst`). The one missed row is the stretch row at 100 kHz (18.0 to
-19.7 dB against 30), which gates nothing. `signoff/pending` still lists what is not built, the
-test select's switch in the circuit above all, and the findings of the reviews and the model.
+In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
+cell's extraction, with ota_trim drawn with its test select), the unit tests gave 144 passed, 0
+failed, and the block benches 16 passed, 0 failed and 8 listed misses. In `signoff/hanvex.toml`
+26 of the 27 rows were met at every corner, but vref_spread ended in an error: spread samples 8
+and 13 stopped with a time step too small at a strobe of the search (79.04 and 111.04 us). The
+bench ran each of them once more with gmin 1e-15 (VREF 1005.01 and 999.06 mV), but signoff counts
+a run whose log holds that error as a run with no value. The 30 values give 3.07 mV sigma against
+3.33. The run was stopped after 117 minutes, during the planted faults, so it has no last line.
+The spread bench now sets gmin 1e-15 from the start, which has not run in CI yet
+(`doc/notes/search-stop-strobe.rst`). The stretch row at 100 kHz stays missed (18.0 to 19.7 dB
+against 30), which gates nothing. The datasheet is still the one generated from the report of
+the green run on be5c68a, before the test select was in the circuit.
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
@@ -130,11 +134,11 @@ matplotlib from PyPI into a virtual environment under `build/` before it draws.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 row of the specification from the project's own benches. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. The last CI run ended in `SIGNOFF PASS` for both
-configurations (see Results), while `signoff/pending` lists the parts of the specification that
-are not built yet and the open findings. The whole `.ci/run` took 106 minutes on 8 cores in that
-run, against an aim of 30, most of it the 30 spread samples and the slow-corner transients on
-the extracted core.
+only `SIGNOFF PASS` is signed off. The last green CI run, on be5c68a, ended in `SIGNOFF PASS`
+for both configurations, and the run on ee43314 did not (see Results). `signoff/pending` lists
+the open items of the circuit and its benches and the open findings. The whole `.ci/run` took
+106 minutes on 8 cores in the green run, against an aim of 30, most of it the 30 spread samples
+and the slow-corner transients on the extracted core.
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
 calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
