@@ -298,7 +298,10 @@ exited with 0, and the deck went on to its sweeps from the state the search left
 option was in force, because an ``option`` line in ``.control`` takes effect at the next analysis
 (a deck of one source and one resistor printed chgtol 1e-16 after its ``tran``), and
 ``benches/search.ng`` sets it before its transient. So the tighter charge tolerance, which carried
-CI's spread sample 7 through, does not carry this draw through.
+CI's spread sample 7 through, does not carry this draw through. That check set the option in the
+deck itself, not in a sourced file. A later test found that ngspice ignored trtol set in a sourced
+file (``doc/notes/search-stop-strobe.rst``), so chgtol from search.ng was most likely not in force
+in these runs either.
 
 The signoff run of the resistors group ended at 14:15 UTC without printing anything, while samples
 70010 to 70012 were still running, and their logs stop in the middle of the search. It was stopped

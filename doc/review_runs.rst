@@ -325,7 +325,8 @@ R15: powerup at slow with a planted offset on ota_trim
 ------------------------------------------------------
 
 ``tests/cases/review/powerup_offset.ng`` sets ``delvto`` on M2 of ``xptat`` (the device on node A)
-before the transient, with ``option chgtol=1e-16`` as in the block bench. Without it, the first
+before the transient, with ``option chgtol=1e-16`` set in the deck itself (in the block bench it sat in the sourced
+search.ng, where it most likely had no effect). Without it, the first
 -3 mV run stopped with "timestep too small" at 107.55 µs, at the strobe of the last bit. That is
 a simulator fault, not a circuit fault. The +3 mV case, run both without and with it, gives the
 same code and ready time (140.137 and 140.136 µs). Check: ready within 150 µs.

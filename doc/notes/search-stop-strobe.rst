@@ -27,10 +27,11 @@ from CI's own decks with ``.option gmin=1e-15`` added. Sample 8 gave trim -2 and
 set in the deck, with the same codes. The block case went through with either
 option as well, and with trtol=1 it gave the same codes in all twelve typical cases as before.
 
-While trying these we found that ``option chgtol=1e-16`` in ``benches/search.ng`` never took
-effect. ngspice 45 ignores an option set in a sourced script, and a ``reset`` drops one set
-before it. A 300 us RC transient gave 3367 points with trtol 0.1 set in a sourced file, the same
-as with no option, and 3464 with it set in the deck.
+While trying these we found that ngspice 45 ignored trtol set in a sourced script, and that a
+``reset`` drops an option set before it. A 300 us RC transient gave 3367 points with trtol 0.1
+set in a sourced file, the same as with no option, and 3464 with it set in the deck. So
+``option chgtol=1e-16`` in ``benches/search.ng`` most likely never took effect either. That was
+not measured on chgtol itself, whose effect a step count does not show.
 
 A retry was tried first: every search deck checked whether its transient reached t_stop and, if
 not, reset, set gmin 1e-15 and ran the search again. It carried the block case and both spread
