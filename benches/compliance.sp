@@ -4,7 +4,7 @@
 * waits until 300 us, because at the slow corner the core is still settling at 240 us.
 .include spice/bgr.spice
 .include spice/hanvex.spice
-.include benches/search_drive.spice
+.include benches/calibrate.spice
 
 xdut vdd vddd 0 vref ibn0 ibn1 ibn2 ibn3 ibp0 ibp1 pd cal short search eq strobe
 + t0 t1 t2 t3 t4 t5 bg_ok dec hanvex
@@ -18,10 +18,12 @@ vmp0 ibp0 out 0
 vmp1 ibp1 out 0
 
 .control
-save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s) i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
+* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
+* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+option klu
 let t_stop = 401e-6
-set logic_node = vddd
-source benches/search.ng
+source benches/calibrate.ng
 meas tran sink0_mid find i(vmn0) at=350u
 meas tran sink0_high max i(vmn0) from=300u to=400u
 meas tran sink0_low min i(vmn0) from=300u to=400u

@@ -1,18 +1,21 @@
 * iq: supply current of the IP after calibration, less the bias that it delivers, from a transient
 .include spice/bgr.spice
 .include spice/hanvex.spice
-.include benches/search_drive.spice
+.include benches/calibrate.spice
 .include benches/loads.spice
 
 .control
-save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s) i(vsup) i(vsupd) i(vmp0) i(vmp1) i(vmn0)
-let t_stop = 160e-6
-set logic_node = vddd
-source benches/search.ng
-meas tran supply avg i(vsup) from=145u to=160u
-meas tran digital avg i(vsupd) from=145u to=160u
-meas tran source0 avg i(vmp0) from=145u to=160u
-meas tran source1 avg i(vmp1) from=145u to=160u
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsup) i(vsupd) i(vmp0) i(vmp1) i(vmn0)
+* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
+* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+option klu
+* averaged from 35 us after CAL_DONE at typical (129.5 us in powerup)
+let t_stop = 180e-6
+source benches/calibrate.ng
+meas tran supply avg i(vsup) from=165u to=180u
+meas tran digital avg i(vsupd) from=165u to=180u
+meas tran source0 avg i(vmp0) from=165u to=180u
+meas tran source1 avg i(vmp1) from=165u to=180u
 let iq_ua = 1e6*(-supply - source0 - source1)
 let iq_vddd_ua = -1e6*digital
 let source0_ua = 1e6*source0

@@ -36,9 +36,15 @@ abridge_out [cal_d search_d eq_d strobe_d t0_d t1_d t2_d t3_d t4_d t5_d done_d s
 .control
 save v(vref) v(cal_done) v(cal) v(vdd) v(vddd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bg_ok)
 + i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
+* KLU: a quarter of the sparse solver's factor time on this matrix, with the same time points
+* (doc/notes/ci-time-and-search-stops.rst)
+option klu
 let t_stop = 260e-6
 let t_final = t_stop - 2e-6
-tran 20n $&t_stop 0 10n
+* 50 ns at most a step: at slow it gave the code, VREF to 1 uV and the ready time of 10 ns
+* (0, 1.007401 V, 140.879 us), in 6.6 minutes with KLU against 27 at 10 ns with the sparse
+* solver, each beside seven other runs
+tran 20n $&t_stop 0 50n
 * CAL_DONE may not rise within the window at a cold corner; the measure then keeps this 1 s,
 * which fails ready_time with a figure instead of voiding the run
 let done_s = 1

@@ -1,18 +1,24 @@
-* spread: VREF before and after the trim search, one mismatch sample per run
+* spread: VREF before and after the power-up calibration, one mismatch sample per run
 .include spice/bgr.spice
 .include spice/hanvex.spice
-.include benches/search_drive.spice
+.include benches/calibrate.spice
 .include benches/loads.spice
 
 .control
-save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s)
-let t_stop = 140e-6
-set logic_node = vddd
-* gmin 1e-15 S: with the default two samples stopped at a strobe (doc/notes/search-stop-strobe.rst)
-option gmin=1e-15
-source benches/search.ng
-meas tran raw_v find v(vref) at=59u
-meas tran cal_v find v(vref) at=139u
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
+* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+option klu
+* VREF is read 74 us after the calibration releases the loop at typical (105.5 us in powerup),
+* 45 us after VREF was within 0.1% of its final value there (133.5 us)
+let t_stop = 180e-6
+source benches/calibrate.ng
+* before calibration: 1 us ahead of the rise of cal
+let half = 0.5*v(vddd)[length(time) - 1]
+meas tran cal_rise when v(cal)=$&half rise=1
+let raw_t = cal_rise - 1e-6
+meas tran raw_v find v(vref) at=$&raw_t
+meas tran cal_v find v(vref) at=179u
 let raw_mv = 1000*raw_v
 let vref_mv = 1000*cal_v
 echo "raw_mv = $&raw_mv"

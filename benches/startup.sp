@@ -24,6 +24,9 @@ vtrim5 t5 0 0
 
 .control
 save v(vref) v(bg_ok)
+* KLU: a quarter of the sparse solver's factor time on this matrix, with the same time points
+* (doc/notes/ci-time-and-search-stops.rst)
+option klu
 let band_low = 0.97
 let band_high = 1.03
 

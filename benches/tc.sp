@@ -1,7 +1,7 @@
 * tc: trim search at the corner, then VREF from -40 to 85 C with the code held
 .include spice/bgr.spice
 .include spice/hanvex.spice
-.include benches/search_drive.spice
+.include benches/calibrate.spice
 .include benches/nodeset.spice
 .include benches/loads.spice
 
@@ -11,19 +11,29 @@ xrcopy 0 0 0 r3_copy 0 0 0 res_array
 ircopy 0 r3_copy 100n
 
 .control
-save v(vref) v(dec) v(vddd) v(vdd_s) v(vddd_s) v(xdut.xcore.e) v(xdut.xcore.k) v(r3_copy)
-let t_stop = 140e-6
-set logic_node = vddd
-source benches/search.ng
-meas tran vref_raw_v find v(vref) at=59u
-meas tran vref_cal_v find v(vref) at=139u
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xdut.xcore.e) v(xdut.xcore.k) v(r3_copy)
+* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
+* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+option klu
+* CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
+let t_stop = 150e-6
+source benches/calibrate.ng
+let half = 0.5*v(vddd)[length(time) - 1]
+meas tran cal_rise when v(cal)=$&half rise=1
+let raw_t = cal_rise - 1e-6
+meas tran vref_raw_v find v(vref) at=$&raw_t
+meas tran vref_cal_v find v(vref) at=149u
 
-* two sweeps outward from room temperature, each from the held state and the nodeset
+* two sweeps outward from room temperature, each from the held state and the nodeset, on KLU:
+* with the logic in the circuit the sparse solver found no operating point at 25 C at slow
+* (gmin and source stepping failed), where KLU found the points of the earlier runs
+option klu
 dc temp 25 -40 -5
 wrdata tc_cold.dat v(vref)
 let tlnt_a = (v(xdut.xcore.e) - v(xdut.xcore.k))*@ircopy[dc]/v(r3_copy)
 wrdata tlnt_cold.dat tlnt_a
 source benches/hold.ng
+option klu
 dc temp 25 85 5
 wrdata tc_hot.dat v(vref)
 let tlnt_a = (v(xdut.xcore.e) - v(xdut.xcore.k))*@ircopy[dc]/v(r3_copy)

@@ -75,8 +75,11 @@ signoff draws mismatch only for rows that have samples, and the tc rows have non
 typical, 3.3 V, and one more deck on the nominal libraries to compare against. Sample N has the
 seed 1000 times SEED plus N, so ``SEED=7`` gives 7001 to 7005 for the default five samples, and
 a larger ``TC_SAMPLES`` adds seeds after these without changing them. Each deck runs the same
-trim search as the spread bench (``benches/search.ng``) and then sweeps -40 to 85 C with its own
-code held. ``tools/boxtc.tcl`` gives the box TC and ``tools/crossover.tcl`` the temperature at
+calibration as the spread bench and then sweeps -40 to 85 C with its own code held. In the runs
+below that was the stepped search of the time (``benches/search.ng``, now
+``tests/blocks/search.ng``); the decks now run the logic in d_cosim (``benches/calibrate.ng``),
+which ``tools/mc.tcl`` puts in inline with the path of the logic's image filled in. The runs
+below have not been repeated with it. ``tools/boxtc.tcl`` gives the box TC and ``tools/crossover.tcl`` the temperature at
 which the T·lnT current starts. The ngspice settings are those of signoff's own runs, with one
 thread. Every cell is simulated from its schematic (``build/cells``), whereas the tc rows take
 ota_trim and res_array from their extraction.

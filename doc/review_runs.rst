@@ -31,7 +31,7 @@ node C's level, which feeds INB, and the amplifier bias line is built as in the 
 the core's wiring of ``xptat`` in ``spice/bgr.spice`` (INA node A, INB node B, INC node C, OUT
 gp, VBT and VBL on vba). During calibration INC sits on INA, as node C does on node A at equal
 density. An offset is planted as ``delvto`` on M1 (gate inn) or M2 (gate INA). The search runs
-with the logic's timing (``benches/search.ng``).
+with the logic's timing (``benches/search.ng`` then, ``tests/blocks/search.ng`` now).
 Figures: ``trim_code`` is the code the search found. ``ideal_code`` is the code with the smallest
 closed-loop error, taken from DC analyses at the found code ±3. ``release_mv`` is the largest
 input error in the transient from 138 us (where CAL_DONE would rise) to the end.

@@ -195,7 +195,16 @@ for {set sample [expr {$tc_samples > 0 ? 0 : 1}]} {$sample <= $tc_samples} {incr
     foreach cell $cells {
         lappend lines ".include [file join $root build cells $cell.spice]"
     }
-    lappend lines {*}[lrange $deck_body 1 end]
+    # the calibration drive goes in inline, with the path of the logic's image filled in, as
+    # signoff does for its own runs
+    foreach line [lrange $deck_body 1 end] {
+        if {[regexp {^\.include\s+benches/calibrate\.spice\s*$} $line]} {
+            set drive [read_file [file join $root benches calibrate.spice]]
+            lappend lines {*}[split [string map [list {$ROOT} $root] $drive] \n]
+        } else {
+            lappend lines $line
+        }
+    }
     write_file [file join $folder run.sp] [join $lines \n]
 
     # same ngspice settings as signoff's runs, with one thread

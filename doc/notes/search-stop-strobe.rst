@@ -50,3 +50,11 @@ with gmin has not been run in CI yet.
 
 The lasting fix is a search driven by the logic through d_cosim, as in the powerup bench, with no
 stops and resumes (signoff/pending, solver_stops_at_strobes).
+
+Replaced
+--------
+
+In CI on bc547ee spread sample 25 stopped at 103.047 us even with gmin 1e-15. The benches of the
+whole IP now run the search with the logic in d_cosim, with no stop
+(doc/notes/ci-time-and-search-stops.rst). The stepped search stays in the ota_trim block bench
+alone (tests/blocks/search.ng).

@@ -2,7 +2,7 @@
 * The output drives the PTAT transconductor's gate as in the core. Its drain current flows into
 * an 8-unit diode, the PTAT line, and six units of that line flow through R1 onto node C's level
 * into INB. INC sits on INA, as node C does on node A at equal density.
-.include benches/search_drive.spice
+.include tests/blocks/search_drive.spice
 
 * amplifier bias line, a 2u/20u diode fed from two PTAT units through an NMOS mirror
 xba1 nba vgp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -68,7 +68,7 @@ end
 option trtol=1
 let t_stop = 160e-6
 set logic_node = vddd
-source benches/search.ng
+source tests/blocks/search.ng
 let reached = time[length(time) - 1]
 if reached lt 159.9e-6
   echo "tran stopped at $&reached"

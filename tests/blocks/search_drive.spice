@@ -1,7 +1,8 @@
-* Calibration drive for the benches that run the trim search in their own deck.
-* The timing is the logic's: cal and search from 60 us, four cycles ahead of the first bit, six
-* bits of 8 us from 64 us (equalise, settle, strobe), search released at 112 us, cal at 114 us,
-* code held from then on. search.ng must agree.
+* Calibration drive of the ota_trim block bench (ota_trim_latch.sp), which has no core and no
+* logic, so search.ng in this folder stands in for the logic. The timing is the logic's: cal and
+* search from 60 us, four cycles ahead of the first bit, six bits of 8 us from 64 us (equalise,
+* settle, strobe), search released at 112 us, cal at 114 us, code held from then on. search.ng
+* must agree.
 
 * supplies through their source resistance, 10 us ramp
 .param ramp=10u

@@ -1,0 +1,60 @@
+CI over its time, and the stepped search replaced by the logic
+===============================================================
+
+Two faults ended the CI run on commit bc547ee.
+
+- Time: CI stopped at its limit of 7200 s. The spec group of hanvex.toml alone had taken 6778 s.
+  Every bench that needs the trimmed circuit (spread with 30 samples, tc, psrr, noise, iq,
+  compliance) ran a transient of 140 us or more, and so did powerup (260 us). All of them held
+  the time step to 10 ns, and all used ngspice's default sparse solver. At 8 runs at once, a
+  spread sample took 13 to 15 minutes and a powerup 27.
+- Stops: spread sample 25 stopped at 103.047 us with a time step too small on QA1, although
+  spread.sp set gmin 1e-15 before its search (doc/notes/search-stop-strobe.rst). A rerun of
+  spread.sp from that commit on another seed (signoff sim --samples 2 --seed 3, sample 30001)
+  stopped at 79.04 us, at the strobe of bit 4, in the same way.
+
+Cause
+-----
+
+The time goes into the matrix. With rusage on the first 20 us of a spread sample (2067 time
+points, 6514 iterations), ngspice spent 57 s loading the matrix and 53 s factoring it, of 132 s.
+res_array alone brings over 500 rppd segments, each an r3_cmc device with two internal nodes,
+and with C extracted over 5800 capacitors. The 10 ns step was set for the CTAT overshoot after
+the kick in the first circuit (doc/notes/ctat-overshoot-after-kick.rst), which the revised
+circuit no longer has.
+
+The stops come from the stepped search (benches/search.ng at the time), which stopped the
+transient at every decision, put the next trial into the trim sources and resumed. Each change of
+the circuit or of a solver option moved which runs stopped, at a resume, at an edge or at a
+strobe. powerup, whose logic runs in d_cosim and needs no stop, did not stop in any CI run that
+these notes record.
+
+Fix
+---
+
+- ``option klu`` for the transients of the decks that run one (powerup, startup, and the
+  calibration transient of spread, tc, psrr, noise, iq and compliance). The same 20 us gave the
+  same 2067 time points and 6514 iterations in 61 s instead of 132 s (factor time 13.6 s against
+  53 s). It is set in each deck's control, not in hanvex.toml: with it there, loop's operating
+  point from zero failed (singular matrix, then NaN), and ngspice's noise analysis does not run
+  on KLU. hold.ng's reset drops the option, so the AC and noise analyses after the calibration
+  run on the sparse solver, as before. tc sets KLU again for its two temperature sweeps: with the
+  logic in the circuit, the sparse solver found no operating point at 25 C at slow (gmin and
+  source stepping failed, in runs of 2026-12-26), and KLU found one at every corner.
+- The benches that need the trimmed circuit run the power-up calibration with the logic in
+  d_cosim, as powerup does (benches/calibrate.spice and calibrate.ng), in one transient with no
+  stop. The trim inputs reach the IP through hold sources at 0 V. A co-simulation runs once only,
+  and in every analysis after the transient its outputs read 0, so benches/hold.ng sets the code
+  on the hold sources, and an operating point checks that the logic's outputs read 0 (if not,
+  the circuit is removed and the deck prints no figure).
+- The calibration transient and powerup hold the step to 50 ns. On spread sample 30001 with the
+  logic, 10, 50 and 100 ns gave code -2 and VREF 997.836 mV at 149 us, with 24728, 13994 and
+  12989 time points, in 8.4, 5.2 and 4.9 minutes with KLU (17 minutes at 10 ns without it).
+  Sample 30001 is the one that stopped at 79.04 us in the stepped search.
+- The stepped search stays only in the ota_trim block bench, which has no logic and no core
+  (tests/blocks/search.ng, search_drive.spice and hold.ng), with trtol 1.
+
+The spread bench now reads VREF at 179 us, 70 us after the calibration releases the loop at
+typical. The stepped search read it at 139 us, 25 us after its release, where VREF was still
+rising by 1 to 2 mV: sample 30001 gave code -2 and 995.90 mV there against 997.78 mV now,
+sample 30002 code -9 and 997.06 mV against 998.06 mV now.

@@ -193,9 +193,9 @@ planted in the amplifier it gave 6 both ways.
 | layout/ | Magic scripts that draw npn_array, res_array and ota_trim (`make layout`, see `doc/layout.rst`) |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv, its d_cosim wrapper, and the real-number model hanvex_model.sv |
-| benches/ | one ngspice deck for each row, with the shared trim search (search.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice; model.tcl runs the block decks in benches/model, fits the model and compares it with the transistors |
+| benches/ | one ngspice deck for each row; those that need the trimmed circuit run the power-up calibration with the logic in d_cosim (calibrate.spice, calibrate.ng) and hold its code (hold.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice; model.tcl runs the block decks in benches/model, fits the model and compares it with the transistors |
 | tools/ | the box-method TC, T·lnT crossover and offset extractors, the subckt copier that loop.tcl uses, the layout rule script, and the `make typ`, `corners` and `mc` scripts (Tcl), and the datasheet generator with its plots and GDS box reader |
-| tests/ | unit tests of the extractors and the rule script, the logic bench and reset test, block benches, test inputs and case lists (tests/cases), planted faults |
+| tests/ | unit tests of the extractors and the rule script, the logic bench and reset test, block benches (the ota_trim bench with its own stepped search, tests/blocks/search.ng), test inputs and case lists (tests/cases), planted faults |
 | flow/ | the OpenROAD flow script for the logic |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and its runs, layout, layout rules, mismatch breakdown, notes on design failures, plots |
