@@ -5,7 +5,7 @@
 * The trim inputs reach the IP through the hold sources vhold0 to vhold5, at 0 V while the logic
 * drives them. A co-simulation runs once only: in every analysis after the transient its outputs
 * read 0, so hold.ng puts the code found on the hold sources and checks that the logic's outputs
-* are at 0.
+* are at 0. The decks that need no analysis after the transient do not source hold.ng.
 
 * supplies through their source resistance, 10 us ramp
 .param ramp=10u
@@ -44,3 +44,7 @@ vhold2 t2 tl2 0
 vhold3 t3 tl3 0
 vhold4 t4 tl4 0
 vhold5 t5 tl5 0
+
+* the circuit's temperature as a voltage, which hold.ng reads
+btemp temp_probe 0 v = temper
+rtemp temp_probe 0 1meg

@@ -19,8 +19,8 @@ vmp1 ibp1 out 0
 
 .control
 save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vmn0) i(vmn1) i(vmn2) i(vmn3) i(vmp0) i(vmp1)
-* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
-* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+* KLU for the calibration transient, whose waveforms give every figure here
+* (doc/notes/ci-time-and-search-stops.rst)
 option klu
 let t_stop = 401e-6
 source benches/calibrate.ng

@@ -6,8 +6,8 @@
 
 .control
 save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsup) i(vsupd) i(vmp0) i(vmp1) i(vmn0)
-* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
-* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+* KLU for the calibration transient, whose waveforms give every figure here
+* (doc/notes/ci-time-and-search-stops.rst)
 option klu
 * averaged from 35 us after CAL_DONE at typical (129.5 us in powerup)
 let t_stop = 180e-6

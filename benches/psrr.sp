@@ -13,6 +13,7 @@ option klu
 * CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
 let t_stop = 150e-6
 source benches/calibrate.ng
+source benches/hold.ng
 alter @vsup[acmag] = 1
 ac dec 10 10 1meg
 let rejection = -db(v(vref))

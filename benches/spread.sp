@@ -6,8 +6,8 @@
 
 .control
 save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
-* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
-* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+* KLU for the calibration transient, whose waveforms give every figure here
+* (doc/notes/ci-time-and-search-stops.rst)
 option klu
 * VREF is read 74 us after the calibration releases the loop at typical (105.5 us in powerup),
 * 45 us after VREF was within 0.1% of its final value there (133.5 us)

@@ -12,8 +12,7 @@ ircopy 0 r3_copy 100n
 
 .control
 save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xdut.xcore.e) v(xdut.xcore.k) v(r3_copy)
-* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
-* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+* KLU for the calibration transient (doc/notes/ci-time-and-search-stops.rst)
 option klu
 * CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
 let t_stop = 150e-6
@@ -23,17 +22,22 @@ meas tran cal_rise when v(cal)=$&half rise=1
 let raw_t = cal_rise - 1e-6
 meas tran vref_raw_v find v(vref) at=$&raw_t
 meas tran vref_cal_v find v(vref) at=149u
+source benches/hold.ng
 
-* two sweeps outward from room temperature, each from the held state and the nodeset, on KLU:
-* with the logic in the circuit the sparse solver found no operating point at 25 C at slow
-* (gmin and source stepping failed), where KLU found the points of the earlier runs
+* The sweeps run on KLU: with the logic in the circuit the sparse solver found no operating
+* point at 25 C at slow (gmin and source stepping failed), where KLU found the points of the
+* earlier runs. hold.ng leaves the circuit at the corner's temperature, and a walk from there
+* takes it to 25 C. Each sweep starts at 25 C, where KLU found the first point at every corner;
+* a walk back from -40 C failed at -40 C at typical, and the circuit may be reset only once.
 option klu
+if abs(25 - hold_temp) gt 1
+  let walk_step = (25 - hold_temp)/13
+  dc temp $&hold_temp 25 $&walk_step
+end
 dc temp 25 -40 -5
 wrdata tc_cold.dat v(vref)
 let tlnt_a = (v(xdut.xcore.e) - v(xdut.xcore.k))*@ircopy[dc]/v(r3_copy)
 wrdata tlnt_cold.dat tlnt_a
-source benches/hold.ng
-option klu
 dc temp 25 85 5
 wrdata tc_hot.dat v(vref)
 let tlnt_a = (v(xdut.xcore.e) - v(xdut.xcore.k))*@ircopy[dc]/v(r3_copy)

@@ -38,15 +38,25 @@ Fix
   53 s). It is set in each deck's control, not in hanvex.toml: with it there, loop's operating
   point from zero failed (singular matrix, then NaN), and ngspice's noise analysis does not run
   on KLU. hold.ng's reset drops the option, so the AC and noise analyses after the calibration
-  run on the sparse solver, as before. tc sets KLU again for its two temperature sweeps: with the
+  run on the sparse solver, as before. tc sets KLU again for its temperature sweeps: with the
   logic in the circuit, the sparse solver found no operating point at 25 C at slow (gmin and
   source stepping failed, in runs of 2026-12-26), and KLU found one at every corner.
 - The benches that need the trimmed circuit run the power-up calibration with the logic in
   d_cosim, as powerup does (benches/calibrate.spice and calibrate.ng), in one transient with no
   stop. The trim inputs reach the IP through hold sources at 0 V. A co-simulation runs once only,
-  and in every analysis after the transient its outputs read 0, so benches/hold.ng sets the code
-  on the hold sources, and an operating point checks that the logic's outputs read 0 (if not,
-  the circuit is removed and the deck prints no figure).
+  and in every analysis after the transient its outputs read 0, so benches/hold.ng, which tc,
+  psrr and noise source, resets the circuit, sets the code on the hold sources, and checks with
+  an operating point that the logic's outputs read 0 (if not, the circuit is removed and the
+  deck prints no figure). spread, iq and compliance take every figure from the transient and
+  need no hold.
+- The circuit is reset once only after the transient. A first version of hold.ng reset it twice
+  (the second time so that the next analysis would start from the nodeset), and in the CI run on
+  7fcb84a (stopped by hand) spread samples 1 and 2 waited for ever in that second reset, in a
+  futex wait after the operating point, while samples 3 to 11 went through. tc, which reset the
+  circuit again before its hot sweep, now walks from the corner's temperature to 25 C after
+  hold.ng, then sweeps from 25 C down to -40 C and from 25 C up to 85 C. Each DC sweep solves its
+  first point with gmin stepping, which KLU carried through at 25 C at every corner, while a walk
+  back from -40 C failed at -40 C at typical.
 - The calibration transient and powerup hold the step to 50 ns. On spread sample 30001 with the
   logic, 10, 50 and 100 ns gave code -2 and VREF 997.836 mV at 149 us, with 24728, 13994 and
   12989 time points, in 8.4, 5.2 and 4.9 minutes with KLU (17 minutes at 10 ns without it).
