@@ -43,16 +43,20 @@ Fix
   source stepping failed, in runs of 2026-12-26), and KLU found one at every corner.
 - The benches that need the trimmed circuit run the power-up calibration with the logic in
   d_cosim, as powerup does (benches/calibrate.spice and calibrate.ng), in one transient with no
-  stop. The trim inputs reach the IP through hold sources at 0 V. A co-simulation runs once only,
-  and in every analysis after the transient its outputs read 0, so benches/hold.ng, which tc,
-  psrr and noise source, resets the circuit, sets the code on the hold sources, and checks with
-  an operating point that the logic's outputs read 0 (if not, the circuit is removed and the
-  deck prints no figure). spread, iq and compliance take every figure from the transient and
-  need no hold.
-- The circuit is reset once only after the transient. A first version of hold.ng reset it twice
-  (the second time so that the next analysis would start from the nodeset), and in the CI run on
-  7fcb84a (stopped by hand) spread samples 1 and 2 waited for ever in that second reset, in a
-  futex wait after the operating point, while samples 3 to 11 went through. tc, which reset the
+  stop. The trim inputs reach the IP through hold sources at 0 V. A co-simulation runs once only:
+  in an analysis after the transient it prints "mismatched XSPICE/co-simulator input counts" and
+  its outputs read 0, and signoff counts a run whose log holds those lines as a run with no value
+  (tc, psrr_1k and noise_10k had no value at any corner in the CI run on e27416d, stopped by hand
+  during the faults). So the logic sits in a ``.if (logic == 1)`` block of calibrate.spice, and
+  benches/hold.ng, which tc, psrr and noise source, sets ``alterparam logic = 0`` before its
+  reset: the reset takes the logic and its bridges out and puts 0 V sources on their outputs,
+  and the code goes on the hold sources. spread, iq and compliance take every figure from the
+  transient and need no hold.
+- The circuit is reset once only after the transient. A first version of hold.ng, with the
+  logic still in the circuit after its reset, reset it twice (the second time so that the next
+  analysis would start from the nodeset), and in the CI run on 7fcb84a (stopped by hand) spread
+  samples 1 and 2 waited for ever in that second reset, in a futex wait after the operating
+  point, while samples 3 to 11 went through. tc, which reset the
   circuit again before its hot sweep, now walks from the corner's temperature to 25 C after
   hold.ng, then sweeps from 25 C down to -40 C and from 25 C up to 85 C. Each DC sweep solves its
   first point with gmin stepping, which KLU carried through at 25 C at every corner, while a walk
