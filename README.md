@@ -38,8 +38,8 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit ee43314, on 2026-12-26. That run did not pass, as told
-below, and the commits after it change the spread bench and the ota_trim block bench. ota_trim and
+`.ci/run` on a clean clone of commit 35843d2, on 2026-12-26, on this machine with its eight
+cores. The commits after it change only the README and the typical TC curve below. ota_trim and
 res_array are simulated from their extraction (capacitance only) and every other cell from its
 schematic, which signoff marks "on the schematic". The model row compares the real-number model
 with the transistors (`doc/model.rst`).
@@ -49,19 +49,19 @@ with the transistors (`doc/model.rst`).
 | VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0011 | V | typical | 1.0011 | 1.0011 | met on the schematic |
 | VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99715 | 1.0074 | met on the schematic |
 | Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 140.88 | us | slow | 127.99 | 140.88 | met on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.541 | ppm/C | fast | 2.5747 | 12.541 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.541 | ppm/C | fast | 2.5755 | 12.541 | met on the schematic |
 | Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6786 | ppm/C | typical | 2.6786 | 2.6786 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 |  | mV |  |  |  | not measured |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 2.8871 | mV | typical, sigma of 30 samples | 2.8871 | 2.8871 | met on the schematic |
 | VREF supply rejection at 1 kHz (extracted core) | at least 50 | 52.735 | dB | slow | 52.735 | 53.487 | met on the schematic |
 | Stretch: VREF supply rejection at 100 kHz | at least 30 | 18.028 | dB | fast | 18.028 | 19.655 | missed on the schematic (stretch) |
 | VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.48968 | uV/rtHz | fast | 0.43539 | 0.48968 | met on the schematic |
-| Supply current excluding delivered bias, from a transient | at most 40 | 26.746 | uA | typical | 26.746 | 26.746 | met on the schematic |
+| Supply current excluding delivered bias, from a transient | at most 40 | 26.752 | uA | typical | 26.752 | 26.752 | met on the schematic |
 | Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
 | Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
 | Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
 | Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
-| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048437 | % | slow | 0.048437 | 0.048437 | met on the schematic |
-| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048437 | % | slow | 0.048437 | 0.048437 | met on the schematic |
+| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048263 | % | slow | 0.048263 | 0.048263 | met on the schematic |
+| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048263 | % | slow | 0.048263 | 0.048263 | met on the schematic |
 | PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.037 | deg | fast temp=85 | 61.037 | 70.804 | met on the schematic |
 | CTAT loop phase margin at both ends of the temperature range | at least 45 | 62.794 | deg | fast temp=-40 | 62.794 | 74.705 | met on the schematic |
 | TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.391 | deg | fast temp=85 | 78.391 | 80.882 | met on the schematic |
@@ -77,25 +77,24 @@ with the transistors (`doc/model.rst`).
 | Hold slack, fast corner, 5% derate | at least 0 | 0.074 | ns | typical | 0.074 | 0.074 | met |
 
 In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
-cell's extraction, with ota_trim drawn with its test select), the unit tests gave 144 passed, 0
-failed, and the block benches 16 passed, 0 failed and 8 listed misses. In `signoff/hanvex.toml`
-26 of the 27 rows were met at every corner, but vref_spread ended in an error: spread samples 8
-and 13 stopped with a time step too small at a strobe of the search (79.04 and 111.04 us). The
-bench ran each of them once more with gmin 1e-15 (VREF 1005.01 and 999.06 mV), but signoff counts
-a run whose log holds that error as a run with no value. The 30 values give 3.07 mV sigma against
-3.33. The run was stopped after 117 minutes, during the planted faults, so it has no last line.
-The spread bench now sets gmin 1e-15 from the start, which has not run in CI yet
-(`doc/notes/search-stop-strobe.rst`). The stretch row at 100 kHz stays missed (18.0 to 19.7 dB
-against 30), which gates nothing. The datasheet is still the one generated from the report of
-the green run on be5c68a, before the test select was in the circuit.
+cell's extraction), the unit tests gave 144 passed, 0 failed, and the block benches 16 passed, 0
+failed and 8 listed misses. In `signoff/hanvex.toml` the spec group took 2952 s against 6778 s
+on bc547ee, whose CI run ran out of its 7200 s: the benches that need the trimmed circuit now
+run the power-up calibration with the logic in d_cosim in one transient with no stop, on KLU,
+with 50 ns steps (`doc/notes/ci-time-and-search-stops.rst`). All 27 rows were met at every
+corner (`PASS spec 27 of 27`). All 30 spread samples ran through, with 2.89 mV sigma against
+3.33. The stretch row at 100 kHz stays missed, which gates nothing. The planted faults were
+still running when this was written, so this README does not give that run's last line. The lock
+check reads N/A in a clone with nothing beside it, where there is no ../shared/lock to compare
+with. The datasheet is still the one generated from the report of the green run on be5c68a,
+before the test select was in the circuit.
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
-The curve is the typical tc run of the CI run on 5457408 (trim -1), 0.34 mV from end to end,
-with the same points as in the CI run on e4a4d92. The CI run on 8a7a14a gave the same 2.67
-ppm/C at typical. The T·lnT current starts near 24 C and bends
-the hot half back down. The plot is drawn by `tools/plot_tc.py` (matplotlib, from PyPI) from
-`doc/data/tc_typical.dat`, which is that run's two sweep files merged and sorted.
+The curve is the typical tc run of `.ci/run` on 35843d2 (trim -1, 2.68 ppm/C), 0.34 mV from
+end to end, within 0.7 uV of the points of the CI run on 5457408. The T·lnT current starts near
+24 C and bends the hot half back down. The plot is drawn by `tools/plot_tc.py` (matplotlib, from
+PyPI) from `doc/data/tc_typical.dat`, which is that run's two sweep files merged and sorted.
 
 ## Getting started
 
