@@ -48,7 +48,7 @@ build/cosim/hanvex_cal.vvp: rtl/hanvex_cal_cosim.sv rtl/hanvex_cal.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -s hanvex_cal_cosim -o $@ rtl/hanvex_cal_cosim.sv rtl/hanvex_cal.sv
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/npn_array.spice
 
 # Magic does not exit with an error when its script stops, so a missing GDS is the failure.
 # It also leaves EXTBlock out of rppd, without which the kit sees no resistor.
@@ -62,6 +62,16 @@ $(LAYOUTS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl
 build/layout/npn_array.gds: cells/npn_array_table.tcl
 build/layout/res_array.gds: cells/res_array_table.tcl layout/extblock.py
 build/layout/ota_trim.gds: layout/extblock.py
+
+# npn_array's own extraction, which signoff/hanvex.toml simulates (doc/layout.rst)
+build/layout/npn_array.spice: build/layout/npn_array.gds build/cells/npn_array.spice \
+  layout/npn_array_extract.tcl layout/npn_array_netlist.tcl
+	@rm -rf build/layout/extract $@
+	@mkdir -p build/layout/extract
+	cd build/layout/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/npn_array_extract.tcl </dev/null >npn_array.log 2>&1
+	@test -s build/layout/extract/npn_array.spice || { echo "magic extracted no npn_array; see build/layout/extract/npn_array.log"; exit 1; }
+	tclsh layout/npn_array_netlist.tcl build/layout/extract/npn_array.spice build/cells/npn_array.spice $@
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 layout_plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py doc/plots $(LAYOUTS:%=build/layout/%.gds)
@@ -111,8 +121,7 @@ corners: build
 mc: build
 	tclsh tools/mc.tcl $(SEED) $(MC_SAMPLES) $(TC_SAMPLES)
 
-# tc and psrr on the drawn cells' extraction, with signoff's own row lines and exit status;
-# npn_array stays on its schematic (signoff/pending)
+# tc and psrr on the drawn cells' extraction, with signoff's own row lines and exit status
 pex: build layout
 	@mkdir -p build/pex; status=0; for bench in tc psrr; do for corner in typical slow fast; do \
 	  log=build/pex/$$bench-$$corner.log; \

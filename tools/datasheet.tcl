@@ -198,7 +198,7 @@ proc extracted {folders} {
         }
         set channel [open $path]
         while {[gets $channel line] >= 0} {
-            if {[regexp {^\* (\w+), extracted by Magic$} $line -> cell] && $cell ni $cells} {
+            if {[regexp {^\* (\w+), extracted by (?:Magic|the project)$} $line -> cell] && $cell ni $cells} {
                 lappend cells $cell
             }
         }
@@ -649,7 +649,7 @@ say ""
 say "Every row of the specification is listed with its figure at each corner from the report."
 say "n/a marks a corner that the row does not name, and \"not measured\" a corner that the row names but whose run gave no figure."
 say "Source names the netlists that the bench simulated, read from the cells of its runs."
-say "Status is signoff's own, which says \"on the schematic\" whenever any cell of the bench ran from its schematic, even with ota_trim and res_array extracted."
+say "Status is signoff's own, which says \"on the schematic\" whenever any cell of the bench ran from its schematic, even with every drawn cell extracted."
 say "Stretch rows are printed and gate nothing."
 say "Noise is from .noise with the trim code held after the search, since ngspice has no periodic noise analysis."
 say ""
