@@ -73,7 +73,7 @@ stopped at about 0.96 ms of its 1 ms supply ramp with a time step too small in a
 With the strings' tracks side by side, the extraction coupled neighbouring strings by 0.10 to
 0.12 pF (R1 to R2, R2 to R3, R3 to R4), and the run stopped with res_array extracted and
 npn_array on its schematic. With the VSS tracks the coupling is 15 to 36 fF and that run
-reaches its end, but with both arrays extracted it still stops (see below).
+reaches its end.
 
 The plan is point symmetric about the array's centre. A place and its mirror image hold the
 same string, so every string with an even count has its centroid exactly in the middle. R2
@@ -176,10 +176,80 @@ ended in ``SIGNOFF PASS`` after 17 s.
 Simulation in the whole circuit
 -------------------------------
 
-``signoff/hanvex.toml`` gives res_array and ota_trim their layout, so every bench of the whole
-circuit simulates their extraction with capacitance only. npn_array stays on its schematic there.
-The startup bench gave these figures, from ``signoff sim signoff/hanvex.toml startup`` at commit
-5b55d6f, before ota_trim was drawn.
+``signoff/hanvex.toml`` gives all three drawn cells their layout, so every bench of the whole
+circuit simulates their extraction with capacitance only. signoff extracts res_array and
+ota_trim itself. npn_array has an extraction of our own, ``build/layout/npn_array.spice``, which
+``make layout`` writes after the GDS, and the ``extracted`` key of its entry points signoff to it.
+
+We need our own because Magic's extraction of the kit's npn13G2 cell cannot be simulated as it
+stands. Magic finds the emitter as an inner node with no wire, writes le and we exchanged
+(``le=70n we=0.9u``), and knows nothing of the schematic's ``selft=0``, so every unit would run
+with the kit's self-heating on. signoff mends the first two in its own extraction, but not the
+third. Ours is made in two steps:
+
+1. ``layout/npn_array_extract.tcl`` reads the GDS into Magic after ``gds readonly true`` and
+   extracts it with every capacitor (``ext2spice lvs``, ``cthresh 0``). The kit's cell stays a
+   subcircuit in that netlist.
+2. ``layout/npn_array_netlist.tcl`` flattens it. Each unit's emitter is put on the cell's
+   emitter metal, Nx is taken from the emitter length (0.9 um for one unit), and every unit
+   gets ``selft=0`` as in the schematic. Capacitors between shorted terminals are dropped and
+   parallel ones merged. The ports follow the schematic's subckt line.
+
+The result holds the 112 units and 206 fF in ten capacitors, against 218 fF in signoff's own
+extraction. ``make layout`` stops if Magic writes no netlist or the script finds no unit or no
+capacitor in it. Before a bench, signoff matches the netlist against the schematic ("Circuits
+match uniquely" in ``cells/npn_array/given/netgen.out`` of the run folder) and compares its
+capacitance with its own extraction. It printed no complaint about it in any of the runs below.
+
+With npn_array extracted, the slow corner gave these figures, beside the same benches with
+npn_array on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (slow corner)
+     - npn_array extracted
+     - npn_array on its schematic
+   * - startup, 1 us ramp (fast_us)
+     - 33.70 us
+     - 33.7 us
+   * - startup, 1 ms ramp (slow_us)
+     - 0 us
+     - 0 us
+   * - powerup, VREF (vref_v)
+     - 1.0074 V
+     - 1.0074 V
+   * - powerup, trim code
+     - 0
+     - 0
+   * - powerup, ready_us
+     - 140.87 us
+     - 140.88 us
+   * - wall time, startup and powerup
+     - 18.7 and 13.2 minutes
+     - not timed and 12.0 minutes
+
+The extracted figures are from ``signoff sim signoff/hanvex.toml startup --corner slow`` and
+``signoff sim signoff/hanvex.toml powerup --corner slow`` on commit 45e2003 (2026-12-26), run
+two at a time on a machine shared with other runs. The schematic powerup is the same command on
+commit aa9de4c, the commit before, and the schematic startup is the run of 2026-12-25 on commit
+08fac73. The startup run reached the end of both ramps, so the stop near 0.95 ms described below
+did not come back.
+
+In the extracted powerup, bg_ok rises once, at 43.4 us, and stays high. While the core starts,
+VREF swings from 0.48 V (19.8 us) to 1.044 V (28.5 us) and is at 1.009 V by 50 us. The
+calibration kicks it twice: to 0.892 and 1.043 V when CAL rises at 56.5 us, and to 0.981 and
+1.068 V when it falls at 110.5 us. CAL_DONE rises at 134.5 us, and VREF then climbs from
+1.0058 V into 0.1% of its final value at 140.8 us without ringing. The waveform lies within
+0.38 mV of the schematic run's everywhere (the largest gap at 29 us, during start-up) and within
+0.09 mV of it after 110 us. The smallest time step was 4.7 ps, and nothing stalled.
+
+Earlier, at commit 5b55d6f and before ota_trim was drawn, the startup bench gave the figures
+below. With both arrays extracted from Magic's netlists, the 1 ms ramp at the slow corner
+stopped near 0.95 ms with a time step too small in an npn13G2 unit of npn_array, and the run
+gave no figure. Copies of that netlist with ``selft=0`` written on every npn13G2 stopped at the
+same point. Either array extracted alone reached the end. The circuit, res_array's tracks and
+the benches have changed since, and which change cleared the stop was not singled out.
 
 .. list-table::
    :header-rows: 1
@@ -205,20 +275,10 @@ The startup bench gave these figures, from ``signoff sim signoff/hanvex.toml sta
      - no value
      - no value
 
-At the slow corner with both arrays extracted, the 1 ms ramp stops near 0.95 ms with a time
-step too small in an npn13G2 unit of npn_array, and the whole run gives no figure. The
-extraction lists each npn13G2 without the schematic's ``selft=0``, but copies of that netlist
-with ``selft=0`` written on every npn13G2 stopped at the same point, so the self-heating is not
-the cause. Each array alone does not stop it: res_array extracted with npn_array on its
-schematic reaches the end, and so does npn_array extracted (with ``selft=0`` written in) with
-res_array on its schematic. npn_array's own DRC, LVS and ``npn_dvbe`` row on its extraction run
-in ``signoff/core.toml``. Its extraction in the whole circuit is open in ``signoff/pending``.
-
 With ota_trim and res_array extracted, the slow powerup ran 27 minutes on a loaded machine
 against 18 minutes with every cell on its schematic (runs of 2026-12-25 on commit 8417c20), and
 34 minutes beside seven other runs in CI on commit e4a4d92, which is why ``signoff/hanvex.toml``
-sets ``patience = 3``. The slow startup bench on the same netlists gave 33.7 us for the 1 us ramp and
-0 us for the 1 ms ramp (run of 2026-12-25 on commit 08fac73).
+sets ``patience = 3``.
 
 ota_trim
 --------

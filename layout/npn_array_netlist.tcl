@@ -4,7 +4,7 @@
 # Magic leaves each npn13G2 unit's emitter on an inner node with no wire and writes its le and
 # we exchanged, so the emitter is put back on the cell's emitter metal and Nx is taken from the
 # emitter length. Every unit gets selft=0 as in the schematic, because Magic drops it and the
-# self-heating stalls the slow start-up.
+# kit's self-heating stalls at zero current and in the cold (doc/notes/selfheating-stall.rst).
 
 if {$argc != 3} {
     puts stderr "usage: tclsh layout/npn_array_netlist.tcl EXTRACTED SCHEMATIC OUTPUT"
@@ -100,7 +100,7 @@ if {[lsort $top_ports] ne [lsort $ports]} {
     fail "extracted ports '$top_ports' differ from the schematic's '$ports'"
 }
 
-# The kit's cell: one device and its capacitors
+# The kit's cell, one device and its capacitors
 lassign [dict get $extracted $model] unit_ports unit_lines
 set unit_device {}
 set unit_caps {}
@@ -187,7 +187,6 @@ foreach tokens $top_lines {
             foreach port $unit_ports net $nets {
                 dict set map $port $net
             }
-            set mapped {}
             foreach node [concat $terminals [lmap cap $unit_caps {lrange $cap 0 1}]] {
                 if {![dict exists $map $node]} {
                     dict set map $node [node_name $instance $node]

@@ -39,10 +39,13 @@ runs one way and each loop can be broken and measured alone.
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
 `.ci/run` on a clean clone of commit 35843d2, on 2026-12-26, on this machine with its eight
-cores. The commits after it change only the README and the typical TC curve below. ota_trim and
-res_array are simulated from their extraction (capacitance only) and every other cell from its
-schematic, which signoff marks "on the schematic". The model row compares the real-number model
-with the transistors (`doc/model.rst`).
+cores. The next commit, db90aeb, changes only the README and the typical TC curve below. In
+that run ota_trim and res_array were simulated from their extraction (capacitance only) and
+every other cell from its schematic, which signoff marks "on the schematic". The model row
+compares the real-number model with the transistors (`doc/model.rst`). Since commit 45e2003
+npn_array is simulated from its own extraction as well. The table has not been rerun on it, but the slow
+powerup and startup benches gave the same VREF, trim code, ready_us, fast_us and slow_us as on
+its schematic, to 0.01 us (`doc/layout.rst`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,8 +119,9 @@ code and the box TC at each corner, and its table is recorded in `doc/corners.rs
 on the drawn cells' extraction. The target itself has not been run, and its six runs are the tc
 and psrr runs of the CI run under Results.
 
-`make layout` draws npn_array, res_array and ota_trim, and `make rules` measures the
-specification's latch-up and wide-metal spacing rules on them (`doc/layout_rules.rst`).
+`make layout` draws npn_array, res_array and ota_trim and writes npn_array's own extraction,
+which the benches of `signoff/hanvex.toml` simulate. `make rules` measures the specification's
+latch-up and wide-metal spacing rules on the three cells (`doc/layout_rules.rst`).
 
 `make model` fits the real-number model at typical from its block runs and compares its VREF
 with the transistors' (`doc/model.rst`), and `make model_fits` does so at every corner and keeps
@@ -189,7 +193,7 @@ planted in the amplifier it gave 6 both ways.
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics; npn_array, res_array, mirror and bias are typed out by the generator beside them, the two arrays from tables that their layouts read too |
-| layout/ | Magic scripts that draw npn_array, res_array and ota_trim (`make layout`, see `doc/layout.rst`) |
+| layout/ | Magic scripts that draw npn_array, res_array and ota_trim, and npn_array's extraction with the script that mends it (`make layout`, see `doc/layout.rst`) |
 | spice/ | bgr.spice (core level) and hanvex.spice (top), hand-written |
 | rtl/ | hanvex_cal.sv, its d_cosim wrapper, and the real-number model hanvex_model.sv |
 | benches/ | one ngspice deck for each row; those that need the trimmed circuit run the power-up calibration with the logic in d_cosim (calibrate.spice, calibrate.ng) and hold its code (hold.ng); loop.tcl writes its own deck around a copy of bgr taken from spice/bgr.spice; model.tcl runs the block decks in benches/model, fits the model and compares it with the transistors |
