@@ -23,7 +23,7 @@ vtrim5 t5 0 0
 .include benches/loads.spice
 
 .control
-save v(vref) v(bg_ok)
+save v(vref)
 * KLU: a quarter of the sparse solver's factor time on this matrix, with the same time points
 * (doc/notes/ci-time-and-search-stops.rst)
 option klu
@@ -54,9 +54,11 @@ if (fast_final_v ge band_low) and (fast_final_v le band_high)
 end
 echo "fast_us = $&fast_us"
 
+* The supply rises 3.3 mV a microsecond here, so steps of up to 1 us serve, and the solver's own
+* error control shortens them where the core starts.
 alterparam ramp=1m
 reset
-tran 100n 1.09m
+tran 1u 1.09m 0 1u
 let ramp_end = 1m
 let window_end = 1.089m
 meas tran slow_final_v find v(vref) at=1.089m
