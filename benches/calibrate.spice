@@ -1,7 +1,6 @@
-* Calibration for the benches that need the trimmed circuit, with the logic in d_cosim as in
-* powerup.sp. The supplies are at their final level from the start, so the transient starts from
-* the operating point of the settled, untrimmed core, and the logic runs the search on the IP's
-* own latch decisions in one transient with no stop. calibrate.ng runs it.
+* Power-up calibration for the benches that need the trimmed circuit: the supplies ramp, and the
+* calibration logic, in d_cosim as in powerup.sp, runs the start-up wait and the trim search on
+* the IP's own latch decisions, in one transient with no stop. calibrate.ng runs it.
 *
 * The trim inputs reach the IP through the hold sources vhold0 to vhold5, at 0 V while the logic
 * drives them. A co-simulation runs once only, and in any analysis after the transient it prints
@@ -10,23 +9,19 @@
 * circuit, 0 V sources stand in for their outputs, and hold.ng puts the code found on the hold
 * sources. The decks that need no analysis after the transient do not source hold.ng.
 
-* Supplies through their source resistance. The resistors are 1 ohm at t = 0 and rise to 20 ohm
-* within the first microsecond: the DC solver found no operating point through 20 ohm (gmin
-* stepping failed with the logic in the circuit or out, and source stepping with it in), and found
-* one through 1 ohm at every corner. The DC, AC and noise analyses after the calibration see 1 ohm, at time 0.
-vsup vdd_s 0 {vdd}
-rsup vdd_s vdd r='1 + 19*min(time*1e6, 1)'
-vsupd vddd_s 0 {vddd}
-rsupd vddd_s vddd r='1 + 19*min(time*1e6, 1)'
-vload vload_s 0 {vdd}
-rload vload_s vload r='1 + 19*min(time*1e6, 1)'
+* supplies through their source resistance, 10 us ramp
+.param ramp=10u
+vsup vdd_s 0 pwl(0 0 {ramp} {vdd})
+rsup vdd_s vdd 20
+vsupd vddd_s 0 pwl(0 0 {ramp} {vddd})
+rsupd vddd_s vddd 20
+vload vload_s 0 pwl(0 0 {ramp} {vdd})
+rload vload_s vload 20
 
-* Chip-side inputs with 20 ns edges through 1 kohm. RST_N rises at 2 us and the clock's first
-* edge follows 0.5 us later, as at 12 and 12.5 us after the ramp in powerup.sp. bg_ok is already
-* high, so CAL rises at 15.5 us, the loop is released at 69.5 us and CAL_DONE rises at 93.5 us.
-vclk clk_s 0 pulse(0 {vddd} 2.5u 20n 20n 480n 1u)
+* chip-side inputs with 20 ns edges through 1 kohm, as in powerup.sp
+vclk clk_s 0 pulse(0 {vddd} 12.5u 20n 20n 480n 1u)
 rclk clk_s clk_a 1k
-vrst rst_s 0 pwl(0 0 2u 0 2.02u {vddd})
+vrst rst_s 0 pwl(0 0 12u 0 12.02u {vddd})
 rrst rst_s rst_a 1k
 vpd pd_s 0 0
 rpd pd_s pd 1k
@@ -44,7 +39,7 @@ acal [test_d dec_d bgok_d recal_d pd_d rst_d clk_d] [short_d done_d t5_d t4_d t3
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hanvex_cal.vvp"]
 abridge_out [cal_d search_d eq_d strobe_d t0_d t1_d t2_d t3_d t4_d t5_d done_d short_d]
 + [cal search eq strobe tl0 tl1 tl2 tl3 tl4 tl5 cal_done short] to_chip
-.model to_chip dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=10n t_fall=10n
+.model to_chip dac_bridge out_low=0 out_high={vddd} t_rise=10n t_fall=10n
 .else
 * the logic's outputs after calibration: every control low, the code on the hold sources
 vcal_h cal 0 0
@@ -60,14 +55,6 @@ vtl3 tl3 0 0
 vtl4 tl4 0 0
 vtl5 tl5 0 0
 .endif
-
-* Operating point with the logic in the circuit. At the fast corner neither solver found one
-* until the latch was given a decision to start from, which it would hold from its last strobe
-* anyway, and the logic's outputs read 0 before the logic has run, as in reset. Even then KLU
-* found none there and the sparse solver did, so the decks set option klu only where vklu
-* reads 1.
-.ic v(xdut.dec_h)=0 v(xdut.xcore.xlatch.decb)={vdd}
-vklu klu_flag 0 {vdd > 3.45 ? 0 : 1}
 
 * hold sources, trim net minus the logic's output
 vhold0 t0 tl0 0

@@ -1,8 +1,8 @@
-* Starting point of the core for the operating point that starts the calibration, and for the DC
-* analyses after it. Without it the solver, started from zero away from 27 C, either stalls or
-* settles in a false state. The values need only be near the operating point at 25 C, where each
-* sweep starts. ngspice takes no temperature in a .param, so the slow corner is told by its 3.0 V
-* supply and gets its own gate-line drop; the typical values serve the others.
+* Starting point of the core for the DC analyses that follow a trim search. Without it the
+* solver, started from zero away from 27 C, either stalls or settles in a false state. The
+* values need only be near the operating point at 25 C, where each sweep starts. ngspice takes no
+* temperature in a .param, so the slow corner is told by its 3.0 V supply and gets its own
+* gate-line drop; the typical values serve the others.
 .param set_vsg={vdd < 3.15 ? 1.29 : 1.25}
 .nodeset v(xdut.xcore.vgp)={vdd-set_vsg} v(xdut.xcore.vba)={vdd-set_vsg}
 + v(xdut.xcore.vgc)={vdd-set_vsg-0.03} v(xdut.xcore.vgt)={vdd-0.45} v(xdut.xcore.vcp)={vdd-1.8}

@@ -6,15 +6,12 @@
 .include benches/loads.spice
 
 .control
-save v(vref) v(vddd) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
-* KLU for the calibration transient except at the fast corner (calibrate.spice); hold.ng's
-* reset drops it, so what follows runs on the sparse solver
-let klu_op = @vklu[dc]
-if klu_op eq 1
-  option klu
-end
-* CAL_DONE rises at 93.5 us, and only the code is needed from the transient
-let t_stop = 96e-6
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+* KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
+* sparse solver (doc/notes/ci-time-and-search-stops.rst)
+option klu
+* CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
+let t_stop = 150e-6
 source benches/calibrate.ng
 source benches/hold.ng
 alter @vsup[acmag] = 1

@@ -11,20 +11,17 @@ xrcopy 0 0 0 r3_copy 0 0 0 res_array
 ircopy 0 r3_copy 100n
 
 .control
-save v(vref) v(vddd) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xdut.xcore.e) v(xdut.xcore.k) v(r3_copy)
-* KLU for the calibration transient except at the fast corner (calibrate.spice)
-let klu_op = @vklu[dc]
-if klu_op eq 1
-  option klu
-end
-
-* CAL_DONE rises at 93.5 us, and VREF is read 19.5 us after it, as at typical before; the code
-* is then held
-let t_stop = 114e-6
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xdut.xcore.e) v(xdut.xcore.k) v(r3_copy)
+* KLU for the calibration transient (doc/notes/ci-time-and-search-stops.rst)
+option klu
+* CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
+let t_stop = 150e-6
 source benches/calibrate.ng
-let vref_raw_v = vref_start_v
-echo "vref_raw_v = $&vref_raw_v"
-meas tran vref_cal_v find v(vref) at=113u
+let half = 0.5*v(vddd)[length(time) - 1]
+meas tran cal_rise when v(cal)=$&half rise=1
+let raw_t = cal_rise - 1e-6
+meas tran vref_raw_v find v(vref) at=$&raw_t
+meas tran vref_cal_v find v(vref) at=149u
 source benches/hold.ng
 
 * The sweeps run on KLU: with the logic in the circuit the sparse solver found no operating

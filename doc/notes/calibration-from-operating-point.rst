@@ -1,114 +1,102 @@
-Calibration benches from the settled core
-=========================================
+Calibration benches from the settled core: tried, not adopted
+=============================================================
 
-The benches that need the trimmed circuit (spread, tc, psrr, noise, iq and compliance) no longer
-ramp the supplies. Their transient starts from the operating point of the untrimmed core with
-every supply at its final level, and the logic, in d_cosim as in powerup, runs the calibration
-from there with the timing it has after power-up: RST_N rises at 2 us with a 20 ns edge, the
-clock's first edge follows 0.5 us later, and since bg_ok is already high the logic's own
-synchroniser, 12 + 4 cycles of settle, 48 cycles of search and 24 cycles of settle after the
-release follow at fixed times (``benches/calibrate.spice``). Only powerup and startup keep their
-ramps.
-
-.. list-table:: Calibration events, typical
-   :header-rows: 1
-
-   * - Event
-     - powerup (ramp)
-     - calibration benches
-   * - RST_N released
-     - 12 us
-     - 2 us
-   * - CAL rises
-     - 51.5 us
-     - 15.5 us
-   * - loop released
-     - 105.5 us
-     - 69.5 us
-   * - CAL_DONE rises
-     - 129.5 us
-     - 93.5 us
-
-Every read point keeps its place relative to these events.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Read
-     - Before
-     - Now
-   * - spread
-     - VREF, 73.5 us after the release
-     - 179 us
-     - 143 us
-   * - iq
-     - average, 35.5 to 50.5 us after CAL_DONE
-     - 165 to 180 us
-     - 129 to 144 us
-   * - tc
-     - vref_cal_v, 19.5 us after CAL_DONE; then the code is held
-     - 149 us
-     - 113 us
-   * - psrr, noise
-     - the code only; end of the transient
-     - 150 us
-     - 96 us
-   * - compliance (slow)
-     - output ramp from 162.5 to 262.5 us after CAL_DONE
-     - 300 to 400 us
-     - 256 to 356 us
-
-The compliance ramp was placed by the slow corner, where CAL rose at 59.5 us in powerup, so its
-times there shift by the same 44 us.
+The benches that need the trimmed circuit (spread, tc, psrr, noise, iq and compliance) ramp the
+supplies and start the core before the logic calibrates it, as powerup does. We tried starting
+their transient instead from the operating point of the untrimmed core, every supply at its final
+level, with RST_N released at 2 us and the clock's first edge 0.5 us later. With bg_ok already
+high the logic's own timing then puts CAL at 15.5 us, the release at 69.5 us and CAL_DONE at
+93.5 us at every corner, against 51.5, 105.5 and 129.5 us in powerup at typical, and each deck's
+read points moved by the same 36 us. The benches keep the ramp, for the reasons below. What
+stays is the start check in ``benches/calibrate.ng``.
 
 Start check
 -----------
 
-``benches/calibrate.ng`` prints VREF 1 us before CAL rises as ``vref_start_v``, the untrimmed
-value, and removes the plots and the circuit, as for a calibration that did not finish, when it
-lies outside 0.85 to 1.15 V. An operating point has no start-up to lean on and can settle in a
-false state (VREF near 0 V or 0.27 V, or latched high), which must never pass for a calibrated
-die. The window comes from the trim's reach: the untrimmed VREF moves about 7.4 mV per mV at
-ota_trim's input, whose trim range is ±16 mV, so ±118 mV at VREF, and a core outside the window
-could not be trimmed into the vref row's 0.97 to 1.03 V. spread's ``raw_mv`` and tc's
-``vref_raw_v`` are now this same value.
+calibrate.ng prints VREF 1 us before CAL rises as ``vref_start_v``, the untrimmed value, and
+removes the plots and the circuit, as for a calibration that did not finish, when it lies
+outside 0.85 to 1.15 V. bg_ok does not prove that the core is up: with the CTAT amplifier's
+inputs swapped (``tests/faults/circuit_ctat_inputs_swapped.patch``) the core sits at VREF
+0.389 V, bg_ok rises all the same and the logic calibrates. A core stuck near 0 V or 0.27 V, or
+latched high, must never pass for a calibrated die. The window comes from the trim's reach: the
+untrimmed VREF moves about 7.4 mV per mV at ota_trim's input, whose trim range is ±16 mV, so
+±118 mV at VREF, and a core outside the window could not be trimmed into the vref row's 0.97 to
+1.03 V. With the ramp, VREF at that point was 1.0103 V at typical.
 
-Operating point
----------------
+Why the ramp stays
+------------------
 
-Two hazards were met on the way, each on one-corner runs of a short copy of the deck
-(operating point and 3 us of transient) on 2026-12-26:
+Runs of 2026-12-26 and 27, each bench at one corner, on this machine beside other workers' runs
+(load 4 to 8 on 8 cores), so wall times compare only roughly. Time points do not depend on load.
 
-- Through the 20 ohm supply resistors the solver found no operating point, with the logic in the
-  circuit or out (gmin stepping failed, then source stepping, and the run was stopped in the
-  transient operating point that followed). Through 1 ohm it found one at typical and slow within a minute. The resistors are
-  now 1 ohm at t = 0 and rise to 20 ohm within the first microsecond, so that the calibration
-  still runs on the 20 ohm source. The analyses after hold.ng run at time 0 and see 1 ohm, as
-  before, so hold.ng no longer alters them.
-- At the fast corner, with the logic in the circuit, neither solver found an operating point
-  until the latch's output was given a decision to start from (an ``.ic``, which applies to the
-  transient's operating point only), and KLU found none even then. The decks therefore set
-  ``option klu`` from a source of calibrate.spice (vklu), which reads 0 at the fast corner only.
-  The fast corner's calibration transient runs on the sparse solver. Nodeset values taken from
-  an operating point at 85 C did not help, and hold.ng's operating point at the fast corner then
-  failed (psrr run of 2026-12-27), so ``benches/nodeset.spice`` keeps its values.
+- The ramp is not where the time goes. In the powerup run of ``make typ TEMP=-40`` (15498 time
+  points to 260 us) the 54 us of search took 8132 points: three clock edges in each bit, where
+  the latch and the level shifters switch, took about 300 points each, with steps down to 10 ps.
+  The 56 us from the ramp to CAL took 2052 points. Starting from the operating point cut spread
+  from 12231 to 10539 points (14%), tc's transient from 11149 to 9394.
+- The operating point is fragile. Through the 20 ohm supply resistors the solver found none, with
+  the logic in the circuit or out, and a resistor rising from 1 to 20 ohm over the first
+  microsecond was needed. At the fast corner neither solver found one with the logic in until
+  the latch's output had an ``.ic``, and KLU found none even then, so the fast corner's transient
+  ran on the sparse solver (8661 points of psrr in about 20 minutes). Both mismatch samples of
+  ``signoff sim ... spread --samples 2 --seed 3`` failed their operating point on KLU (transient
+  operating point, time step too small), so spread's 30 samples would need the sparse solver,
+  about twice KLU's time a point.
+- The code moved. From the settled core the nominal search found code 0 at typical, where the
+  ramp gives -1, and the search with the ramp starts while VREF is still 8 mV above its settled
+  1.00187 V. At code 0, tc's cold sweep fell into a false state (VREF near 0 V) at -10 C, and
+  the hot half sloped down by 1.1 mV to 85 C, against a flat 0.14 mV rise at code -1, so one
+  code step is worth over 10 ppm/C there. Whether the sweep's false state comes from the code or
+  from the time-dependent supply resistor was not settled.
+- Two deliberately wrong nodesets (the core at 0 V with the gate lines at VDD, and the gate lines
+  at 0 V with VREF at 2.4 V) still gave the right operating point at typical, because gmin
+  stepping forgets the nodeset. The CTAT fault gave the start check its test: VREF 0.389 V at the
+  operating point, and the deck printed ``core not up before the search`` and no figure.
 
-Two deliberately wrong nodesets on a scratch copy of psrr at typical, one with the core at 0 V
-and every gate line at VDD, one with the gate lines at 0 V and VREF at 2.4 V, both still gave
-the right operating point (VREF 1.00187 V): the solver's gmin stepping forgets the nodeset, and
-the start-up leaves the core no other state at DC. A scratch copy with the CTAT amplifier's
-inputs swapped (``tests/faults/circuit_ctat_inputs_swapped.patch``) shows the check at work. Its
-operating point has VREF at 0.389 V, bg_ok rises all the same and the logic calibrates, and the
-deck printed ``core not up before the search: VREF 0.389103 V`` and no figure, so signoff gave
-psrr_1k no value.
+A start from the settled core needs an operating point that KLU finds on every mismatch sample
+and corner. Until then the ramp is the cheaper and the surer start.
 
-Where the time goes
--------------------
+Startup bench
+-------------
 
-Most of a calibration transient is the search itself, not the ramp. In the powerup run of
-``make typ TEMP=-40`` on commit aa9de4c (15498 time points to 260 us), the 54 us of search took
-8132 points: three clock edges in each bit, where the latch and the level shifters switch, took
-about 300 points each, at steps down to 10 ps. The 56 us from the ramp to CAL took 2052 points
-and the 120 us after CAL_DONE 4313, of which the clock's edges, two breakpoints a microsecond,
-add nearly half. So leaving out the ramp saves about 14 to 20% of the points.
+The 1 ms ramp ran with ngspice's default step limit of 100 ns, which set 10952 time points. It
+now allows steps of up to 1 us, since VDD rises only 3.3 mV a microsecond there, and the
+solver's error control still shortens them where the core starts. The 1 us ramp keeps its
+10 ns limit, because fast_us is read from a crossing between two time points.
+
+.. list-table:: startup at typical, ``signoff sim signoff/hanvex.toml startup --corner typical``
+   :header-rows: 1
+
+   * - Run
+     - Time points (fast, slow ramp)
+     - fast_us
+     - slow_us
+     - slow ramp: final VREF, peak
+     - Wall time
+   * - aa9de4c
+     - 9135, 10952
+     - 40.8922
+     - 0
+     - 1.001786 V, 1.141981 V
+     - 1167 s
+   * - steps of up to 1 us
+     - 9135, 1257
+     - 40.8922
+     - 0
+     - 1.001786 V, 1.141963 V
+     - 407 s
+
+The CTAT fault (``spec:startup_fast_ramp``) stays on this bench, the one that judges start-up: a
+calibration bench would only lose its figure to the start check, which is the weaker catch. With
+the patch the bench printed fast_us 88 and slow_us 89 at typical, in 389 s.
+
+Power-up at -40 C
+-----------------
+
+``make typ TEMP=-40`` took 889 s on aa9de4c (VREF 1.0032 V, code 0, calibrated after 136.8 us)
+and was not changed. Of its 15498 points the search holds 52% and the 120 us after CAL_DONE 28%,
+where each clock edge costs about eight points as the step grows back from 2 ns. Ending the run
+at 200 us instead of 260 us would save 14% and, from the same waveform, move vref_v by 2.3 uV and
+ready_us by 0.015 us at that corner, but the slow corner's settling after 200 us was not
+measured, and powerup_slow_recal needs the longer run for its second calibration. The rest is
+the cost of each step, which the longer resistor units address.

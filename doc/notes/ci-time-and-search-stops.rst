@@ -73,6 +73,6 @@ typical. The stepped search read it at 139 us, 25 us after its release, where VR
 rising by 1 to 2 mV: sample 30001 gave code -2 and 995.90 mV there against 997.78 mV now,
 sample 30002 code -9 and 997.06 mV against 998.06 mV now.
 
-Since then the calibration benches start from the operating point of the untrimmed core instead
-of a supply ramp, and the startup bench's 1 ms ramp runs in steps of up to 1 us
-(``calibration-from-operating-point.rst``).
+A start of the calibration from the operating point of the untrimmed core, in place of the
+ramp, was tried and not adopted, and the startup bench's 1 ms ramp now runs in steps of up to
+1 us (``calibration-from-operating-point.rst``).
