@@ -21,7 +21,9 @@ inputs swapped (``tests/faults/circuit_ctat_inputs_swapped.patch``) the core sit
 latched high, must never pass for a calibrated die. The window comes from the trim's reach: the
 untrimmed VREF moves about 7.4 mV per mV at ota_trim's input, whose trim range is ±16 mV, so
 ±118 mV at VREF, and a core outside the window could not be trimmed into the vref row's 0.97 to
-1.03 V. With the ramp, VREF at that point was 1.0103 V at typical.
+1.03 V. With the ramp, VREF at that point was 1.0103 V at typical. On a scratch copy with the
+CTAT patch, psrr at typical printed ``core not up before the search: VREF 0.39386 V`` and no
+figure, and signoff gave psrr_1k no value.
 
 Why the ramp stays
 ------------------
@@ -50,8 +52,23 @@ Runs of 2026-12-26 and 27, each bench at one corner, on this machine beside othe
   from the time-dependent supply resistor was not settled.
 - Two deliberately wrong nodesets (the core at 0 V with the gate lines at VDD, and the gate lines
   at 0 V with VREF at 2.4 V) still gave the right operating point at typical, because gmin
-  stepping forgets the nodeset. The CTAT fault gave the start check its test: VREF 0.389 V at the
-  operating point, and the deck printed ``core not up before the search`` and no figure.
+  stepping forgets the nodeset, so the start check was tried on the CTAT fault instead.
+
+.. list-table:: At typical, ``signoff sim signoff/hanvex.toml BENCH --corner typical`` (spread with ``--samples 0``)
+   :header-rows: 1
+
+   * - Bench
+     - aa9de4c, with the ramp
+     - from the settled core
+   * - spread
+     - 12231 points, 576 s, code -1, vref_mv 1001.2
+     - 10539 points, 538 s, code 0, vref_mv 1001.88
+   * - tc
+     - 11149 points, 1083 s, code -1, tc_ppm 2.6786
+     - 9394 points, 1109 s, code 0, false state at -10 C
+   * - psrr
+     - 11149 points, 757 s, code -1, psrr_1k_db 52.874
+     - 8755 points, 550 s, code 0, psrr_1k_db 52.907
 
 A start from the settled core needs an operating point that KLU finds on every mismatch sample
 and corner. Until then the ramp is the cheaper and the surer start.
