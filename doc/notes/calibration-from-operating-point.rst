@@ -28,13 +28,14 @@ figure, and signoff gave psrr_1k no value.
 Why the ramp stays
 ------------------
 
-Runs of 2026-12-26 and 27, each bench at one corner, on this machine beside other workers' runs
-(load 4 to 8 on 8 cores), so wall times compare only roughly. Time points do not depend on load.
+Runs of 2026-12-26 and 27, each bench at one corner, on this machine while other simulations
+shared it (load 4 to 8 on 8 cores), so wall times compare only roughly. Time points do not depend on load.
 
 - The ramp is not where the time goes. In the powerup run of ``make typ TEMP=-40`` (15498 time
-  points to 260 us) the 54 us of search took 8132 points: three clock edges in each bit, where
-  the latch and the level shifters switch, took about 300 points each, with steps down to 10 ps.
-  The 56 us from the ramp to CAL took 2052 points. Starting from the operating point cut spread
+  points to 260 us, CAL at 56.5 us) the 80 us from 60 to 140 us, which hold the search and the
+  release, took 8132 points: three clock edges in each bit, where the latch and the level
+  shifters switch, took about 300 points each, with steps down to 10 ps. The first 60 us took
+  3052 points. Starting from the operating point cut spread
   from 12231 to 10539 points (14%), tc's transient from 11149 to 9394.
 - The operating point is fragile. Through the 20 ohm supply resistors the solver found none, with
   the logic in the circuit or out, and a resistor rising from 1 to 20 ohm over the first
@@ -111,9 +112,10 @@ Power-up at -40 C
 -----------------
 
 ``make typ TEMP=-40`` took 889 s on aa9de4c (VREF 1.0032 V, code 0, calibrated after 136.8 us)
-and was not changed. Of its 15498 points the search holds 52% and the 120 us after CAL_DONE 28%,
-where each clock edge costs about eight points as the step grows back from 2 ns. Ending the run
-at 200 us instead of 260 us would save 14% and, from the same waveform, move vref_v by 2.3 uV and
-ready_us by 0.015 us at that corner, but the slow corner's settling after 200 us was not
-measured, and powerup_slow_recal needs the longer run for its second calibration. The rest is
-the cost of each step, which the longer resistor units address.
+and was not changed, on a machine shared with other simulations. Of its 15498 points the search
+and release hold 52%, and the 120 us after CAL_DONE 28%, where each clock edge costs about eight
+points as the step grows back from 2 ns. The 50 ns step limit costs little, and the saved
+vectors nothing. Ending the run at 200 us instead of 260 us would save 14% and, from the same
+waveform, move vref_v by 2.3 uV and ready_us by 0.015 us at that corner, but the slow corner's
+settling after 200 us was not measured, and powerup_slow_recal needs the longer run for its
+second calibration. The rest is the cost of each step, which the longer resistor units address.
