@@ -5,7 +5,7 @@
 .include benches/loads.spice
 
 .control
-save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsup) i(vsupd) i(vmp0) i(vmp1) i(vmn0)
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsup) i(vsupd) i(vmp0) i(vmp1)
 * KLU for the calibration transient, whose waveforms give every figure here
 * (doc/notes/ci-time-and-search-stops.rst)
 option klu
