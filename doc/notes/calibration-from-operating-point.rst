@@ -23,7 +23,10 @@ untrimmed VREF moves about 7.4 mV per mV at ota_trim's input, whose trim range i
 ±118 mV at VREF, and a core outside the window could not be trimmed into the vref row's 0.97 to
 1.03 V. With the ramp, VREF at that point was 1.0103 V at typical. On a scratch copy with the
 CTAT patch, psrr at typical printed ``core not up before the search: VREF 0.39386 V`` and no
-figure, and signoff gave psrr_1k no value.
+figure, and signoff gave psrr_1k no value. With the check in, at typical on commit 0fd997e,
+psrr gave 52.8742 dB and iq 26.752 uA as before, and ``signoff sim signoff/hanvex.toml spread
+--corner typical --samples 2 --seed 3`` passed samples 30001 and 30002 at 1.0022 and 0.9756 V,
+with codes -2 and -9 and vref_mv 997.777 and 998.059 as before.
 
 Why the ramp stays
 ------------------
