@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, by reading and hand calculation, and a second
 reading of the plan and the specification added two cases (S1, S2). After the first circuit
 its netlists and signoff run were read again and the revised plan reviewed once more, which
-added R10 to R16. Each finding is below with
+added R10 to R16. The first drawn circuit's CI time added R25. Each finding is below with
 its fix and the run that covers it. "Runs now" means a bench or test in the repository that CI
 runs today. "Later" means the run is planned and its item stands in ``signoff/pending``.
 
@@ -168,3 +168,15 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        e4a4d92).
      - Runs now: ``tc`` prints the crossover temperature (``crossover_c``); ``make corners``
        tabulates it.
+   * - R25
+     - CI ran longer than twice its aim of 30 minutes (7128, 6467 and 4295 s in the last three
+       landings). A transient of the whole IP spent most of each step loading and factoring the
+       matrix of 538 rppd segments and about 5400 extracted capacitors, and every bench that
+       needs the trimmed circuit ran the whole power-up first.
+     - risks every landing
+     - res_array from 46.36 um segments, each worth six of the old 7.5 um ones, with a few short
+       segments for the fine steps: 99 segments with dummies and 844 capacitors. The 1 ms ramp
+       of ``startup`` takes steps of up to 1 us. A start of the calibration benches from the
+       settled core was tried and not taken (``doc/notes/calibration-from-operating-point.rst``).
+     - Runs now: the README's table of each bench's and each fault's wall time in the CI run
+       that landed.

@@ -24,7 +24,7 @@ dict with figures {
         puts [format "typical, %s C: VREF %.4f V, trim code %d, calibrated after %.1f us" \
             $temperature $vref_v [expr {round($trim_code)}] $ready_us]
     } else {
-        puts [format "typical, %s C: VREF %.4f V, trim code %d, CAL_DONE not yet high at 260 us" \
+        puts [format "typical, %s C: VREF %.4f V, trim code %d, CAL_DONE not yet high at 200 us" \
             $temperature $vref_v [expr {round($trim_code)}]]
     }
     puts [format "sinks IBN0..3: %.3f %.3f %.3f %.3f uA" $ibn0_ua $ibn1_ua $ibn2_ua $ibn3_ua]
