@@ -121,13 +121,18 @@ corners: build
 mc: build
 	tclsh tools/mc.tcl $(SEED) $(MC_SAMPLES) $(TC_SAMPLES)
 
-# tc and psrr on the drawn cells' extraction, with signoff's own row lines and exit status
+# tc and psrr on the drawn cells' extraction, with signoff's own row lines and exit status; the
+# six runs go at once, one thread each
+PEX_RUNS := $(foreach bench,tc psrr,$(foreach corner,typical slow fast,$(bench)-$(corner)))
 pex: build layout
-	@mkdir -p build/pex; status=0; for bench in tc psrr; do for corner in typical slow fast; do \
-	  log=build/pex/$$bench-$$corner.log; \
-	  signoff sim signoff/hanvex.toml $$bench --corner $$corner --out build/pex/$$bench-$$corner >$$log 2>&1 || status=1; \
-	  grep -E '^row' $$log || status=1; \
-	done; done; exit $$status
+	@mkdir -p build/pex; rm -f build/pex/*.status; for run in $(PEX_RUNS); do \
+	  bench=$${run%%-*}; corner=$${run#*-}; \
+	  ( signoff sim signoff/hanvex.toml $$bench --corner $$corner --out build/pex/$$run \
+	    >build/pex/$$run.log 2>&1; echo $$? >build/pex/$$run.status ) & \
+	done; wait; status=0; for run in $(PEX_RUNS); do \
+	  grep -E '^row' build/pex/$$run.log || status=1; \
+	  test "$$(cat build/pex/$$run.status 2>/dev/null)" = 0 || { echo "$$run failed"; status=1; }; \
+	done; exit $$status
 
 # The model bench at typical: block runs, the fit, the model in Icarus and its VREF against the
 # transistors'. model_fits runs it at every corner and keeps each corner's fit for the logic bench.
