@@ -1,0 +1,40 @@
+Long resistor unit moved VREF over temperature
+==============================================
+
+res_array was rebuilt from long rppd segments to cut the run time of the whole circuit, with a
+long unit of six short segments (46.36 um): R1 is three long segments and R2 to R4 are long up
+to one or two short ones. Its ratios hold within 0.0082 % from -40 to 85 C at every resistor
+corner, but the tc bench moved.
+
+.. list-table:: tc, ``signoff sim signoff/hanvex.toml tc --corner CORNER`` (2026-12-27)
+   :header-rows: 1
+
+   * - Corner
+     - Short segments (aa9de4c)
+     - Unit of six (5b4e064)
+   * - typical
+     - 2.6786 ppm/C, crossover 24.13 C
+     - 2.8791 ppm/C, crossover 24.07 C
+   * - slow
+     - 2.5755 ppm/C
+     - 3.3653 ppm/C
+   * - fast
+     - 12.541 ppm/C
+     - 13.171 ppm/C
+
+VREF's curve moved by up to 53 uV at typical and 127 uV at fast.
+
+Cause: rppd's end resistance (35 ohm at each end) has its own temperature coefficient
+(-950 ppm/K) and no process corner. A long segment has a smaller share of it, so an R1 of long
+segments rises by 164 ppm/K against 131 ppm/K. QA's VBE follows the logarithm of the PTAT
+current, VT ln8 / R1, and the extra 33 ppm/K tilts VREF by about VT times that per kelvin. The
+ratios of the strings do not show it, because every string changed alike.
+
+A long unit of four short segments (30.82 um) with R1 = 4 long + 2 short leaves R1 with 11 % of
+its units in short segments against 0 to 2 % for the other strings, so R4 / R1 rises slightly
+with temperature and cancels most of the tilt. In a trial of that plan (147 segments with
+dummies) the tc bench gave 2.6182 ppm/C at typical, with VREF within 53 uV of the short
+segments at the three corners. It is not in the design yet: every row is met with the unit of
+six, which has had its CI run, and the unit of four needs one of its own. The tilt could also
+be taken back by the weights into R4, but these were set for the flattest typical curve on the
+short segments and we have not retuned them.
