@@ -33,8 +33,9 @@ ratios of the strings do not show it, because every string changed alike.
 A long unit of four short segments (30.82 um) with R1 = 4 long + 2 short leaves R1 with 11 % of
 its units in short segments against 0 to 2 % for the other strings, so R4 / R1 rises slightly
 with temperature and cancels most of the tilt. In a trial of that plan (147 segments with
-dummies) the tc bench gave 2.6182 ppm/C at typical, with VREF within 53 uV of the short
-segments at the three corners. It is not in the design yet: every row is met with the unit of
+dummies, DRC and LVS clean, res_ratio within 0.011 % at the three corners) the tc bench gave
+2.6182 ppm/C at typical on its extraction, and 2.53 at slow and 12.504 at fast with res_array
+on its schematic, with VREF within 53 uV of the short segments at the three corners. It is not in the design yet: every row is met with the unit of
 six, which has had its CI run, and the unit of four needs one of its own. The tilt could also
 be taken back by the weights into R4, but these were set for the flattest typical curve on the
 short segments and we have not retuned them.
