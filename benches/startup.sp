@@ -54,11 +54,13 @@ if (fast_final_v ge band_low) and (fast_final_v le band_high)
 end
 echo "fast_us = $&fast_us"
 
-* The supply rises 3.3 mV a microsecond here, so steps of up to 1 us serve, and the solver's own
-* error control shortens them where the core starts.
+* The step stays at ngspice's default of 100 ns. Steps of up to 1 us gave the same figures at
+* typical in a ninth of the time points, but at slow with npn_array's own extraction and the
+* long-segment res_array the run stopped at 0.499 ms on a time step too small in an npn13G2 unit
+* (doc/notes/calibration-from-operating-point.rst).
 alterparam ramp=1m
 reset
-tran 1u 1.09m 0 1u
+tran 100n 1.09m
 let ramp_end = 1m
 let window_end = 1.089m
 meas tran slow_final_v find v(vref) at=1.089m

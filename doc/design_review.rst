@@ -174,9 +174,12 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        matrix of 538 rppd segments and about 5400 extracted capacitors, and every bench that
        needs the trimmed circuit ran the whole power-up first.
      - risks every landing
-     - res_array from 46.36 um segments, each worth six of the old 7.5 um ones, with a few short
-       segments for the fine steps: 99 segments with dummies and 844 capacitors. The 1 ms ramp
-       of ``startup`` takes steps of up to 1 us. A start of the calibration benches from the
-       settled core was tried and not taken (``doc/notes/calibration-from-operating-point.rst``).
+     - Tried: res_array from 46.36 um segments with a few short ones (99 segments with dummies,
+       844 capacitors), which halved a tc run, but the loop bench at typical and 85 C and the
+       1 ms start-up ramp at slow lost their solution with it, and it moved the box TC
+       (``doc/notes/res-array-long-unit.rst``); a start of the calibration benches from the
+       settled core (``doc/notes/calibration-from-operating-point.rst``). Kept: the start check
+       before the search, powerup's final value read at 198 us, fewer saved nodes. Open: CI
+       remains over its aim.
      - Runs now: the README's table of each bench's and each fault's wall time in the CI run
        that landed.

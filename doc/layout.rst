@@ -8,8 +8,9 @@ listed ones cannot drift apart. ``make layout`` writes ``build/layout/npn_array.
 ``build/layout/res_array.gds``. ota_trim, the third cell of the drawn core, is drawn by
 ``layout/ota_trim.tcl`` (below).
 
-To change a string length, edit its counts of long and short segments in
-``cells/res_array_table.tcl`` and run ``make schematics layout``.
+To change a string length, edit its count in ``cells/res_array_table.tcl`` and run
+``make schematics layout``. The layout script stops if a string has no segment in some row,
+because each row is wired as its own piece of every string; give the table fewer rows then.
 
 npn_array
 ---------
@@ -53,106 +54,69 @@ res_array
 .. image:: plots/res_array.png
    :width: 600
 
-Every resistor is a series string of rppd segments of two lengths, each 1 um wide. Most of a
-string is long segments of 46.36 um, and the last few units of R2, R3 and R4 are short ones of
-7.5 um. A long segment has the resistance of six short ones at typical and 27 C, so a string's
-length is counted in short units, and the ratios are those of the units.
-
-.. list-table:: Strings
-   :header-rows: 1
-
-   * - String
-     - Ports
-     - Long
-     - Short
-     - Units
-     - Role
-   * - R1
-     - B, C
-     - 3
-     - 0
-     - 18
-     - carries VT ln8 / R1
-   * - R2
-     - D, VSS
-     - 32
-     - 1
-     - 193
-     - carries VBE / R2
-   * - R3
-     - E, K
-     - 23
-     - 2
-     - 140
-     - T lnT current
-   * - R4
-     - VREF, VSS
-     - 31
-     - 1
-     - 187
-     - VREF sum
-
-The units are those of the earlier array, which had 538 short segments and 22 dummies. Each
-rppd is an r3_cmc device with two internal nodes, and with some 5400 extracted capacitors that
-array set the matrix, and so the run time, of every transient of the whole circuit. The array
-now has 93 segments and 6 dummies, and its extraction 844 capacitors.
-
-The kit's rppd is rsh l / (w + 6 nm) plus an end resistance of 35 ohm at each end
-(``rzspec / w``). Six short segments have ten ends more than one long one, and the extra 1.36 um
-over 45 um make up for them: at typical and 27 C, 46.36 um is 0.005 % short of six short
-segments. The end resistance has its own temperature coefficient (-950 ppm/K against 170 ppm/K
-of the sheet) and does not move with the resistor corner, so a long segment matches six short
-ones at typical and 27 C only. A string keeps its ratio to the others as long as every string
-has about the same share of its units in long segments, which is why each string is long
-segments up to a remainder in short ones. On the schematic (each string on 1 uA, -40 to 85 C,
-rppd at its typical, wcs and bcs corners) R2/R1, R3/R1 and R4/R1 stay within 0.0082 % of the
-unit ratios.
-
-The ratios hold, but R1's own temperature coefficient does not: an R1 of long segments has less
-end resistance, so it rises by 164 ppm/K against 131 ppm/K for short ones. QA's VBE follows the
-logarithm of the PTAT current, VT ln8 / R1, so the curve tilts by about VT times the difference
-per kelvin. The tc bench gave 2.879 ppm/C at typical, 3.365 at slow and 13.171 at fast against
-2.679, 2.576 and 12.541 on the short segments (``doc/notes/res-array-long-unit.rst``).
-
-The segments are drawn by Magic's own rppd generator with ``bar 0``, no guard ring and no
-vias. Magic leaves EXTBlock (111/0) out of rppd, so ``layout/extblock.py`` adds it over each
-segment's pSD and SalBlock after the GDS is written. The segments stand upright in 3 rows of
-31, at a pitch of 2 um, and each row has a long dummy at either end. The short segments sit in
-the middle of the middle row, between long ones. Above and below every row a channel of Metal2
-tracks runs from the segments outwards as VSS, R1, VSS, R2, VSS, R3, VSS, R4, so that a VSS
-track lies between any two strings. Each segment end reaches its string's track through a
-Metal1 strap, which for a short segment runs 20 to 24 um up or down to clear the long ones. In
-a row, the segments of one string are joined in turn below and above, so each string runs
+Every resistor is a series string of equal rppd segments (w = 1 um, l = 7.5 um), drawn by
+Magic's own rppd generator with ``bar 0``, no guard ring and no vias. Magic leaves EXTBlock
+(111/0) out of rppd, so ``layout/extblock.py`` adds it over each segment's pSD and SalBlock
+after the GDS is written. The segments stand upright in 8 rows of 65, at a pitch of 2 um, and
+each row has a dummy at either end. Above and below every row a channel of Metal2 tracks runs
+from the segments outwards as VSS, R1, VSS, R2, VSS, R3, VSS, R4, so that a VSS track lies
+between any two strings. Each segment end reaches its string's track through a Metal1 strap.
+In a row, the segments of one string are joined in turn below and above, so each string runs
 through the row as a meander. The rows run left to right and back, and Metal3 columns at the
-array's sides join a string's last segment in one row to its first in the next. A string with
-no segment in a row crosses it on its top track (only the planted fault below does this). The
-string ends become the ports on Metal3 (B, D, E and VREF at the top, C and K at the bottom),
-and the ends of R2 and R4 drop onto the substrate tie that surrounds the array, which carries
-the VSS label and the VSS tracks of every channel.
+array's sides join a string's last segment in one row to its first in the next. The string
+ends become the ports on Metal3 (B, D, E and VREF at the top, C and K at the bottom), and the
+ends of R2 and R4 drop onto the substrate tie that surrounds the array, which carries the VSS
+label and the VSS tracks of every channel.
 
 The VSS tracks between the strings came from the startup bench at the slow corner, which
 stopped at about 0.96 ms of its 1 ms supply ramp with a time step too small in an npn13G2 unit.
-With the strings' tracks side by side, the extraction of the earlier array coupled
-neighbouring strings by 0.10 to 0.12 pF, and the run stopped. With the VSS tracks the coupling
-was 15 to 36 fF and that run reached its end. The array of long segments has shorter channels,
-and its strings couple by 1 to 6 fF.
+With the strings' tracks side by side, the extraction coupled neighbouring strings by 0.10 to
+0.12 pF (R1 to R2, R2 to R3, R3 to R4), and the run stopped with res_array extracted and
+npn_array on its schematic. With the VSS tracks the coupling is 15 to 36 fF and that run
+reaches its end, but with both arrays extracted it still stops (see below).
 
 The plan is point symmetric about the array's centre. A place and its mirror image hold the
-same string and the same kind of segment, so every string with even counts has its centroid
-exactly in the middle. R1 takes the centre itself. The short segments take the places next to
-it, R3's pair on either side of R1 and R2's and R4's one each beyond. R3 and R4 also have odd
-counts of long segments, and they share the next pair. This leaves R2's centroid 0.02 um left
-of the middle, R3's 0.26 um left and R4's 0.21 um right (weighted by units). The other long
-pairs are spread evenly along the first half in reading order.
+same string, so every string with an even count has its centroid exactly in the middle. R2
+(193) and R4 (187) have odd counts, so one segment of each takes the pair of places nearest
+the centre. This leaves R2's centroid 0.05 um above the middle and R4's 0.05 um below it. The pairs of
+every string are spread evenly along the first half in reading order, which interleaves them
+as, for example, ``2432424324124324243242342423424...``. The 6 places that the 498 segments
+leave free in the 8 x 63 core are dummies at the ends of the outer rows, so the array has 22
+dummy segments in all.
 
-.. code-block:: text
+.. list-table:: Segments a row
+   :header-rows: 1
 
-   D 2 4 3 2 4 3 2 4 2 3 4 2 4 3 2 4 1 2 3 4 2 4 3 2 4 2 3 4 2 3 4 D
-   D 2 4 3 2 4 2 3 4 2 3 4 2 3 b c 1 c d 4 2 4 3 2 4 3 2 4 2 3 4 2 D
-   D 4 3 2 4 3 2 4 2 3 4 2 4 3 2 1 4 2 3 4 2 4 3 2 4 2 3 4 2 3 4 2 D
-
-A digit is a long segment of that string, b, c and d are the short segments of R2, R3 and
-R4, and D is a dummy, tied to VSS at both ends.
+   * - Row
+     - R1
+     - R2
+     - R3
+     - R4
+     - Dummies
+   * - 1, 8
+     - 2
+     - 24
+     - 12
+     - 23
+     - 4
+   * - 2, 7
+     - 2
+     - 24
+     - 13
+     - 23
+     - 3
+   * - 3, 6
+     - 3
+     - 24
+     - 12
+     - 24
+     - 2
+   * - 4, 5
+     - 2
+     - 25 and 24
+     - 13
+     - 23 and 24
+     - 2
 
 Results
 -------

@@ -80,10 +80,12 @@ and corner. Until then the ramp is the cheaper and the surer start.
 Startup bench
 -------------
 
-The 1 ms ramp ran with ngspice's default step limit of 100 ns, which set 10952 time points. It
-now allows steps of up to 1 us, since VDD rises only 3.3 mV a microsecond there, and the
-solver's error control still shortens them where the core starts. The 1 us ramp keeps its
-10 ns limit, because fast_us is read from a crossing between two time points.
+The 1 ms ramp runs with ngspice's default step limit of 100 ns, which sets 10952 time points.
+Steps of up to 1 us, since VDD rises only 3.3 mV a microsecond there, gave the same figures at
+typical in 1257 points (below). At slow, in ``.ci/run`` on commit 5b4e064 with npn_array's own
+extraction and a res_array of long segments, that run stopped at 0.499 ms on a time step too
+small in an npn13G2 unit, so the bench keeps 100 ns. The 1 us ramp keeps its 10 ns limit,
+because fast_us is read from a crossing between two time points.
 
 .. list-table:: startup at typical, ``signoff sim signoff/hanvex.toml startup --corner typical``
    :header-rows: 1
@@ -109,7 +111,8 @@ solver's error control still shortens them where the core starts. The 1 us ramp 
 
 The CTAT fault (``spec:startup_fast_ramp``) stays on this bench, the one that judges start-up: a
 calibration bench would only lose its figure to the start check, which is the weaker catch. With
-the patch the bench printed fast_us 88 and slow_us 89 at typical, in 389 s.
+the patch the bench printed fast_us 88 and slow_us 89 at typical, in 389 s with 1 us steps on
+the 1 ms ramp.
 
 Power-up at -40 C
 -----------------

@@ -74,8 +74,10 @@ rising by 1 to 2 mV: sample 30001 gave code -2 and 995.90 mV there against 997.7
 sample 30002 code -9 and 997.06 mV against 998.06 mV now.
 
 A start of the calibration from the operating point of the untrimmed core, in place of the
-ramp, was tried and not adopted, and the startup bench's 1 ms ramp now runs in steps of up to
-1 us (``calibration-from-operating-point.rst``).
+ramp, was tried and not adopted, and so were steps of up to 1 us on the startup bench's 1 ms
+ramp (``calibration-from-operating-point.rst``) and a res_array of long segments
+(``res-array-long-unit.rst``).
 
-With npn_array's own extraction and the 99-segment res_array tc's sweeps went back to the sparse solver, because KLU found no
-first point at 85 C at the fast corner (``tc-sweep-klu-fast.rst``).
+tc's sweeps went back to the sparse solver, because with npn_array's own extraction and the
+long-segment res_array KLU found no first point at 85 C at the fast corner
+(``tc-sweep-klu-fast.rst``).
