@@ -63,7 +63,7 @@ build/layout/npn_array.gds: cells/npn_array_table.tcl
 build/layout/res_array.gds: cells/res_array_table.tcl layout/extblock.py
 build/layout/ota_trim.gds: layout/extblock.py
 
-# npn_array's own extraction, which signoff/hanvex.toml simulates (doc/layout.rst)
+# npn_array's own extraction (doc/layout.rst)
 build/layout/npn_array.spice: build/layout/npn_array.gds build/cells/npn_array.spice \
   layout/npn_array_extract.tcl layout/npn_array_netlist.tcl
 	@rm -rf build/layout/extract $@

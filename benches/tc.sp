@@ -24,13 +24,12 @@ meas tran vref_raw_v find v(vref) at=$&raw_t
 meas tran vref_cal_v find v(vref) at=149u
 source benches/hold.ng
 
-* The sweeps run on the sparse solver, which hold.ng's reset brings back. With npn_array's own
-* extraction and the 99-segment res_array, KLU found no first point of the walk at 85 C at fast
-* (gmin and source stepping failed), where the sparse solver found every point at the three
-* corners (runs of 2026-12-27, doc/notes/tc-sweep-klu-fast.rst).
-* hold.ng leaves the circuit at the corner's temperature, and a walk from there takes it to
-* 25 C, where each sweep starts; a walk back from -40 C failed at -40 C at typical, and the
-* circuit may be reset only once.
+* The sweeps run on KLU: with the logic in the circuit the sparse solver found no operating
+* point at 25 C at slow (gmin and source stepping failed), where KLU found the points of the
+* earlier runs. hold.ng leaves the circuit at the corner's temperature, and a walk from there
+* takes it to 25 C. Each sweep starts at 25 C, where KLU found the first point at every corner;
+* a walk back from -40 C failed at -40 C at typical, and the circuit may be reset only once.
+option klu
 if abs(25 - hold_temp) gt 1
   let walk_step = (25 - hold_temp)/13
   dc temp $&hold_temp 25 $&walk_step

@@ -176,10 +176,13 @@ ended in ``SIGNOFF PASS`` after 17 s.
 Simulation in the whole circuit
 -------------------------------
 
-``signoff/hanvex.toml`` gives all three drawn cells their layout, so every bench of the whole
-circuit simulates their extraction with capacitance only. signoff extracts res_array and
-ota_trim itself. npn_array has an extraction of our own, ``build/layout/npn_array.spice``, which
-``make layout`` writes after the GDS, and the ``extracted`` key of its entry points signoff to it.
+``signoff/hanvex.toml`` gives res_array and ota_trim their layout, so every bench of the whole
+circuit simulates their extraction with capacitance only. npn_array is still simulated from its
+schematic there, although it has an extraction of our own, ``build/layout/npn_array.spice``,
+which ``make layout`` writes after the GDS and which an ``extracted`` key would point signoff
+to. With it, tc's temperature sweeps found no first point at fast on KLU and stalled at slow
+on the sparse solver (runs of 2026-12-27, ``doc/notes/tc-sweep-klu-fast.rst``), so it waits
+for a sweep that holds at every corner (``signoff/pending``).
 
 We need our own because Magic's extraction of the kit's npn13G2 cell cannot be simulated as it
 stands. Magic finds the emitter as an inner node with no wire, writes le and we exchanged

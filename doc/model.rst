@@ -100,8 +100,8 @@ corners took 20 minutes on one thread beside a CI run. The MSB shortfall is a fa
 of the DAC, not of the model (doc/notes/dac-msb-shortfall.rst).
 
 The planted circuit fault tests/faults/npn_array_qb_unit_as_dummy.patch wires one QB unit like a
-dummy. It changes the layout's plan as well as the schematic, because the benches simulate
-npn_array's extraction, which must match its schematic. On a copy of commit 45e2003 with it,
+dummy. It changes the layout's plan as well as the schematic, so that npn_array's extraction
+still matches its schematic. On a copy of commit 45e2003 with it,
 ``signoff sim signoff/hanvex.toml model --corner typical`` gave vref_err_mv = 4.85 and a VBE fit
 error of 733 uV (2026-12-26), as the schematic alone did on commit 340b7c9, so model_agreement
 fails.

@@ -78,6 +78,6 @@ ramp, was tried and not adopted, and so were steps of up to 1 us on the startup 
 ramp (``calibration-from-operating-point.rst``) and a res_array of long segments
 (``res-array-long-unit.rst``).
 
-tc's sweeps went back to the sparse solver, because with npn_array's own extraction and the
-long-segment res_array KLU found no first point at 85 C at the fast corner
+With npn_array's own extraction tc's sweeps found no first point at fast on KLU, and stalled
+at slow on the sparse solver, so npn_array stays on its schematic in the whole-circuit benches
 (``tc-sweep-klu-fast.rst``).

@@ -11,7 +11,7 @@ too small in an npn13G2 unit. The sweep from 25 C failed the same way, so no fig
 
 KLU had been set for the sweeps when hold.ng still left the logic in the circuit, and the
 sparse solver then found no point at 25 C at slow. hold.ng now takes the logic out before its
-reset, and on a copy of the tree with the sweeps on the sparse solver tc gave a value at all
+reset, and on a copy of that tree (long segments) with the sweeps on the sparse solver tc gave a value at all
 three corners:
 
 .. list-table:: ``signoff sim signoff/hanvex.toml tc --corner CORNER``, sweeps on the sparse solver
@@ -39,5 +39,10 @@ three corners:
      - no value
 
 With npn_array on its schematic and the same res_array, KLU had given 13.171 ppm/C at fast, so
-the extraction's npn13G2 units tipped the solver. The fix is the sparse solver for the sweeps (benches/tc.sp). The figures at typical and slow
-are those of KLU to the fourth digit.
+the extraction's npn13G2 units tipped the solver. The sparse solver is no cure either: with the
+7.5 um segments and npn_array's own extraction (``make pex`` on commit c72bc9d), tc at slow on
+the sparse solver found the walk's first point at -40 C only with gmin stepping, and after 20
+minutes it had not reached 25 C, while typical and fast gave 2.6786 and 12.541 ppm/C. tc is
+back on KLU for its sweeps, and npn_array back on its schematic in ``signoff/hanvex.toml``,
+which is the pair that passed at every corner in CI on 35843d2, until a sweep is found that
+holds at every corner with the extraction.

@@ -42,10 +42,8 @@ The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.t
 cores. The next commit, db90aeb, changes only the README and the typical TC curve below. In
 that run ota_trim and res_array were simulated from their extraction (capacitance only) and
 every other cell from its schematic, which signoff marks "on the schematic". The model row
-compares the real-number model with the transistors (`doc/model.rst`). Since commit 45e2003
-npn_array is simulated from its own extraction as well. The table has not been rerun on it, but the slow
-powerup and startup benches gave the same VREF, trim code, ready_us, fast_us and slow_us as on
-its schematic, to 0.01 us (`doc/layout.rst`).
+compares the real-number model with the transistors (`doc/model.rst`). npn_array has an
+extraction of its own (`doc/layout.rst`), which the benches do not use yet (`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,16 +79,55 @@ its schematic, to 0.01 us (`doc/layout.rst`).
 
 In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
 cell's extraction), the unit tests gave 144 passed, 0 failed, and the block benches 16 passed, 0
-failed and 8 listed misses. In `signoff/hanvex.toml` the spec group took 2952 s against 6778 s
-on bc547ee, whose CI run ran out of its 7200 s: the benches that need the trimmed circuit now
-run the power-up calibration with the logic in d_cosim in one transient with no stop, on KLU,
-with 50 ns steps (`doc/notes/ci-time-and-search-stops.rst`). All 27 rows were met at every
-corner (`PASS spec 27 of 27`). All 30 spread samples ran through, with 2.89 mV sigma against
-3.33. The stretch row at 100 kHz stays missed, which gates nothing. The planted faults were
-still running when this was written, so this README does not give that run's last line. The lock
-check reads N/A in a clone with nothing beside it, where there is no ../shared/lock to compare
-with. The datasheet is still the one generated from the report of the green run on be5c68a,
-before the test select was in the circuit.
+failed and 8 listed misses. All 27 rows were met at every corner (`PASS spec 27 of 27`), with
+2.89 mV of spread over 30 samples against 3.33. The stretch row at 100 kHz stays missed, which
+gates nothing. The lock check reads N/A in a clone with nothing beside it, where there is no
+../shared/lock to compare with.
+
+Since then the tree has changed in its benches and tools, not in its circuit or netlists.
+No whole `.ci/run` has passed on it yet, so the landing's CI is the first. `make pex` and
+`make typ` ran on commit c72bc9d, which still simulated npn_array from its own extraction
+(Getting started). The datasheet is still the
+one generated from the report of the green run on be5c68a.
+
+### CI time
+
+`.ci/run` on a clean clone of commit 5b4e064 (2026-12-27, on this machine, with one or two other
+simulations beside it for most of the run) tried a res_array of 46.36 um segments in place of
+the 538 segments of 7.5 um. It was stopped during the planted faults after 65 minutes, because
+five rows had already lost their figure: the loop bench at typical and 85 C lost its operating
+point, and the startup bench's 1 ms ramp at slow, with steps of up to 1 us, stopped at 0.499 ms
+(`doc/notes/res-array-long-unit.rst`). The long segments, the longer start-up steps and, for tc's
+sake, npn_array's own extraction were taken out again (`signoff/pending`). Each row below is one bench's runs in that signoff run, from the file times
+of their run folders. signoff runs eight at once.
+
+| Bench or step | Runs | Longest run | Span in the run | Note |
+|---|---|---|---|---|
+| build, unit tests, block benches, layout rules, core.toml | | | 6 min | block benches 296 s |
+| powerup | 3 | 518 s | 518 s | |
+| tc | 3 | 725 s | 725 s | long-segment res_array |
+| spread | 30 | 638 s | 2659 s | long-segment res_array, 534 s a sample on average |
+| psrr | 3 | 619 s | 861 s | |
+| noise | 3 | 570 s | 862 s | |
+| compliance | 1 | 651 s | 651 s | |
+| iq | 1 | 486 s | 486 s | |
+| loop | 6 | | 470 s | typical and 85 C gave no value |
+| startup | 3 | 277 s | 296 s | 1 us steps on the 1 ms ramp, slow stopped |
+| model | 3 | | 419 s | |
+| logic, flow | | | 4 s, 155 s | |
+| spec group of hanvex.toml | | | 59 min | 02:11 to 03:10 UTC |
+| planted faults | 3 | | not finished | stopped by hand |
+
+The spread samples are half of the simulation time, and each of them spends most of its time
+in the search. The level shifters and the latch switch at three clock edges in each bit, where
+ngspice takes about 300 time points, since it holds trtol at 1 in a circuit with XSPICE devices.
+A profile of the first 72 us of powerup at -40 C spent 80% of its time loading the matrix,
+which is the model evaluation of some 650 sg13_hv transistors, and under 5% factoring it. The
+resistor array and the start from the settled core were the two cures in view, and neither
+stands (`doc/notes/calibration-from-operating-point.rst`). What stays is cheaper where it could
+be: powerup reads its final value at 198 us, the calibration benches save fewer nodes, and the
+pex target runs its six runs at once. CI on this tree is expected near the 72 to 88 minutes of
+the last landings, inside its 120-minute limit and over the specification's aim of 30.
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
@@ -107,8 +144,10 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
     make test             # build from source, unit and block tests, then signoff run on signoff/*.toml
 
 `make typ TEMP=-40` prints VREF, the six bias currents and the trim code. At typical process and
--40 C it printed VREF 1.0032 V, trim 0, CAL_DONE after 136.8 us and 5.027 uA in every bias
-output (run of 2026-12-25 on commit 5457408, 19 minutes).
+-40 C it printed VREF 1.0033 V, trim 0, CAL_DONE after 136.9 us and 5.027 uA in every bias
+output (run of 2026-12-27 on commit c72bc9d, 11.5 minutes beside seven other simulations, and
+7.6 minutes beside four on commit cd73454 with the long-segment res_array). It does not yet
+meet its aim of 5 minutes, for the reasons under CI time.
 
 Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
 mismatch samples) is recorded in `doc/mc.rst`, `make review` (the design review's runs) in
@@ -116,11 +155,15 @@ mismatch samples) is recorded in `doc/mc.rst`, `make review` (the design review'
 `doc/test_select.rst`. `make crossings` runs each block's shortest bench at the five crossings of
 the ranges (`doc/crossings.rst`). `make corners` prints VREF before and after calibration, the
 code and the box TC at each corner, and its table is recorded in `doc/corners.rst`. `make pex` runs tc and psrr
-on the drawn cells' extraction. The target itself has not been run, and its six runs are the tc
-and psrr runs of the CI run under Results.
+on the drawn cells' extraction, six runs at once. On commit c72bc9d (2026-12-27, npn_array
+from its own extraction, tc's sweeps on the sparse solver) it gave psrr_1k 52.874, 52.735 and
+53.487 dB at typical, slow and fast, and tc 2.6786 ppm/C at typical and 12.541 at fast, as in
+the CI run on 35843d2. tc at slow had found no point of its walk to 25 C after 20 minutes, and
+the target had not ended when this was written. The tree has since gone back to npn_array's
+schematic and KLU for tc's sweeps, as in that CI run.
 
-`make layout` draws npn_array, res_array and ota_trim and writes npn_array's own extraction,
-which the benches of `signoff/hanvex.toml` simulate. `make rules` measures the specification's
+`make layout` draws npn_array, res_array and ota_trim and writes npn_array's own extraction.
+`make rules` measures the specification's
 latch-up and wide-metal spacing rules on the three cells (`doc/layout_rules.rst`).
 
 `make model` fits the real-number model at typical from its block runs and compares its VREF
@@ -137,11 +180,10 @@ matplotlib from PyPI into a virtual environment under `build/` before it draws.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 row of the specification from the project's own benches. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. The last green CI run, on be5c68a, ended in `SIGNOFF PASS`
-for both configurations, and the run on ee43314 did not (see Results). `signoff/pending` lists
-the open items of the circuit and its benches and the open findings. The whole `.ci/run` took
-106 minutes on 8 cores in the green run, against an aim of 30, most of it the 30 spread samples
-and the slow-corner transients on the extracted core.
+only `SIGNOFF PASS` is signed off. The last whole CI run that passed, on aa9de4c, ended in
+`SIGNOFF PASS` for both configurations with 162 passed. `signoff/pending` lists the open items of
+the circuit and its benches and the open findings. `.ci/run` takes over an hour on 8 cores,
+against an aim of 30 minutes (Results, CI time).
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
 calibration logic in Icarus), xschem for the leaf-cell netlists, Magic and KLayout's Python
