@@ -158,8 +158,8 @@ code and the box TC at each corner, and its table is recorded in `doc/corners.rs
 on the drawn cells' extraction, six runs at once. On commit c72bc9d (2026-12-27, npn_array
 from its own extraction, tc's sweeps on the sparse solver) it gave psrr_1k 52.874, 52.735 and
 53.487 dB at typical, slow and fast, and tc 2.6786 ppm/C at typical and 12.541 at fast, as in
-the CI run on 35843d2. tc at slow had found no point of its walk to 25 C after 20 minutes, and
-the target had not ended when this was written. The tree has since gone back to npn_array's
+the CI run on 35843d2. tc at slow had not reached 25 C in its walk after 20 minutes on the
+sparse solver and was stopped, so the target ended in a failure. The tree has since gone back to npn_array's
 schematic and KLU for tc's sweeps, as in that CI run.
 
 `make layout` draws npn_array, res_array and ota_trim and writes npn_array's own extraction.
