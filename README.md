@@ -87,8 +87,8 @@ gates nothing. The lock check reads N/A in a clone with nothing beside it, where
 Since then the tree has changed in its benches and tools, not in its circuit or netlists.
 No whole `.ci/run` has passed on it yet, so the landing's CI is the first. `make pex` and
 `make typ` ran on commit c72bc9d, which still simulated npn_array from its own extraction
-(Getting started). The datasheet is still the
-one generated from the report of the green run on be5c68a.
+(Getting started). The datasheet is still the one generated from the report of the green run
+on be5c68a, since no whole report of this tree exists yet.
 
 ### CI time
 
@@ -98,8 +98,9 @@ the 538 segments of 7.5 um. It was stopped during the planted faults after 65 mi
 five rows had already lost their figure: the loop bench at typical and 85 C lost its operating
 point, and the startup bench's 1 ms ramp at slow, with steps of up to 1 us, stopped at 0.499 ms
 (`doc/notes/res-array-long-unit.rst`). The long segments, the longer start-up steps and, for tc's
-sake, npn_array's own extraction were taken out again (`signoff/pending`). Each row below is one bench's runs in that signoff run, from the file times
-of their run folders. signoff runs eight at once.
+sake, npn_array's own extraction were taken out again (`signoff/pending`). Each row below is
+one bench's runs in that signoff run, from the file times of their run folders. signoff runs
+eight at once.
 
 | Bench or step | Runs | Longest run | Span in the run | Note |
 |---|---|---|---|---|
@@ -121,11 +122,12 @@ of their run folders. signoff runs eight at once.
 The spread samples are half of the simulation time, and each of them spends most of its time
 in the search. The level shifters and the latch switch at three clock edges in each bit, where
 ngspice takes about 300 time points, since it holds trtol at 1 in a circuit with XSPICE devices.
-A profile of the first 72 us of powerup at -40 C spent 80% of its time loading the matrix,
-which is the model evaluation of some 650 sg13_hv transistors, and under 5% factoring it. The
+Profiles of powerup at -40 C (its first 30 and 72 us, on one thread) spent 75 to 80% of their
+time loading the matrix, which is the model evaluation of some 650 sg13_hv transistors, and
+about 12% factoring it. The
 resistor array and the start from the settled core were the two cures in view, and neither
 stands (`doc/notes/calibration-from-operating-point.rst`). What stays is cheaper where it could
-be: powerup reads its final value at 198 us, the calibration benches save fewer nodes, and the
+be: powerup reads its final value at 198 us, iq and startup save fewer nodes, and the
 pex target runs its six runs at once. CI on this tree is expected near the 72 to 88 minutes of
 the last landings, inside its 120-minute limit and over the specification's aim of 30.
 
