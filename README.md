@@ -122,7 +122,7 @@ eight at once.
 The spread samples are half of the simulation time, and each of them spends most of its time
 in the search. The level shifters and the latch switch at three clock edges in each bit, where
 ngspice takes about 300 time points, since it holds trtol at 1 in a circuit with XSPICE devices.
-Profiles of powerup at -40 C (its first 30 and 72 us, on one thread) spent 75 to 80% of their
+Profiles of powerup at -40 C (its first 30 and 72 us) spent 75 to 80% of their
 time loading the matrix, which is the model evaluation of some 650 sg13_hv transistors, and
 about 12% factoring it. The
 resistor array and the start from the settled core were the two cures in view, and neither
