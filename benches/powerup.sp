@@ -41,7 +41,8 @@ save v(vref) v(cal_done) v(cal) v(vdd) v(vddd) v(t0) v(t1) v(t2) v(t3) v(t4) v(t
 option klu
 * The final value is read 60 us after CAL_DONE. From 198 us to 258 us VREF moved by 4.1 uV at
 * slow and 2.3 uV at typical and -40 C, against the 1 mV of the 0.1% band, and the ready time
-* by 0.05 us (powerup runs of 2026-12-26 and 27, before and after the 99-segment res_array)
+* by 0.05 us (powerup at slow on 2026-12-26, and at typical and -40 C on 2026-12-27 with a
+* res_array of long segments since taken out)
 let t_stop = 200e-6
 let t_final = t_stop - 2e-6
 * 50 ns at most a step: at slow it gave the code, VREF to 1 uV and the ready time of 10 ns

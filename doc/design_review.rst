@@ -181,5 +181,6 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        settled core (``doc/notes/calibration-from-operating-point.rst``). Kept: the start check
        before the search, powerup's final value read at 198 us, fewer saved nodes. Open: CI
        remains over its aim.
-     - Runs now: the README's table of each bench's and each fault's wall time in the CI run
-       that landed.
+     - Later: the README's table of each bench's and each fault's wall time from a CI run that
+       lands. Today's table is from the run on 5b4e064, stopped during the faults
+       (``signoff/pending``, ci_time).

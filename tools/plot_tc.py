@@ -23,7 +23,7 @@ def main(source, target):
     axes.plot(temperature, vref, marker="o", markersize=3)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF after calibration, typical, drawn core extracted")
+    axes.set_title("VREF after calibration, typical, ota_trim and res_array extracted")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target)

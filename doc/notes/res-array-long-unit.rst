@@ -5,7 +5,8 @@ res_array was rebuilt from long rppd segments to cut the run time of the whole c
 long unit of six short segments (46.36 um): R1 three long segments and R2 to R4 long up to one
 or two short ones, 99 segments with dummies against 560, and 844 extracted capacitors against
 5401. Its ratios held within 0.0082 % from -40 to 85 C at every resistor corner, and a tc run
-at typical took 571 s against 1205 s. It is not in the design: the array is again the one of
+at typical took 571 s against 1205 s (``signoff sim`` at typical, 2026-12-26 and 27, beside
+other runs). It is not in the design: the array is again the one of
 7.5 um segments, for the two reasons below.
 
 Operating points

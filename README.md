@@ -84,7 +84,8 @@ failed and 8 listed misses. All 27 rows were met at every corner (`PASS spec 27 
 gates nothing. The lock check reads N/A in a clone with nothing beside it, where there is no
 ../shared/lock to compare with.
 
-Since then the tree has changed in its benches and tools, not in its circuit or netlists.
+Since then the tree has changed in its benches (the start check before the search, powerup's
+read point) and tools, not in its circuit or netlists.
 No whole `.ci/run` has passed on it yet, so the landing's CI is the first. `make pex` and
 `make typ` ran on commit c72bc9d, which still simulated npn_array from its own extraction
 (Getting started). The datasheet is still the one generated from the report of the green run
@@ -119,10 +120,10 @@ eight at once.
 | spec group of hanvex.toml | | | 59 min | 02:11 to 03:10 UTC |
 | planted faults | 3 | | not finished | stopped by hand |
 
-The spread samples are half of the simulation time, and each of them spends most of its time
+The spread samples are nearly 60% of the simulation time (16032 of about 27500 run-seconds), and each of them spends most of its time
 in the search. The level shifters and the latch switch at three clock edges in each bit, where
 ngspice takes about 300 time points, since it holds trtol at 1 in a circuit with XSPICE devices.
-Profiles of powerup at -40 C (its first 30 and 72 us) spent 75 to 80% of their
+Profiles of powerup at -40 C (its first 30 and 72 us, on commit cd73454) spent 75 to 80% of their
 time loading the matrix, which is the model evaluation of some 650 sg13_hv transistors, and
 about 12% factoring it. The
 resistor array and the start from the settled core were the two cures in view, and neither
