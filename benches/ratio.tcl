@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Ratio of each string of res_array to R1, from the ratio deck's run.log, against the segment counts
+# Ratio of each string of res_array to R1, from the ratio deck's run.log, against the strings' lengths in short segments
 
 source [file join [file dirname [info script]] .. cells res_array_table.tcl]
 
@@ -8,14 +8,14 @@ set channel [open $log]
 set text [read $channel]
 close $channel
 
-foreach {name top bottom segments role} $strings {
+foreach {name top bottom long short role} $strings {
     set key [string tolower $name]_kohm
     if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value] || $value <= 0} {
         puts stderr "no positive $key in $log"
         exit 1
     }
     set ohms($name) $value
-    set count($name) $segments
+    set count($name) [string_units $long $short]
 }
 
 foreach name [array names ohms] {

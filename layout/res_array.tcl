@@ -18,50 +18,52 @@ proc via {layers x y} {
     }
 }
 
-# One segment cell, made in a scratch cell so that only its copies are placed
-load scratch
-box values 0um 0um 0um 0um
-magic::gencell sg13g2::rppd segment w $segment_width l $segment_length guard 0 bar 0 vias 0 doports 0
-set segment_cell [cellname list children scratch]
-load res_array
-cellname delete scratch
+# Segment cells, each made in a scratch cell so that only their copies are placed
+foreach type {long short} {
+    load scratch
+    box values 0um 0um 0um 0um
+    magic::gencell sg13g2::rppd segment w $segment_width l [set ${type}_length] guard 0 bar 0 vias 0 doports 0
+    set segment_cell($type) [cellname list children scratch]
+    load res_array
+    cellname delete scratch
+}
 
-# Geometry (um): segment pitch, row pitch, tracks above and below each row
+# Geometry (um): segment pitch, row pitch, contact of each segment kind, tracks
+# above and below each row, which clear the long segments
 set pitch_x 2.0
-set pitch_y 18.9
-set head 4.11
-set track_first 4.8
+set pitch_y [expr {$long_length + 11.4}]
+set head(long) [expr {$long_length / 2 + 0.36}]
+set head(short) [expr {$short_length / 2 + 0.36}]
+set track_first [expr {$long_length / 2 + 1.05}]
 set track_step 0.6
 set column_step 0.8
 
-# Plan: string names by place, row by row
+# Plan: string name and segment kind by place, row by row
 set names {}
-set count [dict create]
-foreach {name top bottom segments role} $strings {
+foreach {name top bottom long short role} $strings {
     lappend names $name
-    dict set count $name $segments
+    dict set count $name long $long
+    dict set count $name short $short
     dict set port_top $name $top
     dict set port_bottom $name $bottom
 }
 set columns [places_per_row]
 set places [expr {$rows * $columns}]
-set fill [expr {$places - [tcl::mathop::+ {*}[dict values $count]]}]
-dict set count D $fill
+set fill [expr {$places - [segment_total]}]
+dict set count D long $fill
+dict set count D short 0
 for {set i 0} {$i < $places} {incr i} {
     set plan($i) {}
+    set kind($i) long
 }
 
 # Point symmetry about the centre: place i and place (places - 1 - i) hold the
-# same string, so every string has its centroid in the middle. Strings with an
-# odd count keep one segment each for the places nearest the centre, where
-# they pair with each other.
+# same string and kind, so every string has its centroid in the middle. The
+# short segments take the places nearest the centre, and strings with an odd
+# count of a kind keep one segment each for the next places, where they pair
+# with each other. With an odd number of places, the centre goes to the odd
+# string with the fewest segments of the kind.
 set half [expr {$places / 2}]
-set odd {}
-dict for {name n} $count {
-    if {$n % 2} {
-        lappend odd $name
-    }
-}
 set near {}
 for {set i 0} {$i < $half} {incr i} {
     set row [expr {$i / $columns}]
@@ -69,16 +71,46 @@ for {set i 0} {$i < $half} {incr i} {
     lappend near [list [expr {hypot(($row - ($rows - 1) / 2.0) * $pitch_y, ($column - ($columns - 1) / 2.0) * $pitch_x)}] $i]
 }
 set near [lsort -real -index 0 $near]
-if {$places % 2} {
-    set centre [expr {$places / 2}]
-    set plan($centre) [lindex $odd end]
-    set odd [lrange $odd 0 end-1]
-}
-foreach {first second} $odd {
+
+proc claim {first second type} {
+    global near plan kind places
     set i [lindex $near 0 1]
     set near [lrange $near 1 end]
     set plan($i) $first
     set plan([expr {$places - 1 - $i}]) $second
+    set kind($i) $type
+    set kind([expr {$places - 1 - $i}]) $type
+}
+
+foreach type {long short} {
+    set odd($type) {}
+    foreach name [list {*}$names D] {
+        set n [dict get $count $name $type]
+        if {$n % 2} {
+            lappend odd($type) [list $n $name]
+        }
+    }
+    set odd($type) [lmap entry [lsort -integer -index 0 $odd($type)] {lindex $entry 1}]
+}
+if {$places % 2} {
+    set type [expr {[llength $odd(short)] % 2 ? "short" : "long"}]
+    set centre [expr {$places / 2}]
+    set plan($centre) [lindex $odd($type) 0]
+    set kind($centre) $type
+    set odd($type) [lrange $odd($type) 1 end]
+}
+foreach name $names {
+    for {set n 0} {$n < [dict get $count $name short] / 2} {incr n} {
+        claim $name $name short
+    }
+}
+foreach type {short long} {
+    if {[llength $odd($type)] % 2} {
+        error "an odd number of strings has an odd count of $type segments"
+    }
+    foreach {first second} $odd($type) {
+        claim $first $second $type
+    }
 }
 
 # Free places go to the row ends, top and bottom rows first
@@ -98,7 +130,7 @@ foreach i $ends {
     }
 }
 
-# The pairs of each string spread evenly over the free places of the first half
+# The pairs of long segments spread evenly over the free places of the first half
 set free {}
 for {set i 0} {$i < $half} {incr i} {
     if {$plan($i) eq ""} {
@@ -106,7 +138,7 @@ for {set i 0} {$i < $half} {incr i} {
     }
 }
 foreach name $names {
-    set pairs($name) [expr {[dict get $count $name] / 2}]
+    set pairs($name) [expr {[dict get $count $name long] / 2}]
     set taken($name) 0
 }
 set step 0
@@ -124,10 +156,17 @@ foreach i $free {
     set plan($i) $best
     set plan([expr {$places - 1 - $i}]) $best
 }
-foreach name $names {
-    set drawn [llength [lsearch -all -exact [lmap i [lsort -integer [array names plan]] {set plan($i)}] $name]]
-    if {$drawn != [dict get $count $name]} {
-        error "the plan holds $drawn segments of $name, the table [dict get $count $name]"
+foreach name [list {*}$names D] {
+    foreach type {long short} {
+        set drawn 0
+        for {set i 0} {$i < $places} {incr i} {
+            if {$plan($i) eq $name && $kind($i) eq $type} {
+                incr drawn
+            }
+        }
+        if {$drawn != [dict get $count $name $type]} {
+            error "the plan holds $drawn $type segments of $name, the table [dict get $count $name $type]"
+        }
     }
 }
 
@@ -166,15 +205,15 @@ proc column_x {edge name} {
     return [expr {$right_column + $k * $column_step}]
 }
 
-# A segment end down or up to its track
+# A segment end down or up to its track; reach(x) is the contact height of the segment at x
 proc tap {x row side name} {
-    global head pitch_y
+    global reach pitch_y
     set y [track_y $row $side $name]
     set centre [expr {-$row * $pitch_y}]
     if {$side eq "top"} {
-        draw m1 [expr {$x - 0.15}] [expr {$centre + $head - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        draw m1 [expr {$x - 0.15}] [expr {$centre + $reach($x) - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     } else {
-        draw m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$centre - $head + 0.16}]
+        draw m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$centre - $reach($x) + 0.16}]
     }
     via v1 $x $y
 }
@@ -204,13 +243,16 @@ for {set row 0} {$row < $rows} {incr row} {
     }
     for {set column -1} {$column <= $columns} {incr column} {
         set x [expr {($column + 1) * $pitch_x}]
-        box values ${x}um ${centre}um ${x}um ${centre}um
-        getcell $segment_cell child 0 0
         if {$column < 0 || $column == $columns} {
             set name D
+            set type long
         } else {
             set name $plan([expr {$row * $columns + $column}])
+            set type $kind([expr {$row * $columns + $column}])
         }
+        box values ${x}um ${centre}um ${x}um ${centre}um
+        getcell $segment_cell($type) child 0 0
+        set reach($x) $head($type)
         # dummies on VSS at both ends: no current, and LVS drops them as shorted
         if {$name eq "D"} {
             tap $x $row top VSS
@@ -226,14 +268,10 @@ for {set row 0} {$row < $rows} {incr row} {
         if {$row % 2} {
             set xs [lreverse $xs]
         }
-        if {[llength $xs] == 0} {
-            error "$name has no segment in row $row; give res_array fewer rows"
-        }
 
         # entry from the edge column on top
         set edge_x [column_x $start $name]
-        tap [lindex $xs 0] $row top $name
-        track $edge_x [lindex $xs 0] $row top $name
+        set far_x [column_x $finish $name]
         if {$row == 0} {
             riser $edge_x [track_y 0 top $name] $extent_top 1
             set port_at($name,top) [list $edge_x $extent_top]
@@ -241,26 +279,33 @@ for {set row 0} {$row < $rows} {incr row} {
             riser $edge_x [track_y $row top $name] $exit_y($name)
         }
 
-        # neighbours joined below, then above, in turn
-        set side bottom
-        for {set k 1} {$k < [llength $xs]} {incr k} {
-            set a [lindex $xs [expr {$k - 1}]]
-            set b [lindex $xs $k]
-            tap $a $row $side $name
-            tap $b $row $side $name
-            track $a $b $row $side $name
-            set side [expr {$side eq "bottom" ? "top" : "bottom"}]
-        }
+        # a string with no segment in the row runs across on its top track
+        set side top
+        if {[llength $xs] == 0} {
+            track $edge_x $far_x $row top $name
+        } else {
+            tap [lindex $xs 0] $row top $name
+            track $edge_x [lindex $xs 0] $row top $name
 
-        # exit to the edge column on the far side
-        set last [lindex $xs end]
-        set edge_x [column_x $finish $name]
-        tap $last $row $side $name
-        track $last $edge_x $row $side $name
+            # neighbours joined below, then above, in turn
+            set side bottom
+            for {set k 1} {$k < [llength $xs]} {incr k} {
+                set a [lindex $xs [expr {$k - 1}]]
+                set b [lindex $xs $k]
+                tap $a $row $side $name
+                tap $b $row $side $name
+                track $a $b $row $side $name
+                set side [expr {$side eq "bottom" ? "top" : "bottom"}]
+            }
+
+            # exit to the edge column on the far side
+            tap [lindex $xs end] $row $side $name
+            track [lindex $xs end] $far_x $row $side $name
+        }
         set exit_y($name) [track_y $row $side $name]
         if {$row == $rows - 1} {
-            riser $edge_x $exit_y($name) $extent_bottom 1
-            set port_at($name,bottom) [list $edge_x $extent_bottom]
+            riser $far_x $exit_y($name) $extent_bottom 1
+            set port_at($name,bottom) [list $far_x $extent_bottom]
         }
     }
 

@@ -20,10 +20,10 @@ set levels {
     ff_wcs {node_a 0.65 delta_vbe 0.054}
 }
 
-# R4 over R1 as drawn
+# R4 over R1 as drawn, in short segments
 set drawn_ratio [apply {{path} {
     source $path
-    foreach {name top bottom segments role} $strings {set count($name) $segments}
+    foreach {name top bottom long short role} $strings {set count($name) [expr {$long_units * $long + $short}]}
     return [expr {double($count(R4)) / $count(R1)}]
 }} [file join $root cells res_array_table.tcl]]
 
@@ -43,7 +43,7 @@ foreach crossing $crossings {
     }]
     lappend cases [list res_array_ratio_$crossing benches/ratio.sp $crossing {} [list \
         [list "abs(100 * (\$r4_kohm / \$r1_kohm / $drawn_ratio - 1)) <= 0.1" \
-            "R4 / R1 within 0.1% of the ratio of segment counts (res_ratio)"]]]
+            "R4 / R1 within 0.1% of the ratio of lengths in short segments (res_ratio)"]]]
     lappend cases [list ota_trim_follower_$crossing benches/follower.sp $crossing {} {
         {{abs($offset_code0_mv) <= 0.5} "offset at code 0 at most 0.5 mV (ota_offset)"}
     }]
