@@ -91,8 +91,8 @@ limits, here on the schematic rather than the extraction.
      - ΔVBE within 5% of VT ln8
    * - res_array
      - ``benches/ratio.sp`` (row res_ratio)
-     - R4 / R1 within 0.1% of 187 / 18, the ratio of segment counts from
-       ``cells/res_array_table.tcl``
+     - R4 / R1 within 0.1% of 187 / 18, the ratio of the strings' lengths in short segments
+       from ``cells/res_array_table.tcl``
 
 The ota_trim search is the longest of the block benches, so it runs one small offset only. With
 +3.1 mV on M2 the search passes at typical (code 6 against 6, 0.17 mV left at the input in

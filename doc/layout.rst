@@ -8,9 +8,9 @@ listed ones cannot drift apart. ``make layout`` writes ``build/layout/npn_array.
 ``build/layout/res_array.gds``. ota_trim, the third cell of the drawn core, is drawn by
 ``layout/ota_trim.tcl`` (below).
 
-To change a string length, edit its count in ``cells/res_array_table.tcl`` and run
-``make schematics layout``. The layout script stops if a string has no segment in some row,
-because each row is wired as its own piece of every string; give the table fewer rows then.
+To change a string length, edit its counts of long and short segments in
+``cells/res_array_table.tcl``, run ``make schematics build layout`` and rerun the tc bench,
+since the split between long and short segments moves VREF over temperature (res_array below).
 
 npn_array
 ---------
@@ -54,37 +54,165 @@ res_array
 .. image:: plots/res_array.png
    :width: 600
 
-Every resistor is a series string of equal rppd segments (w = 1 um, l = 7.5 um), drawn by
-Magic's own rppd generator with ``bar 0``, no guard ring and no vias. Magic leaves EXTBlock
-(111/0) out of rppd, so ``layout/extblock.py`` adds it over each segment's pSD and SalBlock
-after the GDS is written. The segments stand upright in 8 rows of 65, at a pitch of 2 um, and
-each row has a dummy at either end. Above and below every row a channel of Metal2 tracks runs
-from the segments outwards as VSS, R1, VSS, R2, VSS, R3, VSS, R4, so that a VSS track lies
-between any two strings. Each segment end reaches its string's track through a Metal1 strap.
-In a row, the segments of one string are joined in turn below and above, so each string runs
-through the row as a meander. The rows run left to right and back, and Metal3 columns at the
-array's sides join a string's last segment in one row to its first in the next. The string
-ends become the ports on Metal3 (B, D, E and VREF at the top, C and K at the bottom), and the
-ends of R2 and R4 drop onto the substrate tie that surrounds the array, which carries the VSS
-label and the VSS tracks of every channel.
+Every resistor is a series string of rppd segments of two lengths, each 1 um wide. Most of a
+string is long segments of 30.82 um, and R1, R2 and R4 have a few short ones of 7.5 um. A
+long segment has the resistance of four short ones at typical and 27 C, so a string's length
+is counted in short units, and the units keep the ratios of the earlier array, which had 538
+short segments and 22 dummies. Each rppd is an r3_cmc device with two internal nodes, and with
+some 5400 extracted capacitors that array made the matrix, and so the run time, of every
+transient of the whole circuit. The array now has 139 segments and 8 dummies.
+
+.. list-table:: Strings
+   :header-rows: 1
+
+   * - String
+     - Ports
+     - Long
+     - Short
+     - Units
+     - Role
+   * - R1
+     - B, C
+     - 4
+     - 2
+     - 18
+     - carries VT ln8 / R1
+   * - R2
+     - D, VSS
+     - 48
+     - 1
+     - 193
+     - carries VBE / R2
+   * - R3
+     - E, K
+     - 35
+     - 0
+     - 140
+     - T lnT current
+   * - R4
+     - VREF, VSS
+     - 46
+     - 3
+     - 187
+     - VREF sum
+
+Length of the long segment
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rppd is rsh l / (w + 12 nm) plus an end resistance of 35 Ω at each end
+(``resistors_mod.lib``, where the subcircuit and the r3_cmc model each add 6 nm to the
+width). A short segment is 1996.9 Ω at typical and 27 C, of which 70 Ω are its ends. Four
+short segments have six ends more than one long one, so the long one needs 0.82 um more than
+30 um. We found the length by simulation on the 5 nm grid: at typical and 27 C, 30.815 um is
+0.008 % below four short segments and 30.82 um 0.008 % above. Magic draws the segment at
+30.82 um, so the table says so too.
+
+The end resistance has its own temperature coefficient (tc1rc = -950 ppm/K, against tc1 =
+170 ppm/K for the sheet), and it does not move with the resistor corner, where rsh goes from
+234 to 286 Ω/sq. So a long segment equals four short ones only at typical and 27 C, and off
+that point the split of each string into long and short segments matters in two ways.
+
+- Ratios. A string's ratio to R1 drifts in proportion to the difference between the two
+  strings' shares of units in long segments. R1 has 16 of its 18 units in long segments
+  (0.89), the others 0.98 to 1. In a scratch deck of the four strings on the kit's models (each
+  on 1 uA, -40 to 85 C in 5 C steps, rppd at typical, wcs and bcs), R2/R1, R3/R1
+  and R4/R1 stay within 0.057 % of the unit ratios (R3/R1 at bcs and -40 C), and each moves by
+  up to 0.045 % across the temperature range.
+- R1's own temperature coefficient. The PTAT current is ΔVBE / R1, and QA's VBE follows the
+  logarithm of that current. A short segment has 131 ppm/K and a long one 160 ppm/K, because
+  a long segment has less of its resistance in its ends, so R1 went from 131 to 157 ppm/K.
+  QA's VBE then changes by VT times 26 ppm for each kelvin, which tilts VREF by some 85 uV
+  from -40 to 85 C.
+
+The two effects have opposite signs. With R1 at 0.89, its slightly rising R4/R1 cancels most of
+the tilt from its own temperature coefficient, at every corner, since both scale with the same
+end resistance. We also tried a long unit of six short ones (46.36 um, R1 = 3 long, R2 = 32 + 1,
+R3 = 23 + 2, R4 = 31 + 1, 99 segments with dummies), where every string is 0.986 to 1 long.
+It holds the ratios within 0.0082 % over the same sweep, but its R1 has 164 ppm/K and nothing
+cancels that, so it shifted VREF's curve by up to 0.13 mV, as the table shows.
+
+.. list-table:: tc bench, box temperature coefficient in ppm/C, and largest VREF change from the short segments over -40 to 85 C
+   :header-rows: 1
+
+   * - Corner
+     - Short segments
+     - Unit of four
+     - Unit of six
+   * - typical
+     - 2.6786
+     - 2.6182, 29 uV
+     - 2.8791, 53 uV
+   * - slow
+     - 2.5755
+     - 2.53, 53 uV
+     - not run
+   * - fast
+     - 12.541
+     - 12.504, 20 uV
+     - 13.171, 127 uV
+
+Runs of ``signoff sim signoff/hanvex.toml tc --corner CORNER``, 2026-12-26 and 27: short
+segments on commit aa9de4c, the unit of six on 6891da5, the unit of four at typical on
+d810bfa, all extracted. The unit of four at slow and fast ran on a scratch copy of 6891da5
+whose res_array netlist was written for the unit of four (30.815 um) and simulated as a
+schematic, with reltol 1e-6 for the DC sweeps. The DC sweeps gave the same figures with 1e-6 as
+with 1e-4 for the short segments and the unit of six, and a schematic gave the same curve as
+its extraction to 0.1 uV. Two runs with mixed strings showed that the effects add. R1 alone in
+long segments of the unit of six moved VREF by +0.68 mV at -40 C and -0.93 mV at 85 C, R2 to R4
+alone by -0.63 and +0.88 mV, and the two sum to the change of the unit of six within 2 uV.
+
+The T lnT crossover at typical moved from 24.13 C to 24.08 C with the unit of four, and to
+24.07 C with the unit of six. This comes from the simulator's rshunt (1 TΩ from every node to
+ground, in the [spice] options), which draws about 1 pA per volt from each of the three nodes
+of every segment, so fewer segments leak less. With the earlier array's extra nodes added back
+as resistors to VSS, the unit of six gave 24.131 C, as the short segments did. The same shunts
+gave the earlier array's res_ratio figures of about -0.007 %.
+
+Drawing
+~~~~~~~
+
+The segments are drawn by Magic's own rppd generator with ``bar 0``, no guard ring and no
+vias. Magic leaves EXTBlock (111/0) out of rppd, so ``layout/extblock.py`` adds it over each
+segment's pSD and SalBlock after the GDS is written. The segments stand upright in 3 rows of
+47, at a pitch of 2 um, and each row has a long dummy at either end. The short segments sit in
+the middle of the middle row, between long ones. Above and below every row a channel of Metal2
+tracks runs from the segments outwards as VSS, R1, VSS, R2, VSS, R3, VSS, R4, so that a VSS
+track lies between any two strings. The channels clear the long segments, and a short
+segment's Metal1 strap runs 13 to 17 um up or down to its track. In a row, the segments of one
+string are joined in turn below and above, so each string runs through the row as a meander.
+The rows run left to right and back, and Metal3 columns at the array's sides join a string's
+last segment in one row to its first in the next. A string with no segment in a row crosses it
+on its top track (only the planted fault below does this). The string ends become the ports on
+Metal3 (B, D, E and VREF at the top, C and K at the bottom), and the ends of R2 and R4 drop
+onto the substrate tie that surrounds the array, which carries the VSS label and the VSS
+tracks of every channel.
 
 The VSS tracks between the strings came from the startup bench at the slow corner, which
 stopped at about 0.96 ms of its 1 ms supply ramp with a time step too small in an npn13G2 unit.
-With the strings' tracks side by side, the extraction coupled neighbouring strings by 0.10 to
-0.12 pF (R1 to R2, R2 to R3, R3 to R4), and the run stopped with res_array extracted and
-npn_array on its schematic. With the VSS tracks the coupling is 15 to 36 fF and that run
-reaches its end, but with both arrays extracted it still stops (see below).
+With the strings' tracks side by side, the extraction of the array of short segments coupled
+neighbouring strings by 0.10 to 0.12 pF (R1 to R2, R2 to R3, R3 to R4), and the run stopped
+with res_array extracted and npn_array on its schematic. With the VSS tracks the coupling was
+15 to 36 fF and that run reached its end, but with both arrays extracted it still stops (see
+below). The array of long segments has shorter channels, and its strings couple by 1 to 11 fF.
 
 The plan is point symmetric about the array's centre. A place and its mirror image hold the
-same string, so every string with an even count has its centroid exactly in the middle. R2
-(193) and R4 (187) have odd counts, so one segment of each takes the pair of places nearest
-the centre. This leaves R2's centroid 0.05 um above the middle and R4's 0.05 um below it. The pairs of
-every string are spread evenly along the first half in reading order, which interleaves them
-as, for example, ``2432424324124324243242342423424...``. The 6 places that the 498 segments
-leave free in the 8 x 63 core are dummies at the ends of the outer rows, so the array has 22
-dummy segments in all.
+same string and the same kind of segment, so every string with even counts has its centroid
+exactly in the middle. R3 has an odd count of long segments and takes the centre. The short
+segments take the places next to it: R1's pair on either side of R3, then R4's pair, then R2's
+and R4's odd ones. This leaves R2's centroid 0.03 um left of the middle and R4's 0.03 um right
+of it (weighted by units). The long pairs are spread evenly along the first half in reading
+order, and the 2 places that they leave free are dummies at the ends of the outer rows.
 
-.. list-table:: Segments a row
+.. code-block:: text
+
+   D D 2 4 3 2 4 3 2 4 3 2 4 1 2 4 3 2 4 3 2 4 2 3 4 2 4 3 2 4 2 3 4 2 3 4 2 4 3 2 4 2 3 4 2 3 4 2 D
+   D 1 4 2 3 4 2 3 4 2 4 2 3 4 2 3 4 2 3 4 2 b d a 3 a d d 2 4 3 2 4 3 2 4 3 2 4 2 4 3 2 4 3 2 4 1 D
+   D 2 4 3 2 4 3 2 4 2 3 4 2 4 3 2 4 3 2 4 2 3 4 2 4 3 2 4 2 3 4 2 3 4 2 1 4 2 3 4 2 3 4 2 3 4 2 D D
+
+A digit is a long segment of that string, a, b and d are the short segments of R1, R2 and R4,
+and D is a long dummy, tied to VSS at both ends.
+
+.. list-table:: Segments a row (long, and short in brackets)
    :header-rows: 1
 
    * - Row
@@ -93,29 +221,17 @@ dummy segments in all.
      - R3
      - R4
      - Dummies
-   * - 1, 8
-     - 2
-     - 24
+   * - 1, 3
+     - 1
+     - 17
      - 12
-     - 23
-     - 4
-   * - 2, 7
-     - 2
-     - 24
-     - 13
-     - 23
+     - 16
      - 3
-   * - 3, 6
-     - 3
-     - 24
-     - 12
-     - 24
-     - 2
-   * - 4, 5
-     - 2
-     - 25 and 24
-     - 13
-     - 23 and 24
+   * - 2
+     - 2 (2)
+     - 14 (1)
+     - 11
+     - 14 (3)
      - 2
 
 Results
@@ -137,11 +253,11 @@ Results
      - 112 devices and 5 ports match
      - 218 fF
    * - res_array
-     - 138.76 x 154.96 um
-     - 21502 um²
+     - 106.7 x 130.35 um
+     - 13924 um²
      - no violation
-     - 520 devices and 7 ports match
-     - 2547 fF
+     - 147 devices and 7 ports match
+     - 1262 fF
 
 DRC is the kit's KLayout deck as signoff runs it, which includes the latch-up rule LU.b and
 the wide-metal spacing rules (M1.e, M1.f, M2.e, M2.f and up). The rows of
@@ -163,15 +279,27 @@ three locked corners.
      - 3.34 %
    * - res_ratio (R4 / R1 against 187 / 18)
      - -0.1 to 0.1 %
-     - -0.0070 %
-     - -0.0076 %
-     - -0.0063 %
+     - -0.0011 %
+     - 0.0048 %
+     - -0.0106 %
 
-The planted fault ``tests/faults/res_array_r1_segment_in_r4.patch`` draws one R1 segment
-into R4, and res_ratio catches it at 6.44 %.
+The array of short segments read -0.0070, -0.0076 and -0.0063 % at the same corners, nearly
+all of it from the simulator's rshunt (see above). The planted fault
+``tests/faults/res_array_r1_segment_in_r4.patch`` draws R1's long segment in the top row into
+R4, so R1 is 14 units and R4 191, and res_ratio catches it at 31.33 %.
 
-The figures are from ``signoff run signoff/core.toml`` on commit 5b55d6f (2026-12-25), which
-ended in ``SIGNOFF PASS`` after 17 s.
+The figures are from ``signoff run signoff/core.toml`` on commit d810bfa (2026-12-27), after
+``make schematics build layout``, which ended in ``SIGNOFF PASS`` after 30 s. ``make rules``
+passed on the same GDS.
+
+``signoff extract signoff/core.toml res_array`` writes 147 rppd devices and 1250 capacitors
+(1262 fF) into ``build/extracted/res_array.spice``, against 560 devices and 5401 capacitors
+(2739 fF) for the array of short segments. Between two different strings the largest single
+capacitor is 3.6 fF, where R3 and R4 go from row 1 to row 2 on Metal3 columns side by side at
+the array's right side, and the
+largest sum over a pair of strings is 11.2 fF (R3 to R4), against 1.6 fF and 32 fF (R2 to R4)
+before. As before, each segment also has a floating node of its own in the extraction
+(``Rfloat`` to ground), with up to 5.1 fF to VSS and at most 0.18 fF to any string.
 
 Simulation in the whole circuit
 -------------------------------

@@ -1,60 +1,63 @@
-res_array of long segments, tried and taken out
-===============================================
+res_array of long segments
+==========================
 
-res_array was rebuilt from long rppd segments to cut the run time of the whole circuit, with a
-long unit of six short segments (46.36 um): R1 three long segments and R2 to R4 long up to one
-or two short ones, 99 segments with dummies against 560, and 844 extracted capacitors against
-5401. Its ratios held within 0.0082 % from -40 to 85 C at every resistor corner, and a tc run
-at typical took 571 s against 1205 s (``signoff sim`` at typical, 2026-12-26 and 27, beside
-other runs). It is not in the design: the array is again the one of
-7.5 um segments, for the two reasons below.
+res_array was an array of 538 rppd segments of 1 by 7.5 um and 22 dummies. Each rppd is an
+r3_cmc device with two internal nodes, and with its 5401 extracted capacitors the array was a
+large share of the matrix, and so of the run time, of every transient of the whole circuit. It
+is now built from a long segment of 30.82 um with the resistance of four short ones, 139
+segments and 8 dummies (doc/layout.rst). A first version with a unit of six was taken out
+again.
 
-Operating points
-----------------
+Unit of six: taken out
+----------------------
 
-``.ci/run`` on a clean clone of commit 5b4e064 (2026-12-27), with the long segments and
-npn_array's own extraction, gave no value for five rows. The loop bench at typical and 85 C
-lost its operating point after the first reset (gmin and source stepping failed twice, and the
-last analysis ended in NaN), so the three phase-margin rows had no figure, and the startup
-bench's 1 ms ramp at slow stopped at 0.499 ms on a time step too small in an npn13G2 unit.
-tc's sweeps at fast on KLU had found no first point on the same tree
-(``tc-sweep-klu-fast.rst``). On a copy of that commit with the 7.5 um segments back, the loop
-bench at typical and 85 C gave 69.6 and 79.3 degrees for the CTAT and TlnT loops, as before. With
-a larger ``itl1`` the long segments' gmin stepping still failed.
+The first version (46.36 um, R1 = 3 long, R2 = 32 + 1, R3 = 23 + 2, R4 = 31 + 1, 99 segments
+with dummies, 844 extracted capacitors) held the ratios within 0.0082 % from -40 to 85 C at every
+resistor corner, and a tc run at typical took 571 s against 1205 s. Two faults ended it.
 
-Temperature curve
------------------
+- The curve moved. The tc bench gave 2.8791, 3.3653 and 13.171 ppm/C at typical, slow and
+  fast, against 2.6786, 2.5755 and 12.541 for the short segments, and VREF's curve moved by up
+  to 53 uV at typical and 127 uV at fast. Cause: rppd's end resistance (35 ohm at each end)
+  has its own temperature coefficient (tc1rc = -950 ppm/K) and no process corner. A long
+  segment has a smaller share of it, so an R1 of long segments rises by 164 ppm/K against
+  131 ppm/K. QA's VBE follows the logarithm of the PTAT current, VT ln8 / R1, and the extra
+  33 ppm/K tilts VREF by about VT times that per kelvin. The ratios of the strings do not show
+  it, because every string changed alike.
+- Operating points. ``.ci/run`` on a clean clone of commit 5b4e064 (2026-12-27), with the unit
+  of six and npn_array's own extraction, gave no value for five rows: the loop bench at typical
+  and 85 C lost its operating point after the first reset (gmin and source stepping failed
+  twice, the last analysis ended in NaN), and the startup bench's 1 ms ramp at slow, with steps
+  of up to 1 us, stopped at 0.499 ms on a time step too small in an npn13G2 unit. With a larger
+  ``itl1`` the gmin stepping still failed.
 
-The tc bench moved as well.
+Unit of four
+------------
 
-.. list-table:: tc, ``signoff sim signoff/hanvex.toml tc --corner CORNER`` (2026-12-27)
+With a unit of four short segments (30.82 um) and R1 = 4 long + 2 short, R1 has 11 % of its
+units in short segments against 0 to 2 % for the other strings, so R4 / R1 rises slightly with
+temperature and cancels most of the tilt. 147 segments with dummies, 1250 extracted capacitors.
+
+.. list-table:: Runs of the unit of four
    :header-rows: 1
 
-   * - Corner
-     - Short segments (aa9de4c)
-     - Unit of six (5b4e064)
-   * - typical
-     - 2.6786 ppm/C, crossover 24.13 C
-     - 2.8791 ppm/C, crossover 24.07 C
-   * - slow
-     - 2.5755 ppm/C
-     - 3.3653 ppm/C
-   * - fast
-     - 12.541 ppm/C
-     - 13.171 ppm/C
+   * - Run
+     - Figures
+   * - tc at typical, commit d810bfa (2026-12-27), extracted
+     - 2.6182 ppm/C (short segments 2.6786)
+   * - tc at slow and fast, extracted, on the unit of four with the sine clock and xtrtol
+       (``ci-time-and-search-stops.rst``), 2026-12-27
+     - 2.5263 ppm/C, code 0; 12.494 ppm/C (short segments 2.5755 and 12.541)
+   * - loop at typical, -40 and 85 C
+     - phase margins at -40 C 68.94 (PTAT) and 69.99 degrees (CTAT, the TlnT loop being off),
+       at 85 C 65.46, 70.74 and 79.51 degrees (PTAT, CTAT, TlnT); at 85 C the unit of six had
+       lost its operating point
+   * - startup at slow, 100 ns steps on the 1 ms ramp
+     - fast_us 33.6891, slow_us 0 (short segments 33.70 and 0)
+   * - spread at typical, nominal models, the same deck and settings, two runs side by side
+     - 12242 time points in 556 s, code -1, VREF 1001.204 mV; the short segments 12231 points
+       in 823 s, code -1, VREF 1001.198 mV
 
-VREF's curve moved by up to 53 uV at typical and 127 uV at fast.
-
-Cause: rppd's end resistance (35 ohm at each end) has its own temperature coefficient
-(-950 ppm/K) and no process corner. A long segment has a smaller share of it, so an R1 of long
-segments rises by 164 ppm/K against 131 ppm/K. QA's VBE follows the logarithm of the PTAT
-current, VT ln8 / R1, and the extra 33 ppm/K tilts VREF by about VT times that per kelvin. The
-ratios of the strings do not show it, because every string changed alike.
-
-A long unit of four short segments (30.82 um) with R1 = 4 long + 2 short leaves R1 with 11 % of
-its units in short segments against 0 to 2 % for the other strings, so R4 / R1 rises slightly
-with temperature and cancels most of the tilt. In a trial of that plan (147 segments with
-dummies, DRC and LVS clean, res_ratio within 0.011 % at the three corners) the tc bench gave
-2.6182 ppm/C at typical on its extraction, and 2.53 at slow and 12.504 at fast with res_array
-on its schematic, with VREF within 53 uV of the short segments at the three corners. Its operating points at typical and 85 C and at slow on the 1 ms
-ramp have not been run, and they decide whether a long unit can come back.
+The loop, startup and tc runs are ``signoff sim signoff/hanvex.toml BENCH --corner CORNER``
+on the unit of four (2026-12-27), on a machine shared with up to seven other runs, so the wall
+times compare only side by side. The same time points cost a third less: that is the share of
+the matrix that the short segments had held.
