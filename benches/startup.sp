@@ -33,8 +33,9 @@ let band_high = 1.03
 * VREF has settled once it stays within 1% of its final value and inside the vref row's
 * band. A final value outside the band gives the whole window after the ramp, so that a
 * core that never started fails the row. VREF can settle before the ramp ends, which
-* counts as zero.
-tran 20n 90u 0 10n
+* counts as zero. The settling time is read between two time points, so to the step, at
+* most 50 ns here, a thousandth of the row's 50 us.
+tran 20n 90u 0 50n
 let ramp_end = 1u
 let window_end = 89u
 meas tran fast_final_v find v(vref) at=89u
@@ -54,13 +55,21 @@ if (fast_final_v ge band_low) and (fast_final_v le band_high)
 end
 echo "fast_us = $&fast_us"
 
-* The step stays at ngspice's default of 100 ns. Steps of up to 1 us gave the same figures at
-* typical in a ninth of the time points, but at slow with npn_array's own extraction and the
-* long-segment res_array the run stopped at 0.499 ms on a time step too small in an npn13G2 unit
-* (doc/notes/calibration-from-operating-point.rst).
+* The 1 ms ramp is run only for a core that came up on the 1 us ramp. A core whose VREF ends
+* outside the band there has failed startup_fast_ramp already, and its slow_us is not printed,
+* so startup_slow_ramp has no figure and fails as well.
+if (fast_final_v lt band_low) or (fast_final_v gt band_high)
+  echo "slow ramp not run: VREF $&fast_final_v V at 89 us after the 1 us ramp, outside the band"
+else
+* Steps of up to 1 us on the 1 ms ramp, where VDD rises 3.3 mV a microsecond: at typical and
+* slow they gave the figures of 100 ns steps (slow_us 0, the ramp's peak within 0.1 mV) in 1261
+* and 1553 time points against 10952 and 11085, and at fast slow_us 0 in 1211.
+* With npn_array's own extraction and a res_array of a longer unit than today's, the slow
+* corner had stopped at 0.499 ms on a time step too small in an npn13G2 unit
+* (doc/notes/ci-time-trtol-and-steps.rst).
 alterparam ramp=1m
 reset
-tran 100n 1.09m
+tran 100n 1.09m 0 1u
 let ramp_end = 1m
 let window_end = 1.089m
 meas tran slow_final_v find v(vref) at=1.089m
@@ -79,5 +88,6 @@ if (slow_final_v ge band_low) and (slow_final_v le band_high)
   end
 end
 echo "slow_us = $&slow_us"
+end
 .endc
 .end

@@ -21,8 +21,11 @@ if {[info exists env(PDK_ROOT)]} {
     set pdk [file join $env(PDK_ROOT) ihp-sg13g2]
 }
 set models [file join $pdk libs.tech ngspice models]
-# runs at once, and case names picked by glob patterns on the command line
-set jobs 4
+# runs at once, one a processor unless JOBS says otherwise (each ngspice runs one thread), and
+# case names picked by glob patterns on the command line
+if {[catch {exec getconf _NPROCESSORS_ONLN} jobs] || ![string is integer -strict $jobs] || $jobs < 1} {
+    set jobs 4
+}
 if {[info exists env(JOBS)]} {
     set jobs $env(JOBS)
 }
