@@ -3,17 +3,18 @@ CI time: the trtol of XSPICE circuits, the start-up steps, and a sine clock trie
 
 CI on commit 55707ec ran out of its 7200 s: the spec group of ``signoff/hanvex.toml`` alone took
 6103 s, and the planted faults did not finish. Besides the res_array of long segments
-(``res-array-long-unit.rst``), four changes cut the time of the benches, and one more was tried
-and left out.
+(``res-array-long-unit.rst``), the start-up steps and the block benches' parallel runs cut the
+time of the benches, and three more changes were tried and left out.
 
-xtrtol
-------
+xtrtol: tried, not adopted
+--------------------------
 
 ngspice holds trtol at 1, against its default of 7, in any circuit with XSPICE devices, unless
 the variable xtrtol says otherwise. Every calibration transient (powerup, and spread, tc, psrr,
 noise, iq and compliance through ``benches/calibrate.ng``) has the logic in d_cosim and its
-bridges, so their truncation error was held seven times tighter than in the other benches.
-``signoff/hanvex.toml`` now sets ``xtrtol`` to 7 in the lines it adds to ngspice's start-up file.
+bridges, so its truncation error is held seven times tighter than in the other benches. Setting
+``xtrtol`` to 7 in the lines that ``signoff/hanvex.toml`` adds to ngspice's start-up file was
+tried.
 
 .. list-table:: ``signoff sim signoff/hanvex.toml BENCH --corner typical`` on the unit-of-four res_array, 2026-12-27
    :header-rows: 1
@@ -32,7 +33,12 @@ Both pairs ran side by side, so their wall times compare. The figures agreed to 
 printed: powerup gave CAL_DONE at 129.521 us, VREF 1.001170 V, ready at 133.7956 us, code -1 and
 4.96746 uA on every sink, spread code -1, 1.010375 V before and 1.001204 V after calibration. Two
 mismatch samples (``--samples 2 --seed 3``) gave codes -3 and -9 and VREF 1010.009 and
-999.9406 mV with 9274 and 9270 time points.
+999.9406 mV with 9274 and 9270 time points. But in ``.ci/run`` on commit cf4f270, spread sample
+2 stopped at 103.559 us, in the last steps of the search, with a time step too small in QA1
+(6.25e-20 s), and vref_spread would have had 29 figures of 30. The stops of the stepped search
+(``search-stop-strobe.rst``) had the same form and went away with trtol 1, and in the CI runs on
+aa9de4c and 35843d2, with trtol held at 1, no calibration transient stopped. So trtol stays at
+1, and that CI run was stopped during the spread samples.
 
 Start-up steps
 --------------
@@ -93,7 +99,7 @@ so even a quiet microsecond costs some 35 time points against the 20 that the 50
 sets. A sine about half of VDDD puts no breakpoint into the transient, and the logic's input
 bridge reads it as an edge at the first time point past each crossing, 30 to 50 ns late.
 
-On the nominal models at typical, with xtrtol 7, spread took 6600 time points with the sine
+On the nominal models at typical, with xtrtol 7 (above), spread took 6600 time points with the sine
 against 9199 with the pulse (4978 with a step limit of 100 ns), with the same code and VREF to
 1 uV. But mismatch sample 30001 (``--samples 2 --seed 3``) stopped at 102.584 us with a time
 step too small in QA1, 40 ns after a strobe, while the latch's decision had already settled and

@@ -22,7 +22,7 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │     │        ota_trim (PTAT, DAC,   ota (CTAT)          ota (TlnT)                     │
        │     │         hold cap on gp)            │                   │                        │
        │     │                │ NX/NY       npn_array (QA 4, QB 32, QP 16, QK 16, dummy ring)    │
-       │     │              latch ──dec     res_array (R1..R4, one rppd segment each)            │
+       │     │              latch ──dec     res_array (R1..R4, strings of rppd segments)         │
  ──────┼─────┼────────────────┼──────────────────────────────────────────────────────────────────┘
        │ level_down      level_down          level_up ×12 (pd, cal, short, search, eq, strobe, trim)
  VDDD ─┴─────┴────────────────┴───────▶ hanvex_cal (rtl/hanvex_cal.sv) ◀── CLK RST_N PD RECAL TEST_SHORT
@@ -147,10 +147,11 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
     make test             # build from source, unit and block tests, then signoff run on signoff/*.toml
 
 `make typ TEMP=-40` prints VREF, the six bias currents and the trim code. At typical process and
--40 C it printed VREF 1.0033 V, trim 0, CAL_DONE after 136.9 us and 5.027 uA in every bias
-output (run of 2026-12-27 on commit c72bc9d, 11.5 minutes beside seven other simulations, and
-7.6 minutes beside four on commit cd73454 with the long-segment res_array). It does not yet
-meet its aim of 5 minutes, for the reasons under CI time.
+-40 C it printed VREF 1.0033 V, trim 0, calibrated after 136.9 us and 5.036 uA in every bias
+output, in 7 minutes 20 s alone on this machine and 10078 time points (run of 2026-12-27 on the
+tree of commit cf4f270, whose xtrtol of 7 has since been taken out; at 27 C the same powerup
+took 12962 time points with trtol 1 against 9916, `doc/notes/ci-time-trtol-and-steps.rst`). So
+it takes nine to ten minutes today, against its aim of 5, for the reasons under CI time.
 
 Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
 mismatch samples) is recorded in `doc/mc.rst`, `make review` (the design review's runs) in
