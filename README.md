@@ -150,8 +150,9 @@ On a machine of this project's kind (the IHP PDK in /opt/pdk and the EDA tools o
 -40 C it printed VREF 1.0033 V, trim 0, calibrated after 136.9 us and 5.036 uA in every bias
 output, in 7 minutes 20 s alone on this machine and 10078 time points (run of 2026-12-27 on the
 tree of commit cf4f270, whose xtrtol of 7 has since been taken out; at 27 C the same powerup
-took 12962 time points with trtol 1 against 9916, `doc/notes/ci-time-trtol-and-steps.rst`). So
-it takes nine to ten minutes today, against its aim of 5, for the reasons under CI time.
+took 12962 time points with trtol 1 against 9916, `doc/notes/ci-time-trtol-and-steps.rst`). By
+those counts it takes about a third longer today, which was not timed, against its aim of 5
+minutes, for the reasons under CI time.
 
 Longer runs are make targets. `make mc SEED=7` (the spread by device group and the TC of
 mismatch samples) is recorded in `doc/mc.rst`, `make review` (the design review's runs) in
