@@ -6,17 +6,13 @@
 .include benches/loads.spice
 
 .control
-save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xdut.xcore.vgp) v(xdut.xcore.vba) v(xdut.xcore.vgc) v(xdut.xcore.vgt) v(xdut.xcore.vcp)
-+ v(xdut.xcore.gp) v(xdut.xcore.gc) v(xdut.xcore.gt) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.c)
-+ v(xdut.xcore.d) v(xdut.xcore.p) v(xdut.dec_h) v(xdut.xcore.xlatch.decb) v(xdut.xcore.e) v(xdut.xcore.k)
-* the last values of these nodes start hold.ng's operating point (benches/nodeset.spice)
+save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 * KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
 * sparse solver (doc/notes/ci-time-and-search-stops.rst)
 option klu
 * CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
 let t_stop = 150e-6
 source benches/calibrate.ng
-set hold_from_transient
 source benches/hold.ng
 alter @vsup[acmag] = 1
 ac dec 10 10 1meg
