@@ -174,13 +174,14 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        matrix of 538 rppd segments and about 5400 extracted capacitors, and every bench that
        needs the trimmed circuit ran the whole power-up first.
      - risks every landing
-     - Tried: res_array from 46.36 um segments with a few short ones (99 segments with dummies,
-       844 capacitors), which halved a tc run, but the loop bench at typical and 85 C and the
-       1 ms start-up ramp at slow lost their solution with it, and it moved the box TC
-       (``doc/notes/res-array-long-unit.rst``); a start of the calibration benches from the
-       settled core (``doc/notes/calibration-from-operating-point.rst``). Kept: the start check
-       before the search, powerup's final value read at 198 us, fewer saved nodes. Open: CI
-       remains over its aim.
-     - Later: the README's table of each bench's and each fault's wall time from a CI run that
-       lands. Today's table is from the run on 5b4e064, stopped during the faults
+     - Done: res_array of a long unit of four short segments (147 segments with dummies, 1250
+       extracted capacitors, a third less time a step; ``doc/notes/res-array-long-unit.rst``),
+       the startup bench's step limits, its 1 ms ramp only for a core that came up, so that the
+       CTAT fault costs the 1 us ramp alone, and the block benches one a processor
+       (``doc/notes/ci-time-trtol-and-steps.rst``). Tried and left out: the unit of six, which
+       moved the box TC and lost the loop bench's operating point; a start of the calibration
+       benches from the settled core (``doc/notes/calibration-from-operating-point.rst``); xtrtol
+       7, a sine clock and merged cascodes, each of which stopped a run or moved an operating
+       point. Open: CI remains over its aim, the 30 spread samples being most of it.
+     - Runs now: the README's CI time section, from the last ``.ci/run`` that ran whole
        (``signoff/pending``, ci_time).
