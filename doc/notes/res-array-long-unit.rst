@@ -61,3 +61,37 @@ The loop, startup and tc runs are ``signoff sim signoff/hanvex.toml BENCH --corn
 on the unit of four (2026-12-27), on a machine shared with up to seven other runs, so the wall
 times compare only side by side. The same time points cost a third less: that is the share of
 the matrix that the short segments had held.
+
+Whole-circuit runs on the unit of four
+--------------------------------------
+
+``.ci/run`` on commit d9d509d (2026-12-27) ran every row on the unit of four, with trtol at 1.
+Two things came out that the runs above had not shown.
+
+- The spread row missed: 3.586 mV sigma over its 30 samples against 3.333 mV, where the array
+  of short segments had given 2.89 mV (CI on 35843d2) and the unit of six 2.72 mV (CI on
+  5b4e064). The array is not the cause. ngspice draws each device's mismatch in netlist order,
+  so with fewer rppd devices every later device gets other draws, and the 30 samples are other
+  dice. Over the same 30 seeds (``signoff sim signoff/core.toml ratio --corner typical
+  --samples 30 --seed 5``), R4 / R1 has 0.146 % sigma on the unit of four against 0.169 % on the
+  short segments. The row is near its limit on any draws: the search ends 0 to 2 codes below
+  its ideal code (design review R4), and the npn and mirror groups are over their budgets
+  (``doc/mc.rst``). It stays open in ``signoff/pending`` until the calibration is more
+  accurate.
+- psrr and noise gave no figure at fast. The operating point after the calibration
+  (``benches/hold.ng``, at 85 C and 3.6 V) failed in gmin stepping, true gmin stepping, source
+  stepping and ngspice's transient operating point, where tc's own operating point at fast, in
+  the same run and from the same nodeset, went through (12.494 ppm/C). Starting that operating
+  point from the calibration transient's last values of every nodeset node, through parameters
+  that hold.ng set before its reset, failed the same way (psrr and noise at fast, signoff sim,
+  2026-12-27), so that change was taken out again, and so did the operating point on KLU and
+with 100 gmin and source steps and itl1 500 (psrr at fast from that run's deck). Typical and
+slow gave 52.898 and 52.729 dB
+  and 0.4701 and 0.4356 uV/rtHz. Both rows are open in ``signoff/pending``.
+
+A powerup at slow on the unit of four, with the gate lines saved (signoff sim, 2026-12-27, the
+deck with VGP, VGC, VGT, VBA and the transconductor gates added to its saved nodes), looked as
+on the short segments: the lines settle by 40 us, bg_ok rises once at 43 us, the calibration
+kicks VREF below 0.9 V when CAL rises at 56.5 us and to 0.98 and 1.07 V around the release at
+110.5 us, and VREF settles without ringing to 1.0074 V, ready at 141.02 us with code 0. VGT
+creeps up and GT down over the whole run, since at -40 C the TlnT loop carries no current.
