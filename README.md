@@ -38,37 +38,36 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit 35843d2, on 2026-12-26, on this machine with its eight
-cores. The next commit, db90aeb, changes only the README and the typical TC curve below. In
-that run ota_trim and res_array were simulated from their extraction (capacitance only) and
-every other cell from its schematic, which signoff marks "on the schematic". The model row
-compares the real-number model with the transistors (`doc/model.rst`). npn_array has an
+`.ci/run` on a clean clone of commit 362d67c, on 2026-12-27, on this machine with its eight
+cores. In that run ota_trim and res_array were simulated from their extraction (capacitance
+only) and every other cell from its schematic, which signoff marks "on the schematic". The model
+row compares the real-number model with the transistors (`doc/model.rst`). npn_array has an
 extraction of its own (`doc/layout.rst`), which the benches do not use yet (`signoff/pending`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0011 | V | typical | 1.0011 | 1.0011 | met on the schematic |
-| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99715 | 1.0074 | met on the schematic |
-| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 140.88 | us | slow | 127.99 | 140.88 | met on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.541 | ppm/C | fast | 2.5755 | 12.541 | met on the schematic |
-| Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6786 | ppm/C | typical | 2.6786 | 2.6786 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 2.8871 | mV | typical, sigma of 30 samples | 2.8871 | 2.8871 | met on the schematic |
-| VREF supply rejection at 1 kHz (extracted core) | at least 50 | 52.735 | dB | slow | 52.735 | 53.487 | met on the schematic |
-| Stretch: VREF supply rejection at 100 kHz | at least 30 | 18.028 | dB | fast | 18.028 | 19.655 | missed on the schematic (stretch) |
-| VREF noise density at 10 kHz (transistors, .noise) | at most 1 | 0.48968 | uV/rtHz | fast | 0.43539 | 0.48968 | met on the schematic |
-| Supply current excluding delivered bias, from a transient | at most 40 | 26.752 | uA | typical | 26.752 | 26.752 | met on the schematic |
-| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
-| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
-| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
-| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11654 | % | slow | 0.11654 | 0.11654 | met on the schematic |
-| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048263 | % | slow | 0.048263 | 0.048263 | met on the schematic |
-| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048263 | % | slow | 0.048263 | 0.048263 | met on the schematic |
-| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.037 | deg | fast temp=85 | 61.037 | 70.804 | met on the schematic |
-| CTAT loop phase margin at both ends of the temperature range | at least 45 | 62.794 | deg | fast temp=-40 | 62.794 | 74.705 | met on the schematic |
-| TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.391 | deg | fast temp=85 | 78.391 | 80.882 | met on the schematic |
-| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 40.892 | us | typical | 33.695 | 40.892 | met on the schematic |
+| VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0012 | V | typical | 1.0012 | 1.0012 | met on the schematic |
+| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99716 | 1.0074 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 141.02 | us | slow | 128.08 | 141.02 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.494 | ppm/C | fast | 2.5263 | 12.494 | met on the schematic |
+| Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6182 | ppm/C | typical | 2.6182 | 2.6182 | met on the schematic (stretch) |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 3.5861 | mV | typical, sigma of 30 samples | 3.5861 | 3.5861 | missed on the schematic |
+| VREF supply rejection at 1 kHz (extracted core) | at least 50 |  | dB |  |  |  | not measured |
+| Stretch: VREF supply rejection at 100 kHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
+| VREF noise density at 10 kHz (transistors, .noise) | at most 1 |  | uV/rtHz |  |  |  | not measured |
+| Supply current excluding delivered bias, from a transient | at most 40 | 26.749 | uA | typical | 26.749 | 26.749 | met on the schematic |
+| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
+| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
+| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
+| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
+| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048299 | % | slow | 0.048299 | 0.048299 | met on the schematic |
+| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048299 | % | slow | 0.048299 | 0.048299 | met on the schematic |
+| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.207 | deg | fast temp=85 | 61.207 | 70.908 | met on the schematic |
+| CTAT loop phase margin at both ends of the temperature range | at least 45 | 64.35 | deg | fast temp=-40 | 64.35 | 75.699 | met on the schematic |
+| TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.578 | deg | fast temp=85 | 78.578 | 81.026 | met on the schematic |
+| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 40.956 | us | typical | 33.711 | 40.956 | met on the schematic |
 | End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0 | us | typical | 0 | 0 | met on the schematic |
-| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.56697 | mV | fast | 0.17581 | 0.56697 | met on the schematic |
+| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.55878 | mV | fast | 0.15711 | 0.55878 | met on the schematic |
 | Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Router violations after the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -77,67 +76,74 @@ extraction of its own (`doc/layout.rst`), which the benches do not use yet (`sig
 | Setup slack, fast corner, 5% derate | at least 0 | 99.752 | ns | typical | 99.752 | 99.752 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.074 | ns | typical | 0.074 | 0.074 | met |
 
-In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
-cell's extraction), the unit tests gave 144 passed, 0 failed, and the block benches 16 passed, 0
-failed and 8 listed misses. All 27 rows were met at every corner (`PASS spec 27 of 27`), with
-2.89 mV of spread over 30 samples against 3.33. The stretch row at 100 kHz stays missed, which
-gates nothing. The lock check reads N/A in a clone with nothing beside it, where there is no
-../shared/lock to compare with.
+Three rows are not met, and stand in `signoff/pending` with their runs and causes, so the
+verdict is `SIGNOFF OPEN`, not a sign-off:
 
-Since then the tree has changed in its benches (the start check before the search, powerup's
-read point) and tools, not in its circuit or netlists.
-No whole `.ci/run` has passed on it yet, so the landing's CI is the first. `make pex` and
-`make typ` ran on commit c72bc9d, which still simulated npn_array from its own extraction
-(Getting started). The datasheet is still the one generated from the report of the green run
-on be5c68a, since no whole report of this tree exists yet.
+- vref_spread: 3.586 mV sigma over the 30 mismatch samples against 3.333 mV. res_array now has
+  a long unit (`doc/notes/res-array-long-unit.rst`), and with fewer devices in the netlist
+  ngspice draws other mismatch for every later device, so the 30 samples are other dice than
+  the 2.89 mV of the run on 35843d2. The array's own ratio spread did not grow (R4 / R1 0.146 %
+  against 0.169 % sigma over the same 30 seeds). The row is near its limit on any draws: the
+  search ends 0 to 2 codes below its ideal code, and the npn and mirror mismatch are over their
+  budgets (`doc/mc.rst`).
+- psrr_1k and noise_10k have no figure at fast: the operating point after the calibration
+  (`benches/hold.ng`) fails there on this netlist, although tc's, from the same nodeset, goes
+  through. Typical and slow are met.
+
+In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
+cell's extraction), the unit tests gave 147 passed, 0 failed, the block benches 16 passed, 0
+failed and 8 listed misses, and the three planted faults were caught. The stretch row at 100
+kHz stays missed, which gates nothing. The lock check reads N/A in a clone with nothing beside
+it, where there is no ../shared/lock to compare with. The datasheet (`doc/datasheet.md`) is
+generated from that run's report.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 5b4e064 (2026-12-27, on this machine, with one or two other
-simulations beside it for most of the run) tried a res_array of 46.36 um segments in place of
-the 538 segments of 7.5 um. It was stopped during the planted faults after 65 minutes, because
-five rows had already lost their figure: the loop bench at typical and 85 C lost its operating
-point, and the startup bench's 1 ms ramp at slow, with steps of up to 1 us, stopped at 0.499 ms
-(`doc/notes/res-array-long-unit.rst`). The long segments, the longer start-up steps and, for tc's
-sake, npn_array's own extraction were taken out again (`signoff/pending`). Each row below is
-one bench's runs in that signoff run, from the file times of their run folders. signoff runs
-eight at once.
+Each row below is one bench's runs in the `.ci/run` of the table above, from the file times of
+their run folders; signoff runs eight at once. Two other simulations ran beside it for the first
+seven minutes of the spec group. The same tree but for the pending list, on d9d509d, took 3989 s
+with nothing beside it for most of the run.
 
-| Bench or step | Runs | Longest run | Span in the run | Note |
+| Bench or step | Runs | Longest run | Span in the run | Sum of runs |
 |---|---|---|---|---|
-| build, unit tests, block benches, layout rules, core.toml | | | 6 min | block benches 296 s |
-| powerup | 3 | 518 s | 518 s | |
-| tc | 3 | 725 s | 725 s | long-segment res_array |
-| spread | 30 | 638 s | 2659 s | long-segment res_array, 534 s a sample on average |
-| psrr | 3 | 619 s | 861 s | |
-| noise | 3 | 570 s | 862 s | |
-| compliance | 1 | 651 s | 651 s | |
-| iq | 1 | 486 s | 486 s | |
-| loop | 6 | | 470 s | typical and 85 C gave no value |
-| startup | 3 | 277 s | 296 s | 1 us steps on the 1 ms ramp, slow stopped |
-| model | 3 | | 419 s | |
-| logic, flow | | | 4 s, 155 s | |
-| spec group of hanvex.toml | | | 59 min | 02:11 to 03:10 UTC |
-| planted faults | 3 | | not finished | stopped by hand |
+| build, unit tests, block benches, layout rules, core.toml | | | 3.7 min | |
+| powerup | 3 | 523 s | 523 s | 1537 s |
+| tc | 3 | 681 s | 681 s | 2012 s |
+| spread | 30 | 521 s | 2415 s | 14042 s |
+| psrr | 3 | 981 s | 1107 s | 2024 s |
+| noise | 3 | 994 s | 1295 s | 2110 s |
+| compliance | 1 | 695 s | 695 s | 695 s |
+| iq | 1 | 470 s | 470 s | 470 s |
+| loop | 6 | 87 s | 280 s | 418 s |
+| startup | 3 | 161 s | 215 s | 405 s |
+| model | 3 | 434 s | 450 s | 1178 s |
+| logic | 1 | 3 s | 3 s | 3 s |
+| flow | 1 | 160 s | 160 s | 160 s |
+| spec group of hanvex.toml | | | 56.2 min, 09:16 to 10:12 UTC | 25053 s |
+| planted faults (3) and the verdict | | | 13.4 min | |
+| whole .ci/run | | | 73.3 min (4398 s) | |
 
-The spread samples are nearly 60% of the simulation time (16032 of about 27500 run-seconds), and each of them spends most of its time
-in the search. The level shifters and the latch switch at three clock edges in each bit, where
-ngspice takes about 300 time points, since it holds trtol at 1 in a circuit with XSPICE devices.
-Profiles of powerup at -40 C (its first 30 and 72 us, on commit cd73454) spent 75 to 80% of their
-time loading the matrix, which is the model evaluation of some 650 sg13_hv transistors, and
-about 12% factoring it. The
-resistor array and the start from the settled core were the two cures in view, and neither
-stands (`doc/notes/calibration-from-operating-point.rst`). What stays is cheaper where it could
-be: powerup reads its final value at 198 us, iq and startup save fewer nodes, and the
-pex target runs its six runs at once. CI on this tree is expected near the 72 to 88 minutes of
-the last landings, inside its 120-minute limit and over the specification's aim of 30.
+The 30 spread samples are more than half of the simulation time. Each is a calibration
+transient of some 12000 time points, about half of them in the search and the release, where
+the latch and the level shifters switch at three clock edges in each bit and ngspice takes
+about 300 points each, holding trtol at 1 in a circuit with XSPICE devices. Against CI on 55707ec, which ran out of its
+7200 s with 6103 s in the spec group alone, four changes cut the time: res_array of a long unit
+(a third less time a time point; `doc/notes/res-array-long-unit.rst`), the startup bench's step
+limits (some 2000 time points for each ramp where there were 9000 and 11000), its 1 ms ramp only
+for a core that came up, so that the CTAT fault costs the 1 us ramp alone, and the block benches
+one a processor (`doc/notes/ci-time-trtol-and-steps.rst`). xtrtol 7, a sine clock and merged
+cascodes saved more but each stopped a run or lost an operating point, and a start of the
+calibration benches from the settled core was fragile
+(`doc/notes/calibration-from-operating-point.rst`). CI stays over its aim of 30 minutes
+(`signoff/pending`, ci_time).
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
-The curve is the typical tc run of `.ci/run` on 35843d2 (trim -1, 2.68 ppm/C), 0.34 mV from
-end to end, within 0.7 uV of the points of the CI run on 5457408. The T·lnT current starts near
-24 C and bends the hot half back down. The plot is drawn by `tools/plot_tc.py` (matplotlib, from
-PyPI) from `doc/data/tc_typical.dat`, which is that run's two sweep files merged and sorted.
+The curve is the typical tc run of `.ci/run` on 362d67c (trim -1, 2.62 ppm/C), 0.33 mV from
+end to end, within 29 uV of the points of the CI run on 35843d2 on the short segments. The
+T·lnT current starts near 24 C (24.075 C) and bends the hot half back down. The plot is drawn by
+`tools/plot_tc.py` (matplotlib, from PyPI) from `doc/data/tc_typical.dat`, which is that run's
+two sweep files merged and sorted.
 
 ## Getting started
 
@@ -185,9 +191,10 @@ matplotlib from PyPI into a virtual environment under `build/` before it draws.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 row of the specification from the project's own benches. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. The last whole CI run that passed, on aa9de4c, ended in
-`SIGNOFF PASS` for both configurations with 162 passed. `signoff/pending` lists the open items of
-the circuit and its benches and the open findings. `.ci/run` takes over an hour on 8 cores,
+only `SIGNOFF PASS` is signed off. The last CI run that signed off both configurations was on
+aa9de4c, before res_array's long unit; today `signoff/hanvex.toml` ends in `SIGNOFF OPEN`, with
+the three rows under Results open. `signoff/pending` lists those rows, the open items of the
+circuit and its benches and the open findings. `.ci/run` takes about an hour on 8 cores,
 against an aim of 30 minutes (Results, CI time).
 
 Other tools, used where they lie: ngspice 45 with the IHP models and XSPICE (d_cosim runs the
