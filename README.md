@@ -129,7 +129,7 @@ the latch and the level shifters switch at three clock edges in each bit and ngs
 about 300 points each, holding trtol at 1 in a circuit with XSPICE devices. Against CI on 55707ec, which ran out of its
 7200 s with 6103 s in the spec group alone, four changes cut the time: res_array of a long unit
 (a third less time a time point; `doc/notes/res-array-long-unit.rst`), the startup bench's step
-limits (some 2000 time points for each ramp where there were 9000 and 11000), its 1 ms ramp only
+limits (1200 to 2100 time points for each ramp where there were 9000 and 11000), its 1 ms ramp only
 for a core that came up, so that the CTAT fault costs the 1 us ramp alone, and the block benches
 one a processor (`doc/notes/ci-time-trtol-and-steps.rst`). xtrtol 7, a sine clock and merged
 cascodes saved more but each stopped a run or lost an operating point, and a start of the
