@@ -58,7 +58,7 @@ temperature and cancels most of the tilt. 147 segments with dummies, 1250 extrac
        in 823 s, code -1, VREF 1001.198 mV
 
 The loop, startup and tc runs are ``signoff sim signoff/hanvex.toml BENCH --corner CORNER``
-on the unit of four (2026-12-27), on a machine shared with up to seven other runs, so the wall
+on the unit of four (2026-12-27, the tree of commit e2bc6bc, loop and startup before any bench change), on a machine shared with up to seven other runs, so the wall
 times compare only side by side. The same time points cost a third less: that is the share of
 the matrix that the short segments had held.
 
