@@ -245,6 +245,9 @@ puts $deck [format ".nodeset v(xdut.vgp)={vdd-set_vsg} v(xdut.vba)={vdd-set_vsg}
 puts $deck [format "+ v(xdut.vcp)={vdd-1.8} v(xdut.gp)=1.55 v(xdut.gc)=1.52 v(xdut.gt)=%.3f" $tlnt_gate]
 puts $deck [format "+ v(xdut.gp_drive)=1.55 v(xdut.gc_drive)=1.52 v(xdut.gt_drive)=%.3f" $tlnt_gate]
 puts $deck [format "+ v(xdut.a)=%.3f v(xdut.b)=%.3f v(xdut.d)=%.3f v(vref)=1.0" $vbe $vbe $vbe]
+
+# The kick off: without it the solver found no operating point at typical and 85 C
+puts $deck ".nodeset v(xdut.xstart.kick)=0.05 v(xdut.xstart.kickb)=\{vdd\} v(xdut.xstart.sense)=0.85"
 foreach index {0 1 2 3} {
     puts $deck "xln$index ibn$index ibn$index vdd vdd sg13_hv_pmos w=8u l=4u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u"
 }

@@ -11,3 +11,10 @@
 + v(xdut.xcore.e)=0.605 v(xdut.xcore.p)=0.605 v(xdut.xcore.k)=0.605 v(vref)=1.0
 * The latch's output stage holds its last decision, so DC has two answers there; either serves.
 .nodeset v(xdut.dec_h)=0 v(xdut.xcore.xlatch.decb)={vdd}
+* The kick off at 3.0 and 3.3 V: from zero at slow the solver walked through the start-up's
+* comparator and found no operating point, and with the same nodeset at 3.6 V (fast) it found
+* none, where without it, it did (doc/notes/start-up-windup-cold.rst).
+.if (vdd < 3.45)
+.nodeset v(xdut.xcore.xstart.kick)=0.05 v(xdut.xcore.xstart.kickb)={vdd}
++ v(xdut.xcore.xstart.sense)=0.85
+.endif

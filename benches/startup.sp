@@ -24,8 +24,8 @@ vtrim5 t5 0 0
 
 .control
 save v(vref)
-* KLU: a quarter of the sparse solver's factor time on this matrix, with the same time points
-* (doc/notes/ci-time-and-search-stops.rst)
+* KLU for the 1 us ramp: a quarter of the sparse solver's factor time on this matrix, with the
+* same time points (doc/notes/ci-time-and-search-stops.rst)
 option klu
 let band_low = 0.97
 let band_high = 1.03
@@ -61,15 +61,15 @@ echo "fast_us = $&fast_us"
 if (fast_final_v lt band_low) or (fast_final_v gt band_high)
   echo "slow ramp not run: VREF $&fast_final_v V at 89 us after the 1 us ramp, outside the band"
 else
-* Steps of up to 1 us on the 1 ms ramp, where VDD rises 3.3 mV a microsecond: at typical and
-* slow they gave the figures of 100 ns steps (slow_us 0, the ramp's peak within 0.1 mV) in 1261
-* and 1553 time points against 10952 and 11085, and at fast slow_us 0 in 1211.
-* With npn_array's own extraction and a res_array of a longer unit than today's, the slow
-* corner had stopped at 0.499 ms on a time step too small in an npn13G2 unit
-* (doc/notes/ci-time-trtol-and-steps.rst).
+* Steps of up to 250 ns on the 1 ms ramp. Below about 1.5 V on this ramp the core is not biased,
+* and at slow steps of 0.7 to 1.2 us stopped it at 0.22 to 0.50 ms with a time step too small in
+* an npn13G2 unit, on the start-up before this one and on versions tried on the way
+* (doc/notes/start-up-windup-cold.rst).
+* The reset drops option klu, so this ramp runs on the sparse solver, which stopped less often
+* there than klu set again after the reset.
 alterparam ramp=1m
 reset
-tran 100n 1.09m 0 1u
+tran 100n 1.09m 0 250n
 let ramp_end = 1m
 let window_end = 1.089m
 meas tran slow_final_v find v(vref) at=1.089m

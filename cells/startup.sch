@@ -17,6 +17,8 @@ C {devices/iopin.sym} 0 240 0 0 {name=p9 lab=VBA}
 C {devices/iopin.sym} 0 270 0 0 {name=p10 lab=GP}
 C {devices/iopin.sym} 0 300 0 0 {name=p11 lab=GC}
 C {devices/iopin.sym} 0 330 0 0 {name=p12 lab=GT}
+C {devices/iopin.sym} 0 360 0 0 {name=p13 lab=NX}
+C {devices/iopin.sym} 0 390 0 0 {name=p14 lab=NY}
 
 T {power-down inverter} 200 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 0 0 0 {name=MPDP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -126,8 +128,8 @@ C {devices/lab_pin.sym} 420 540 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 510 0 1 {name=l39 sig_type=std_logic lab=weak2}
 C {devices/lab_pin.sym} 460 540 0 1 {name=l40 sig_type=std_logic lab=VDD}
 
-T {kick released once the PTAT unit carries about 40% of its 0.25 uA: MS4 runs at twice the
-sense current against the weak pull-up of about 0.2 uA} 600 240 0 0 0.3 0.3 {}
+T {kick released once MS4, at twice the sense current, outruns the weak pull-up: 0.13 to 0.33 uA
+over the corners and ranges, so 22 to 79% of the PTAT unit's current} 600 240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 300 0 0 {name=MS4 l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -259,3 +261,14 @@ C {devices/capa.sym} 820 760 0 0 {name=CW1 m=1 value=10f footprint=1206 device="
 C {devices/lab_pin.sym} 820 730 0 1 {name=l95 sig_type=std_logic lab=BGOK}
 C {devices/lab_pin.sym} 820 790 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {estimated wire load to level_down} 840 750 0 0 0.2 0.2 {}
+
+T {PTAT amplifier's first stage held balanced while kicking, so it does not wind up against
+the gp preset and pull gp to zero current once the kick releases; 1u/10u is some 50 kohm when on,
+against the first stage's megohms} 1400 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 960 0 0 {name=MEQK l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1460 930 0 1 {name=l619 sig_type=std_logic lab=NX}
+C {devices/lab_pin.sym} 1420 960 0 0 {name=l620 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1460 990 0 1 {name=l621 sig_type=std_logic lab=NY}
+C {devices/lab_pin.sym} 1460 960 0 1 {name=l622 sig_type=std_logic lab=VSS}

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work, by reading and hand calculation, and a second
 reading of the plan and the specification added two cases (S1, S2). After the first circuit
 its netlists and signoff run were read again and the revised plan reviewed once more, which
-added R10 to R16. The first drawn circuit's CI time added R25. Each finding is below with
-its fix and the run that covers it. "Runs now" means a bench or test in the repository that CI
-runs today. "Later" means the run is planned and its item stands in ``signoff/pending``.
+added R10 to R16. The first drawn circuit's CI time added R25, and a power-up at -40 C and
+3.6 V added R27. Each finding is below with its fix and the run that covers it. "Runs now"
+means a bench or test in the repository that CI runs today. "Later" means the run is planned
+and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +186,8 @@ runs today. "Later" means the run is planned and its item stands in ``signoff/pe
        point. Open: CI remains over its aim, the 30 spread samples being most of it.
      - Runs now: the README's CI time section, from the last ``.ci/run`` that ran whole
        (``signoff/pending``, ci_time).
+   * - R27
+     - At -40 C and 3.6 V the kick refired six or seven times: 191.5 us ready at ss.
+     - blocks ready_time
+     - ota_trim's NX held to NY while kicking, so it cannot wind up against the preset.
+     - Runs now: ``powerup``, row ready_time_cold_high_supply.

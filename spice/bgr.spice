@@ -20,7 +20,7 @@ xctat VDD VSS vba vba a d gc ota
 * TlnT loop holds the top of R3 at node p, and can only source
 xtlnt VDD VSS vba vba p e gt ota
 
-xstart VDD VSS vgp vgc vgt PD BGOK vcp vba gp gc gt startup
+xstart VDD VSS vgp vgc vgt PD BGOK vcp vba gp gc gt nx ny startup
 xbias VDD VSS iref PD IBN0 IBN1 IBN2 IBN3 IBP0 IBP1 bias
 xlatch VDD VSS nx ny STROBE DEC latch
 .ends
