@@ -586,7 +586,7 @@ say "| CLK | input | VDDD | 1 MHz |"
 say "| RST_N | input | VDDD | asynchronous reset of the logic, from the chip's power-on reset |"
 say "| PD | input | VDDD | power-down, active high |"
 say "| RECAL | input | VDDD | a rising edge forces a new calibration |"
-say "| CAL_DONE | output | VDDD | high once calibrated and settled |"
+say "| CAL_DONE | output | VDDD | high once calibrated |"
 say "| TRIM\[5:0\] | output | VDDD | trim code in use, two's complement |"
 say ""
 set core_date [clock format [file mtime [file join $core spec ratio typical run.log]] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
@@ -628,7 +628,7 @@ say "| cal falls, which closes the output switch, returns the input to node B an
 say "| CAL_DONE rises after $settle_cycles cycles of settling | $done_edge | $done_edge us |"
 say ""
 say "A RECAL edge seen while CAL_DONE is high (an earlier edge waits) clears CAL_DONE and runs the sequence again from the settle step."
-say "The CTAT and T·lnT loops reference node A, whose current does not change during calibration, so VREF is meant to stay near its value through a recalibration."
+say "VREF is not held during a recalibration. It moves when cal rises and again when cal falls, and it is valid again once CAL_DONE rises."
 say ""
 set ready {}
 foreach corner $corner_names {
@@ -636,6 +636,7 @@ foreach corner $corner_names {
 }
 say "From a supply ramp, the core's start and the release of RST_N come first."
 say "In the powerup bench (10 us supply ramp, RST_N released at 12 us, the whole circuit on transistors with the logic through d_cosim) the time from the start of the ramp to CAL_DONE with VREF within 0.1% of its final value was [join $ready {, }], against at most 150 us."
+say "CAL_DONE can rise before VREF is within 0.1% of its final value, and the times above count the later of the two."
 say ""
 
 say "## Performance" ""

@@ -215,7 +215,7 @@ module ($PYTHON_EXE) for the drawn cells, Icarus Verilog, and the OpenROAD flow 
 | PD | input | VDDD | power-down, active high |
 | RECAL | input | VDDD | a rising edge forces a new calibration |
 | TEST_SHORT | input | VDDD | test select, from the chip's test controller, low in normal use |
-| CAL_DONE | output | VDDD | high once calibrated and settled |
+| CAL_DONE | output | VDDD | high once calibrated |
 | TRIM[5:0] | output | VDDD | trim code in use, two's complement |
 
 A normal calibration reads ota_trim with one input moved from node B to node C, and the search
