@@ -38,7 +38,7 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit 362d67c, on 2026-12-27, on this machine with its eight
+`.ci/run` on a clean clone of commit 8db78e2, on 2026-12-28, on this machine with its eight
 cores. In that run ota_trim and res_array were simulated from their extraction (capacitance
 only) and every other cell from its schematic, which signoff marks "on the schematic". The model
 row compares the real-number model with the transistors (`doc/model.rst`). npn_array has an
@@ -48,10 +48,10 @@ extraction of its own (`doc/layout.rst`), which the benches do not use yet (`sig
 |---|---|---|---|---|---|---|---|
 | VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0012 | V | typical | 1.0012 | 1.0012 | met on the schematic |
 | VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99716 | 1.0074 | met on the schematic |
-| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 141.02 | us | slow | 128.08 | 141.02 | met on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.494 | ppm/C | fast | 2.5263 | 12.494 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 130.66 | us | slow | 118.13 | 130.66 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.494 | ppm/C | fast | 2.5264 | 12.494 | met on the schematic |
 | Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6182 | ppm/C | typical | 2.6182 | 2.6182 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 3.5861 | mV | typical, sigma of 30 samples | 3.5861 | 3.5861 | missed on the schematic |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 3.1839 | mV | typical, sigma of 30 samples | 3.1839 | 3.1839 | met on the schematic |
 | VREF supply rejection at 1 kHz (extracted core) | at least 50 |  | dB |  |  |  | not measured |
 | Stretch: VREF supply rejection at 100 kHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
 | VREF noise density at 10 kHz (transistors, .noise) | at most 1 |  | uV/rtHz |  |  |  | not measured |
@@ -62,12 +62,12 @@ extraction of its own (`doc/layout.rst`), which the benches do not use yet (`sig
 | Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
 | Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048299 | % | slow | 0.048299 | 0.048299 | met on the schematic |
 | Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048299 | % | slow | 0.048299 | 0.048299 | met on the schematic |
-| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.207 | deg | fast temp=85 | 61.207 | 70.908 | met on the schematic |
+| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.203 | deg | fast temp=85 | 61.203 | 70.905 | met on the schematic |
 | CTAT loop phase margin at both ends of the temperature range | at least 45 | 64.35 | deg | fast temp=-40 | 64.35 | 75.699 | met on the schematic |
 | TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.578 | deg | fast temp=85 | 78.578 | 81.026 | met on the schematic |
-| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 40.956 | us | typical | 33.711 | 40.956 | met on the schematic |
+| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 34.812 | us | slow | 31.755 | 34.812 | met on the schematic |
 | End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0 | us | typical | 0 | 0 | met on the schematic |
-| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.55878 | mV | fast | 0.15711 | 0.55878 | met on the schematic |
+| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.55878 | mV | fast | 0.157 | 0.55878 | met on the schematic |
 | Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Router violations after the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -75,24 +75,23 @@ extraction of its own (`doc/layout.rst`), which the benches do not use yet (`sig
 | Hold slack, slow corner, 5% derate | at least 0 | 0.243 | ns | typical | 0.243 | 0.243 | met |
 | Setup slack, fast corner, 5% derate | at least 0 | 99.752 | ns | typical | 99.752 | 99.752 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.074 | ns | typical | 0.074 | 0.074 | met |
+| Supply ramp start to calibration done and VREF within 0.1% of final, at -40 C and 3.6 V (transistors with logic) | at most 150 | 138.71 | us | slow temp=-40 vdd=3.6 vddd=1.32 | 114.52 | 138.71 | met on the schematic |
 
-Three rows are not met, and stand in `signoff/pending` with their runs and causes, so the
-verdict is `SIGNOFF OPEN`, not a sign-off:
+Two rows are not met, and stand in `signoff/pending` with their runs and causes, so the
+verdict is `SIGNOFF OPEN`, not a sign-off. psrr_1k and noise_10k have no figure at fast: the
+operating point after the calibration (`benches/hold.ng`) fails there on this netlist, although
+tc's, from the same nodeset, goes through. Typical and slow are met.
 
-- vref_spread: 3.586 mV sigma over the 30 mismatch samples against 3.333 mV. res_array now has
-  a long unit (`doc/notes/res-array-long-unit.rst`), and with fewer devices in the netlist
-  ngspice draws other mismatch for every later device, so the 30 samples are other dice than
-  the 2.89 mV of the run on 35843d2. The array's own ratio spread did not grow (R4 / R1 0.146 %
-  against 0.169 % sigma over the same 30 seeds). The row is near its limit on any draws: the
-  search ends 0 to 2 codes below its ideal code, and the npn and mirror mismatch are over their
-  budgets (`doc/mc.rst`).
-- psrr_1k and noise_10k have no figure at fast: the operating point after the calibration
-  (`benches/hold.ng`) fails there on this netlist, although tc's, from the same nodeset, goes
-  through. Typical and slow are met.
+The spread row is met in this run at 3.184 mV sigma (994.69 to 1008.22 mV over the 30 samples,
+codes -9 to +5). The start-up cell gained a device, and ngspice draws every later device's
+mismatch in turn, so these are other dice than the 3.586 mV of the run on d9d509d. The row stays
+near its limit on any draws: the search ends 0 to 2 codes below its ideal code, and the npn and
+mirror mismatch are over their budgets (`doc/mc.rst`).
 
 In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
 cell's extraction), the unit tests gave 147 passed, 0 failed, the block benches 16 passed, 0
-failed and 8 listed misses, and the three planted faults were caught. The stretch row at 100
+failed and 8 listed misses, the three planted faults were caught, and `.ci/run` ended with 165
+passed, 0 failed. The stretch row at 100
 kHz stays missed, which gates nothing. The lock check reads N/A in a clone with nothing beside
 it, where there is no ../shared/lock to compare with. The datasheet (`doc/datasheet.md`) is
 generated from that run's report.
@@ -100,29 +99,29 @@ generated from that run's report.
 ### CI time
 
 Each row below is one bench's runs in the `.ci/run` of the table above, from the file times of
-their run folders; signoff runs eight at once. Two other simulations ran beside it for the first
-seven minutes of the spec group. The same tree but for the pending list, on d9d509d, took 3989 s
-with nothing beside it for most of the run.
+their run folders; signoff runs eight at once. Two to five other simulations and, for a few
+minutes, the block benches of another tree ran beside it for most of the spec group.
 
 | Bench or step | Runs | Longest run | Span in the run | Sum of runs |
 |---|---|---|---|---|
-| build, unit tests, block benches, layout rules, core.toml | | | 3.7 min | |
-| powerup | 3 | 523 s | 523 s | 1537 s |
-| tc | 3 | 681 s | 681 s | 2012 s |
-| spread | 30 | 521 s | 2415 s | 14042 s |
-| psrr | 3 | 981 s | 1107 s | 2024 s |
-| noise | 3 | 994 s | 1295 s | 2110 s |
-| compliance | 1 | 695 s | 695 s | 695 s |
-| iq | 1 | 470 s | 470 s | 470 s |
-| loop | 6 | 87 s | 280 s | 418 s |
-| startup | 3 | 161 s | 215 s | 405 s |
-| model | 3 | 434 s | 450 s | 1178 s |
+| build, unit tests, block benches, layout rules, core.toml | | | 1.4 min | |
+| powerup | 6 | 297 s | 1718 s | 1424 s |
+| tc | 3 | 413 s | 413 s | 1214 s |
+| spread | 30 | 338 s | 1244 s | 6934 s |
+| psrr | 3 | 495 s | 578 s | 1045 s |
+| noise | 3 | 432 s | 576 s | 958 s |
+| compliance | 1 | 290 s | 290 s | 290 s |
+| iq | 1 | 205 s | 205 s | 205 s |
+| loop | 6 | 41 s | 102 s | 196 s |
+| startup | 3 | 105 s | 115 s | 297 s |
+| model | 3 | 174 s | 194 s | 517 s |
 | logic | 1 | 3 s | 3 s | 3 s |
-| flow | 1 | 160 s | 160 s | 160 s |
-| spec group of hanvex.toml | | | 56.2 min, 09:16 to 10:12 UTC | 25053 s |
-| planted faults (3) and the verdict | | | 13.4 min | |
-| whole .ci/run | | | 73.3 min (4398 s) | |
+| flow | 1 | 101 s | 101 s | 101 s |
+| spec group of hanvex.toml | | | 28.7 min (1720 s), 04:40 to 05:08 UTC | 13184 s |
+| planted faults (3) and the verdict | | | 4.7 min (282 s) | |
+| whole .ci/run | | | 34.8 min (2085 s) | |
 
+The powerup rows count both sets of runs, the three corners and the three at -40 C and 3.6 V.
 The 30 spread samples are more than half of the simulation time. Each is a calibration
 transient of some 12000 time points, about half of them in the search and the release, where
 the latch and the level shifters switch at three clock edges in each bit and ngspice takes
