@@ -24,16 +24,11 @@ meas tran vref_raw_v find v(vref) at=$&raw_t
 meas tran vref_cal_v find v(vref) at=149u
 source benches/hold.ng
 
-* The sweeps run on KLU: with the logic in the circuit the sparse solver found no operating
-* point at 25 C at slow (gmin and source stepping failed), where KLU found the points of the
-* earlier runs. hold.ng leaves the circuit at the corner's temperature, and a walk from there
-* takes it to 25 C. Each sweep starts at 25 C, where KLU found the first point at every corner;
-* a walk back from -40 C failed at -40 C at typical, and the circuit may be reset only once.
+* The sweeps run on KLU, which found the first point at 25 C at every corner and calibration
+* temperature, where the sparse solver did not at slow. Each sweep solves that point afresh, so
+* none walks there from the calibration's temperature: on KLU such a walk found no first point
+* at -40 C at typical and slow.
 option klu
-if abs(25 - hold_temp) gt 1
-  let walk_step = (25 - hold_temp)/13
-  dc temp $&hold_temp 25 $&walk_step
-end
 dc temp 25 -40 -5
 wrdata tc_cold.dat v(vref)
 let tlnt_a = (v(xdut.xcore.e) - v(xdut.xcore.k))*@ircopy[dc]/v(r3_copy)

@@ -455,15 +455,23 @@ C {devices/lab_pin.sym} 1080 100 0 0 {name=l200 sig_type=std_logic lab=T4}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l201 sig_type=std_logic lab=NY}
 C {devices/lab_pin.sym} 1120 100 0 1 {name=l202 sig_type=std_logic lab=VDD}
 
-T {T5, 32 LSB, 2u/50u. Steered the other way
-so that all bits low is zero trim.} 1300 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -350 0 0 {name=MD5S l=50u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {T5, 32 LSB, two 1u/50u in parallel, each a copy of T4,
+so that the MSB tracks the lower bits. Steered the other way
+so that all bits low is zero trim.} 1300 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -350 0 0 {name=MD5S1 l=50u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1370 -380 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1330 -350 0 0 {name=l204 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1370 -320 0 1 {name=l205 sig_type=std_logic lab=d5s}
 C {devices/lab_pin.sym} 1370 -350 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 -250 0 0 {name=MD5S2 l=50u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1370 -280 0 1 {name=l320 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1330 -250 0 0 {name=l321 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 1370 -220 0 1 {name=l322 sig_type=std_logic lab=d5s}
+C {devices/lab_pin.sym} 1370 -250 0 1 {name=l323 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1350 100 0 0 {name=MD5ON l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -524,3 +532,37 @@ C {devices/lab_pin.sym} 2020 70 0 1 {name=l235 sig_type=std_logic lab=dhs}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l236 sig_type=std_logic lab=SEARCH}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l237 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l238 sig_type=std_logic lab=VDD}
+
+T {Fixed unit, one LSB into NY at every code, four 1u/200u
+in series as T0: the bits give 2B - 63 units, so with it the
+differential is 2(B - 32) and code 0 is zero trim. No switch:
+at 6 nA a switch would drop well under a millivolt against
+the 200u devices' output resistance.} 2200 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -350 0 0 {name=MDFS1 l=200u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2270 -380 0 1 {name=l324 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2230 -350 0 0 {name=l325 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 2270 -320 0 1 {name=l326 sig_type=std_logic lab=dfs1}
+C {devices/lab_pin.sym} 2270 -350 0 1 {name=l327 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -250 0 0 {name=MDFS2 l=200u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2270 -280 0 1 {name=l328 sig_type=std_logic lab=dfs1}
+C {devices/lab_pin.sym} 2230 -250 0 0 {name=l329 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 2270 -220 0 1 {name=l330 sig_type=std_logic lab=dfs2}
+C {devices/lab_pin.sym} 2270 -250 0 1 {name=l331 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -150 0 0 {name=MDFS3 l=200u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2270 -180 0 1 {name=l332 sig_type=std_logic lab=dfs2}
+C {devices/lab_pin.sym} 2230 -150 0 0 {name=l333 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 2270 -120 0 1 {name=l334 sig_type=std_logic lab=dfs3}
+C {devices/lab_pin.sym} 2270 -150 0 1 {name=l335 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -50 0 0 {name=MDFS4 l=200u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2270 -80 0 1 {name=l336 sig_type=std_logic lab=dfs3}
+C {devices/lab_pin.sym} 2230 -50 0 0 {name=l337 sig_type=std_logic lab=VBT}
+C {devices/lab_pin.sym} 2270 -20 0 1 {name=l338 sig_type=std_logic lab=NY}
+C {devices/lab_pin.sym} 2270 -50 0 1 {name=l339 sig_type=std_logic lab=VDD}

@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design work, by reading and hand calculation, and a second
 reading of the plan and the specification added two cases (S1, S2). After the first circuit
 its netlists and signoff run were read again and the revised plan reviewed once more, which
-added R10 to R16. The first drawn circuit's CI time added R25, and a power-up at -40 C and
-3.6 V added R27. Each finding is below with its fix and the run that covers it. "Runs now"
-means a bench or test in the repository that CI runs today. "Later" means the run is planned
-and its item stands in ``signoff/pending``.
+added R10 to R16. The first drawn circuit's CI time added R25, a power-up at -40 C and 3.6 V
+added R27, and a power-up at -40 C at the fast corner added R28. Each finding is below with its
+fix and the run that covers it. "Runs now" means a bench or test in the repository that CI runs
+today. "Later" means the run is planned and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +191,9 @@ and its item stands in ``signoff/pending``.
      - blocks ready_time
      - ota_trim's NX held to NY while kicking, so it cannot wind up against the preset.
      - Runs now: ``powerup``, row ready_time_cold_high_supply.
+   * - R28
+     - The one-device MSB fell 1.2 LSB short; a fast die calibrated at -40 C took code 0,
+       30.9 ppm/C.
+     - blocks tc
+     - MSB as two copies of T4's unit, and one fixed unit into NY, so code 0 is zero trim.
+     - Runs now: ``tc``, row tc_calibration_temperature; ``model``.

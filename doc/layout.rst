@@ -442,9 +442,10 @@ The cell is built in bands, from the bottom up.
        M5's gate on NX. SHORT and shortb take two short tracks below them, where only M5S, M5
        and MOUTN reach higher
    * - PMOS
-     - One NWell, tied along three strips and both sides. The small PMOS row (each bit's
+     - One NWell, tied along four strips and both sides. The small PMOS row (each bit's
        inverter beside the switch pair it drives, then MMC, MOUT and M6), the input pair with
-       MT at the end of its top row, and fourteen DAC rows at the top
+       MT at the end of its top row, and nineteen DAC rows at the top with a tie across
+       their middle
 
 Metal1 runs from each device to horizontal Metal2 tracks in the channels between rows, and
 Metal3 runs up and down between channels. Metal4 to TopMetal1 are used only at the
@@ -462,11 +463,16 @@ has its source on the left, so that both devices see the same orientation.
 M3 and M4 are two 4/100 fingers each, placed M3 M4 over M4 M3, with the rows mirrored about
 the substrate tie between them. Each M3 finger ties its drain to its own gate.
 
-Each DAC bit is a stack of 1/200 devices, one row each (four for T0 and for the half step,
-two for T1), joined end to end. T3, T4 and T5 are single rows of 100 and 50 um. The rows
-share one VBT line with MT. RZ's segments are joined below and above in turn, as in
-res_array. LVS merges them into the schematic's one 770 um resistor, while the simulations
-keep the ten segments.
+Each DAC bit is a stack of 1/200 devices, one row each (four for T0, the half step and the
+fixed unit F, two for T1), joined end to end. T3 and T4 are single rows of 100 and 50 um. T5
+is two 1/50 rows in parallel, each a copy of T4, one below and one above T4's row. From the
+bottom up the rows hold the half step, F, T0, T1, T2, T3, T5, T4 and T5 again. F has no
+switch, and its last drain is on the NY track of the switches. An NWell tie crosses the rows
+above T0, since the middle of the 200 um rows would otherwise be more than the 20 um of LU.a
+from a tie. The rows share one VBT line with MT.
+
+RZ's segments are joined below and above in turn, as in res_array. LVS merges them into the
+schematic's one 1540 um resistor, while the simulations keep the ten segments.
 
 Ports
 ~~~~~

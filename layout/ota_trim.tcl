@@ -27,15 +27,18 @@ set sizes {
 set pair_fingers 8
 set load_fingers 2
 
-# DAC bits: bit, devices in series, W, L of each
+# DAC rows, bottom up: bit, devices in series, W, L of each. T5 is two rows in parallel,
+# one on either side of T4's, and F is the fixed unit, whose last drain is on NY.
 set dac {
     H 4 1 200
+    F 4 1 200
     0 4 1 200
     1 2 1 200
     2 1 1 200
     3 1 1 100
+    5 1 1 50
     4 1 1 50
-    5 1 2 50
+    5 1 1 50
 }
 
 # Hold and Miller capacitors (square cap_cmim, side in um), nulling resistor (rppd)
@@ -405,9 +408,16 @@ foreach row {0 1} gate {down up} y [list $pair_low_y $pair_high_y] {
 }
 mos MT MT up $mt_x $pair_high_y
 
-# DAC rows, gates up
+# DAC rows, gates up. An NWell tie crosses them after the stack that completes half of the
+# devices. Without it the middle of the 200 um rows lies more than the 20 um of LU.a from a tie.
+set dac_devices 0
+foreach {bit count w l} $dac {
+    incr dac_devices $count
+}
 set y [expr {$tie_pair + 1.0}]
 set previous_w 0
+set placed 0
+set row 0
 foreach {bit count w l} $dac {
     for {set r 0} {$r < $count} {incr r} {
         if {$previous_w > 0} {
@@ -415,9 +425,15 @@ foreach {bit count w l} $dac {
         } else {
             set y [expr {$y + $w / 2.0 + 0.5}]
         }
-        set name D$bit$r
-        mos $name [list pmos $w $l] up [expr {$dac_x0 + $l / 2.0 + 0.34}] $y
+        mos D$row.$r [list pmos $w $l] up [expr {$dac_x0 + $l / 2.0 + 0.34}] $y
         set previous_w $w
+    }
+    incr row
+    incr placed $count
+    if {![info exists tie_dac] && 2 * $placed >= $dac_devices} {
+        set tie_dac [expr {$y + $previous_w / 2.0 + 0.345 + 0.8}]
+        set y [expr {$tie_dac + 1.0}]
+        set previous_w 0
     }
 }
 set tie_top [expr {$y + $previous_w / 2.0 + 0.345 + 0.8}]
@@ -433,7 +449,7 @@ foreach {low high} [list $tie_low $tie_load $tie_load $tie_nmos] {
         draw m1 [expr {$x + 0.07}] $low [expr {$x + 0.53}] $high
     }
 }
-foreach y [list $tie_pmos $tie_pair $tie_top] {
+foreach y [list $tie_pmos $tie_pair $tie_dac $tie_top] {
     tie n $bar_left [expr {$y - 0.3}] [expr {$bar_right + 0.6}] [expr {$y + 0.3}]
 }
 foreach {low high} [list $tie_pmos $tie_pair $tie_pair $tie_top] {
@@ -652,13 +668,15 @@ draw m1 [column MT right] [expr {$m3 - 0.15}] [expr {$bar_right + 0.3}] [expr {$
 track $t3 $vbt_x [field MT x]
 
 # DAC rows: gates on the VBT line, series devices joined end to end, the first device's
-# free end on VDD and the last one's on the bit's vertical line to its switches
-set index 0
+# free end on VDD and the last one's on the bit's vertical line to its switches. Both rows
+# of T5 share one line, and F's line ends on the NY track of the switches.
+set row 0
 foreach {bit count w l} $dac {
-    set vertical_x($bit) [grid [expr {-2.2 - $index * $pitch}]]
-    incr index
+    if {![info exists vertical_x($bit)]} {
+        set vertical_x($bit) [grid [expr {-2.2 - [array size vertical_x] * $pitch}]]
+    }
     for {set r 0} {$r < $count} {incr r} {
-        set name D$bit$r
+        set name D$row.$r
         set level [expr {[gate_inner $name] + 0.15}]
         gate $name $level {} [expr {$vbt_x - [field $name x]}]
         set top_vbt $level
@@ -667,26 +685,32 @@ foreach {bit count w l} $dac {
     # the joint with the next device is on the right when an odd number of devices follow
     for {set r 0} {$r < $count - 1} {incr r} {
         set side [expr {($count - 1 - $r) % 2 ? "right" : "left"}]
-        set x [column D$bit$r $side]
-        set y1 $column_y(D$bit$r)
-        set y2 $column_y(D$bit[expr {$r + 1}])
+        set x [column D$row.$r $side]
+        set y1 $column_y(D$row.$r)
+        set y2 $column_y(D$row.[expr {$r + 1}])
         square v1 $x $y1 0.15
         square v1 $x $y2 0.15
         draw m2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
     }
-    set first D${bit}0
+    set first D$row.0
     if {$count % 2} {
         draw m1 [column $first right] [expr {$column_y($first) - 0.15}] [expr {$bar_right + 0.3}] [expr {$column_y($first) + 0.15}]
     } else {
         draw m1 [expr {$bar_left + 0.3}] [expr {$column_y($first) - 0.15}] [column $first left] [expr {$column_y($first) + 0.15}]
     }
-    set last D$bit[expr {$count - 1}]
+    set last D$row.[expr {$count - 1}]
     set x [column $last left]
     set y $column_y($last)
     square v1 $x $y 0.15
     track $y $x $vertical_x($bit)
-    riser $vertical_x($bit) [list $y $bit_level($bit)]
-    track $bit_level($bit) $vertical_x($bit) [column SW$bit middle]
+    if {$bit eq "F"} {
+        riser $vertical_x($bit) [list $y $ny_switch]
+        track $ny_switch $vertical_x($bit) [column SW0 right]
+    } else {
+        riser $vertical_x($bit) [list $y $bit_level($bit)]
+        track $bit_level($bit) $vertical_x($bit) [column SW$bit middle]
+    }
+    incr row
 }
 draw m2 [expr {$vbt_x - 0.15}] [expr {$t3 - 0.15}] [expr {$vbt_x + 0.15}] [expr {$top_vbt + 0.15}]
 

@@ -42,17 +42,13 @@ foreach corner {typical slow fast} {
 
 # Cases that miss today stay in, named here with the reason, and do not fail the run.
 # ota_trim (doc/review_runs.rst, R2 and R4): the search ends below the code that nulls the
-# closed loop. Offsets on M1 mirror those on M2 of the other sign. With a few millivolts and
-# more, the trim step during the search runs on the PTAT current held with the untrimmed offset
-# (held_ratio 0.76 to 1.22 at 12 mV), not on the current after release.
+# closed loop. Offsets on M1 mirror those on M2 of the other sign. At 12 mV the trim step
+# during the search runs on the PTAT current held with the untrimmed offset (held_ratio 0.75
+# to 1.21), not on the current after release.
 set search_low "search ends below the closed-loop ideal code, residual over 0.25 mV (R2/R4)"
 set listed_misses [dict create \
-    ota_trim_m2_minus0p6 "$search_low: code -3 against -2" \
-    ota_trim_m1_0p6 "$search_low: code -3 against -2" \
-    ota_trim_m2_minus3p1 "$search_low, held PTAT current 0.92 of its final value: code -9 against -7" \
-    ota_trim_m1_3p1 "$search_low, held PTAT current 0.92 of its final value: code -9 against -7" \
-    ota_trim_m2_12 "$search_low, held PTAT current 1.22 of its final value: code 23 against 24" \
-    ota_trim_m1_minus12 "$search_low, held PTAT current 1.22 of its final value: code 23 against 24" \
-    ota_trim_m2_minus12 "$search_low, held PTAT current 0.76 of its final value: code -27 against -25" \
-    ota_trim_m1_12 "$search_low, held PTAT current 0.76 of its final value: code -27 against -25" \
+    ota_trim_m2_12 "$search_low, held PTAT current 1.21 of its final value: code 23 against 24" \
+    ota_trim_m1_minus12 "$search_low, held PTAT current 1.21 of its final value: code 23 against 24" \
+    ota_trim_m2_minus12 "$search_low, held PTAT current 0.75 of its final value: code -26 against -24" \
+    ota_trim_m1_12 "$search_low, held PTAT current 0.75 of its final value: code -26 against -24" \
 ]
