@@ -58,7 +58,7 @@ The bench then runs the whole IP on transistors (DC sweeps from 25 C outward, wi
 held at 0, +4 and -4) and the model in Icarus at the same temperatures, and prints the largest
 difference as vref_err_mv. The model_agreement row holds it to 1 mV at every corner.
 
-``make model_fits`` on commit c2312fd (2026-12-26) gave:
+``make model_fits`` on commit 7741c9a (2026-12-28) gave:
 
 .. list-table::
    :header-rows: 1
@@ -69,36 +69,38 @@ difference as vref_err_mv. The model_agreement row holds it to 1 mV at every cor
      - code +4
      - code -4
      - trim step at 27 C
-     - MSB shortfall
+     - MSB error
      - code found by the model
    * - typical
-     - 0.176
-     - 0.092
-     - 0.117
-     - 0.176
-     - 495.1 uV
-     - 1.21 LSB
+     - 0.243
+     - 0.098
+     - 0.110
+     - 0.243
+     - 495.2 uV
+     - -0.025 LSB
      - 0
    * - slow
-     - 0.541
-     - 0.123
-     - 0.541
-     - 0.222
+     - 0.536
+     - 0.133
+     - 0.536
+     - 0.249
      - 503.3 uV
-     - 1.21 LSB
+     - -0.022 LSB
      - 0
    * - fast
-     - 0.567
-     - 0.067
-     - 0.393
-     - 0.567
-     - 487.8 uV
-     - 1.19 LSB
+     - 0.777
+     - 0.071
+     - 0.406
+     - 0.777
+     - 487.9 uV
+     - -0.027 LSB
      - 0
 
-The VBE fit leaves 25 to 29 uV and the DAC curve about 13 uV at the amplifier's input. The three
-corners took 20 minutes on one thread beside a CI run. The MSB shortfall is a fault
-of the DAC, not of the model (doc/notes/dac-msb-shortfall.rst).
+The VBE fit leaves 25 to 29 uV and the DAC curve 13 to 14 uV at the amplifier's input. The MSB
+is two copies of T4's unit, so its error is a few hundredths of an LSB; the one 2u/50u device
+before it fell 1.2 LSB short (doc/notes/dac-msb-shortfall.rst). The model's search ends on code
+0 at every corner and the transistors' on -1 (the tc runs in that note). vref_err_mv compares
+the two at fixed codes, so it does not include that difference.
 
 The planted circuit fault tests/faults/npn_array_qb_unit_as_dummy.patch wires one QB unit like a
 dummy. It changes the layout's plan as well as the schematic, so that npn_array's extraction

@@ -12,7 +12,7 @@
 // (npn_array), each resistor string against temperature (res_array), every
 // copy's ratio to its loop's sensed branch and each amplifier's offset
 // against temperature and supply, the bias outputs' gain, and the DAC's
-// curve against code and temperature, with the MSB's shortfall (mirror,
+// curve against code and temperature, with the MSB's error (mirror,
 // ota_trim, ota and bias together). Fixed, not fitted: the unit counts of QA
 // (4), QB (32), QP and QK (16), the form of the trim curve (proportional to
 // absolute temperature with polynomial corrections), the half-LSB shift of
@@ -64,11 +64,11 @@ module hanvex_model #(
   // PTAT amplifier's offset change (V) from zero trim at code c, two's
   // complement on the trim pins: (T/T0) * (c*(A1 + B1*dt + C1*dt^2) +
   // c^2*(A2 + B2*dt) + c^3*(A3 + B3*dt)), plus M0 + M1*dt + M2*dt^2 while the
-  // sign bit is set (the MSB's shortfall)
+  // sign bit is set (the MSB's error against the lower bits)
   parameter real TRIM_A1 = -0.495e-3, parameter real TRIM_B1 = 0.0, parameter real TRIM_C1 = 0.0,
   parameter real TRIM_A2 = 0.0,       parameter real TRIM_B2 = 0.0,
   parameter real TRIM_A3 = 0.0,       parameter real TRIM_B3 = 0.0,
-  parameter real TRIM_M0 = -0.58e-3,  parameter real TRIM_M1 = 0.0, parameter real TRIM_M2 = 0.0,
+  parameter real TRIM_M0 = 0.0,       parameter real TRIM_M1 = 0.0, parameter real TRIM_M2 = 0.0,
 
   // Bias outputs (A) per ampere of B and of D, against dt
   parameter real IBN_B_0 = 1.85, parameter real IBN_B_1 = 0.0, parameter real IBN_B_2 = 0.0,
