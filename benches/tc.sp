@@ -24,16 +24,16 @@ meas tran vref_raw_v find v(vref) at=$&raw_t
 meas tran vref_cal_v find v(vref) at=149u
 source benches/hold.ng
 
-* The sweeps run on KLU, which found the first point at 25 C at every corner and calibration
-* temperature, where the sparse solver did not at slow. Each sweep solves that point afresh, so
-* none walks there from the calibration's temperature: on KLU such a walk found no first point
-* at -40 C at typical and slow.
+* The sweeps run on KLU, each from 30 C, clear of the T·lnT crossover (21 to 26 C over the
+* corners). Each sweep solves its first point afresh, and KLU found it at 30 C at every corner
+* with code -1 and 0, where at 25 C it failed at slow with code 0 and a walk from -40 C failed
+* at typical and slow.
 option klu
-dc temp 25 -40 -5
+dc temp 30 -40 -5
 wrdata tc_cold.dat v(vref)
 let tlnt_a = (v(xdut.xcore.e) - v(xdut.xcore.k))*@ircopy[dc]/v(r3_copy)
 wrdata tlnt_cold.dat tlnt_a
-dc temp 25 85 5
+dc temp 30 85 5
 wrdata tc_hot.dat v(vref)
 let tlnt_a = (v(xdut.xcore.e) - v(xdut.xcore.k))*@ircopy[dc]/v(r3_copy)
 wrdata tlnt_hot.dat tlnt_a

@@ -34,9 +34,9 @@ today. "Later" means the run is planned and its item stands in ``signoff/pending
      - blocks vref_spread
      - During the search the Miller capacitor is detached and the second stage is off; each bit
        equalises in its first cycle, settles for six and strobes in the eighth. CAL and SEARCH
-       rise four cycles ahead of the first equalise, 12 cycles after RST_N and bg_ok rather
-       than the plan's 16, because the first stage settles slowly from their edges and the
-       sign bit strobed too soon came out wrong.
+       rise eight cycles ahead of the first equalise, 12 cycles after RST_N and bg_ok, so the
+       search starts 20 cycles after them against the plan's 16, because the first stage
+       settles slowly from their edges and the sign bit strobed too soon came out wrong.
      - Runs now: ``tests/blocks/ota_trim_latch.sp`` at typical with ±0.6, ±3.1 and ±12 mV
        planted on either input device; ``powerup`` with the real logic. ``make review`` runs
        the block bench at slow and fast with ±6 and ±10 mV and ``powerup`` at slow with ±3 mV

@@ -2,7 +2,7 @@
 
 // This is the power-up calibration of the PTAT-loop trim DAC. Once rst_n and
 // bg_ok are high and pd is low, we wait 12 cycles, switch the amplifier into
-// calibration, and 4 cycles later run a six-bit successive-approximation
+// calibration, and 8 cycles later run a six-bit successive-approximation
 // search on an offset-binary register, MSB first, eight cycles a bit
 // (equalise, six to settle, strobe). The loop is then restored and settles
 // for 24 cycles before cal_done rises, and a recal edge seen after that
@@ -104,9 +104,10 @@ module hanvex_cal (
 
       case (state)
         SETTLE: begin
-          // The calibration switches close 4 cycles ahead of the first
+          // The calibration switches close 8 cycles ahead of the first
           // equalise. The first stage takes some microseconds to settle from
-          // their edges, and a sign bit strobed before that can be wrong.
+          // their edges, and a sign bit strobed before that can be wrong:
+          // with 4 cycles a die with no offset ended on code -1, not 0.
           // The test select is taken here and held to the end of the
           // calibration. short_inputs is its own flop on cal's edges rather
           // than an AND of two flops, which could glitch when both switch.
@@ -117,7 +118,7 @@ module hanvex_cal (
             short_inputs <= short_sync[1];
             search       <= 1'b1;
           end
-          if (count == 5'd15) begin
+          if (count == 5'd19) begin
             state <= SEARCH;
             count <= '0;
             eq    <= 1'b1;

@@ -128,11 +128,13 @@ before the first equalise in a copy of ``benches/search_drive.spice``, gave the 
 Fix
 ---
 
-The logic now raises CAL and SEARCH, and sets the trial code to zero trim, four cycles ahead of
-the first equalise (12 cycles after RST_N and bg_ok), and the search's bits keep their timing,
-so the ready time does not change. The benches that drive the search from their own deck
-follow at 60 us. With the early switches, in ``make blocks`` and in the slow ota_trim cases of
-``make review``, run on the files of commit 570bb14:
+The logic raised CAL and SEARCH, and set the trial code to zero trim, four cycles ahead of the
+first equalise (12 cycles after RST_N and bg_ok), and the search's bits kept their timing, so
+the ready time did not change. The benches that drive the search from their own deck follow at
+60 us. With the DAC's zero code the four cycles proved too few, and the head start is now eight
+cycles, which moves the ready time by 4 us (``doc/notes/dac-msb-shortfall.rst``). With the
+four-cycle head start, in ``make blocks`` and in the slow ota_trim cases of ``make review``, run
+on the files of commit 570bb14:
 
 .. list-table:: ota_trim cases with the early switches
    :header-rows: 1

@@ -82,10 +82,10 @@ if offset_side eq 1
 else
   alter @n.xdut.xm2.nsg13_hv_pmos[delvto] = offset*1e-3
 end
-* largest input error from 138 us, where CAL_DONE would rise, to the end
+* largest input error from 142 us, where CAL_DONE would rise, to the end
 let difference = v(bfb) - v(ina)
-meas tran high max difference from=138u to=159.9u
-meas tran low min difference from=138u to=159.9u
+meas tran high max difference from=142u to=159.9u
+meas tran low min difference from=142u to=159.9u
 let release_mv = 1000*high
 if abs(low) gt abs(high)
   let release_mv = 1000*low

@@ -1,8 +1,8 @@
 * Calibration drive of the ota_trim block bench (ota_trim_latch.sp), which has no core and no
 * logic, so search.ng in this folder stands in for the logic. The timing is the logic's: cal and
-* search from 60 us, four cycles ahead of the first bit, six bits of 8 us from 64 us (equalise,
-* settle, strobe), search released at 112 us, cal at 114 us, code held from then on. search.ng
-* must agree.
+* search from 60 us, eight cycles ahead of the first bit, six bits of 8 us from 68 us
+* (equalise, settle, strobe), search released at 116 us, cal at 118 us, code held from then on.
+* search.ng must agree.
 
 * supplies through their source resistance, 10 us ramp
 .param ramp=10u
@@ -15,14 +15,14 @@ rload vload_s vload 20
 
 * sequence, 20 ns edges through 1 kohm, but the fall of cal that ends the calibration takes
 * 100 ns: in 20 ns it stopped one mismatch sample on QA1 with a time step too small
-vcal cal_s 0 pwl(0 0 60u 0 60.02u {vddd} 114u {vddd} 114.1u 0)
-vsearch search_s 0 pwl(0 0 60u 0 60.02u {vddd} 112u {vddd} 112.02u 0)
-veq eq_s 0 pwl(0 0 64u 0 64.02u {vddd} 65u {vddd} 65.02u 0 72u 0 72.02u {vddd} 73u {vddd} 73.02u 0
-+ 80u 0 80.02u {vddd} 81u {vddd} 81.02u 0 88u 0 88.02u {vddd} 89u {vddd} 89.02u 0
-+ 96u 0 96.02u {vddd} 97u {vddd} 97.02u 0 104u 0 104.02u {vddd} 105u {vddd} 105.02u 0)
-vstrobe strobe_s 0 pwl(0 0 71u 0 71.02u {vddd} 72u {vddd} 72.02u 0 79u 0 79.02u {vddd} 80u {vddd} 80.02u 0
-+ 87u 0 87.02u {vddd} 88u {vddd} 88.02u 0 95u 0 95.02u {vddd} 96u {vddd} 96.02u 0
-+ 103u 0 103.02u {vddd} 104u {vddd} 104.02u 0 111u 0 111.02u {vddd} 112u {vddd} 112.02u 0)
+vcal cal_s 0 pwl(0 0 60u 0 60.02u {vddd} 118u {vddd} 118.1u 0)
+vsearch search_s 0 pwl(0 0 60u 0 60.02u {vddd} 116u {vddd} 116.02u 0)
+veq eq_s 0 pwl(0 0 68u 0 68.02u {vddd} 69u {vddd} 69.02u 0 76u 0 76.02u {vddd} 77u {vddd} 77.02u 0
++ 84u 0 84.02u {vddd} 85u {vddd} 85.02u 0 92u 0 92.02u {vddd} 93u {vddd} 93.02u 0
++ 100u 0 100.02u {vddd} 101u {vddd} 101.02u 0 108u 0 108.02u {vddd} 109u {vddd} 109.02u 0)
+vstrobe strobe_s 0 pwl(0 0 75u 0 75.02u {vddd} 76u {vddd} 76.02u 0 83u 0 83.02u {vddd} 84u {vddd} 84.02u 0
++ 91u 0 91.02u {vddd} 92u {vddd} 92.02u 0 99u 0 99.02u {vddd} 100u {vddd} 100.02u 0
++ 107u 0 107.02u {vddd} 108u {vddd} 108.02u 0 115u 0 115.02u {vddd} 116u {vddd} 116.02u 0)
 rcal cal_s cal 1k
 rsearch search_s search 1k
 req eq_s eq 1k

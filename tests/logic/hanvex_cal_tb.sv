@@ -3,8 +3,8 @@
 // Self-checking bench for hanvex_cal inside the real-number model, at one corner's fit
 module hanvex_cal_tb;
 
-  localparam int SETTLE_CYCLES  = 16;
-  localparam int AHEAD_CYCLES   = 4;
+  localparam int SETTLE_CYCLES  = 20;
+  localparam int AHEAD_CYCLES   = 8;
   localparam int BIT_CYCLES     = 8;
   localparam int SEARCH_END     = SETTLE_CYCLES + 6 * BIT_CYCLES;
   localparam int RELEASE_START  = SEARCH_END + 2;
