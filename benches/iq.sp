@@ -9,7 +9,7 @@ save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t
 * KLU for the calibration transient, whose waveforms give every figure here
 * (doc/notes/ci-time-and-search-stops.rst)
 option klu
-* averaged from 35 us after CAL_DONE at typical (129.5 us in powerup)
+* averaged from 40.5 us after CAL_DONE at typical (124.5 us in powerup)
 let t_stop = 180e-6
 source benches/calibrate.ng
 meas tran supply avg i(vsup) from=165u to=180u

@@ -10,7 +10,7 @@ save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t
 * KLU for the calibration transient; hold.ng's reset drops it, so what follows runs on the
 * sparse solver (doc/notes/ci-time-and-search-stops.rst)
 option klu
-* CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
+* CAL_DONE rises at 120 to 129 us at the three corners (powerup); the code is then held
 let t_stop = 150e-6
 source benches/calibrate.ng
 source benches/hold.ng

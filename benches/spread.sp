@@ -9,8 +9,8 @@ save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t
 * KLU for the calibration transient, whose waveforms give every figure here
 * (doc/notes/ci-time-and-search-stops.rst)
 option klu
-* VREF is read 74 us after the calibration releases the loop at typical (105.5 us in powerup),
-* 45 us after VREF was within 0.1% of its final value there (133.5 us)
+* VREF is read 78.5 us after the calibration releases the loop at typical (100.5 us in powerup),
+* 48 us after VREF was within 0.1% of its final value there (131.1 us)
 let t_stop = 180e-6
 source benches/calibrate.ng
 * before calibration: 1 us ahead of the rise of cal

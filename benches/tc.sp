@@ -14,7 +14,7 @@ ircopy 0 r3_copy 100n
 save v(vref) v(vddd) v(vdd_s) v(vddd_s) v(cal) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xdut.xcore.e) v(xdut.xcore.k) v(r3_copy)
 * KLU for the calibration transient (doc/notes/ci-time-and-search-stops.rst)
 option klu
-* CAL_DONE rises at 125 to 135 us at the three corners (powerup); the code is then held
+* CAL_DONE rises at 120 to 129 us at the three corners (powerup); the code is then held
 let t_stop = 150e-6
 source benches/calibrate.ng
 let half = 0.5*v(vddd)[length(time) - 1]

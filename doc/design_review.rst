@@ -183,9 +183,9 @@ today. "Later" means the run is planned and its item stands in ``signoff/pending
        moved the box TC and lost the loop bench's operating point; a start of the calibration
        benches from the settled core (``doc/notes/calibration-from-operating-point.rst``); xtrtol
        7, a sine clock and merged cascodes, each of which stopped a run or moved an operating
-       point. Open: CI remains over its aim, the 30 spread samples being most of it.
-     - Runs now: the README's CI time section, from the last ``.ci/run`` that ran whole
-       (``signoff/pending``, ci_time).
+       point. CI on a8374b7 took 29.6 minutes with nothing beside it, the 30 spread samples
+       being nearly half of it.
+     - Runs now: the README's CI time section, from the last ``.ci/run`` that ran whole.
    * - R27
      - At -40 C and 3.6 V the kick refired six or seven times: 191.5 us ready at ss.
      - blocks ready_time

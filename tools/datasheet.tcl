@@ -115,6 +115,7 @@ foreach line [lrange $lines 1 end] {
 # Status by row, as signoff wrote it
 set table_md [file join $report spec table.md]
 set status [dict create]
+set table_rows {}
 foreach line [split [slurp $table_md] \n] {
     if {![string match "| *" $line] || [string match "| Row |*" $line] || [string match "|---*" $line]} {
         continue
@@ -123,7 +124,9 @@ foreach line [split [slurp $table_md] \n] {
     if {[llength $cells] != 8} {
         fail "$table_md: '$line' has [llength $cells] columns"
     }
-    dict set status [string map {"\x01" |} [string trim [lindex $cells 0]]] [string trim [lindex $cells 7]]
+    set about [string map {"\x01" |} [string trim [lindex $cells 0]]]
+    dict set status $about [string trim [lindex $cells 7]]
+    lappend table_rows [list $about $line]
 }
 if {[dict size $status] == 0} {
     fail "$table_md: no rows"
@@ -669,6 +672,23 @@ foreach spec $specs {
     say "| [string map {| \\|} $about] | [limit_text $spec] | $unit | [join $cells { | }] | [source_of $bench] | [dict get $status $about] |"
 }
 say ""
+
+# Rows of signoff/hanvex.toml that run a bench beyond the corners
+set spec_abouts [lmap spec $specs {dict get $spec about}]
+set extra {}
+foreach item $table_rows {
+    lassign $item about line
+    if {$about ni $spec_abouts} {
+        lappend extra $line
+    }
+}
+if {[llength $extra]} {
+    say "signoff/hanvex.toml adds these rows, which run a bench at conditions that the corners leave out, as in signoff's own table."
+    say ""
+    say "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" "|---|---|---|---|---|---|---|---|"
+    say {*}$extra
+    say ""
+}
 
 set unmet {}
 dict for {check body} [dict get $summary checks] {

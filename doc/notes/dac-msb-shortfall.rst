@@ -28,49 +28,67 @@ during the search stays, so the code after release is centred on the residual.
 
 On the extracted ota_trim the model bench now fits the shortfall at -0.025, -0.022 and -0.027
 LSB at typical, slow and fast, with a step of 495, 503 and 488 uV at 27 C. The block cases at
-0.6 and 3.1 mV on either input end on the ideal code. The search finds code -1 at every corner
-whether it runs at -40, 27 or 85 C, and tc gives:
+0.6 and 3.1 mV on either input end on the ideal code.
+
+The search's head start
+-----------------------
+
+With a zero code a die without offset sits in the middle of code 0, and the first trial decides
+whether it stays there. The logic raised CAL and SEARCH four cycles ahead of the first
+equalise, and the first stage had not settled from their edges when the sign bit was strobed.
+In the block bench on the extracted cell, 0 and -0.1 mV planted on M2 ended on code -1 against
+an ideal 0, with 0.51 mV left at the input, and the whole circuit's spread run (.ci/run on
+d23b26d) ended 29 of its 30 samples on odd codes, 14 of them on -1, at 3.493 mV sigma against
+the row's 3.333. With the bits 4 us later in a copy of the block drive, 0, ±0.1, ±0.2, ±0.3,
+±0.6 and 1.5 mV all ended on the ideal code. The logic now raises CAL and SEARCH eight cycles
+ahead of the first equalise, which adds 4 us to the ready time, and the spread run gave 3.231
+mV sigma with codes of both parities (``signoff sim signoff/hanvex.toml spread`` on a8374b7).
+
+Results
+-------
+
+The search ends on code -1 at typical and fast whether it runs at -40, 27 or 85 C. At slow it
+ends on 0 at -40 C and on -1 at 85 C, where the nominal die lies near the boundary between the
+two. tc gives, in .ci/run on a8374b7 (ota_trim and res_array extracted):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Box TC, calibrated at -40 C
+     - Calibrated at -40 C
      - at 85 C
      - Before, at -40 C
      - Before, at 85 C
    * - typical
-     - -1
-     - 2.535 ppm/C
-     - 2.535 ppm/C
-     - no figure
-     - 2.618 ppm/C
+     - 2.535 ppm/C, code -1
+     - 2.535 ppm/C, code -1
+     - no figure, code 0
+     - 2.618 ppm/C, code -1
    * - slow
-     - -1
-     - 19.33 ppm/C
-     - 19.33 ppm/C
-     - 2.526 ppm/C
-     - 17.14 ppm/C
+     - 8.203 ppm/C, code 0
+     - 19.33 ppm/C, code -1
+     - 2.526 ppm/C, code 0
+     - 17.14 ppm/C, code -1
    * - fast
-     - -1
-     - 10.03 ppm/C
-     - 10.03 ppm/C
-     - 30.93 ppm/C
-     - 12.49 ppm/C
+     - 10.03 ppm/C, code -1
+     - 10.03 ppm/C, code -1
+     - 30.93 ppm/C, code 0
+     - 12.49 ppm/C, code -1
 
-These are ``signoff sim signoff/hanvex.toml tc --at temp=-40`` and ``--at temp=85`` with ota_trim
-and res_array extracted, on 2026-12-28. The slow corner now ends on code -1 at both
-temperatures, where the old DAC gave code 0 when cold. Its figure is the one of a calibration
-that is right by the search's measure, and it holds the row with 10 ppm/C to spare.
+The "before" figures are ``signoff sim signoff/hanvex.toml tc --corner C --at temp=T`` on the
+circuit of 1b19694. One code moves the box TC by about 11 ppm/C at slow and fast, so the worst
+case is now the slow die calibrated hot, with 10.7 ppm/C to spare.
 
-The tc bench changed with it. It used to walk from the calibration's temperature to 25 C before
-its sweeps. On KLU that walk found no first point at -40 C at typical and slow (gmin stepping,
-source stepping and the transient operating point all failed), although hold.ng's sparse
-operating point at the same temperature had just converged. Each DC sweep solves its first
-point afresh, so the sweeps now start at 25 C directly, which KLU solved at every corner and
-calibration temperature. The old circuit's typical run calibrated at -40 C failed in the same
-walk, which is why it has no figure above.
+tc's sweeps
+-----------
+
+tc used to walk from the calibration's temperature to 25 C before its sweeps. On KLU that walk
+found no first point at -40 C at typical and slow, although hold.ng's sparse operating point at
+the same temperature had just converged, which is why the old typical run calibrated at -40 C
+has no figure above. Each DC sweep solves its first point afresh, so the walk did nothing
+useful. The sweeps now start at 30 C, clear of the T·lnT crossover (21 to 26 C over the
+corners): at 25 C KLU found no first point at slow with code 0, while at 30 C it found one at
+every corner with code -1 and with code 0.
 
 Tried before
 ------------
@@ -78,5 +96,6 @@ Tried before
 The two-device MSB alone was tried on 2026-12-26 (commit e887011). Without the fixed unit code 0
 sat half a step below zero, and in the whole circuit the slow search ended on -1. tc then gave
 13.2 ppm/C against 2.57, and psrr and noise found no operating point at -40 C. It was left out
-at the time. With the fixed unit the slow psrr bench's operating point converges (52.72 dB at
-1 kHz, ``signoff sim signoff/hanvex.toml psrr --corner slow``).
+at the time. With the fixed unit and the head start the slow search ends on code 0 at -40 C,
+and psrr and noise find their operating point there (52.73 dB at 1 kHz and 0.4353 uV/rtHz at
+10 kHz in .ci/run on a8374b7).

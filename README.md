@@ -38,7 +38,7 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit 8db78e2, on 2026-12-28, on this machine with its eight
+`.ci/run` on a clean clone of commit a8374b7, on 2026-12-28, on this machine with its eight
 cores. In that run ota_trim and res_array were simulated from their extraction (capacitance
 only) and every other cell from its schematic, which signoff marks "on the schematic". The model
 row compares the real-number model with the transistors (`doc/model.rst`). npn_array has an
@@ -46,51 +46,56 @@ extraction of its own (`doc/layout.rst`), which the benches do not use yet (`sig
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0012 | V | typical | 1.0012 | 1.0012 | met on the schematic |
-| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0074 | V | slow | 0.99716 | 1.0074 | met on the schematic |
-| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 130.66 | us | slow | 118.13 | 130.66 | met on the schematic |
-| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 12.494 | ppm/C | fast | 2.5264 | 12.494 | met on the schematic |
-| Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.6182 | ppm/C | typical | 2.6182 | 2.6182 | met on the schematic (stretch) |
-| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 3.1839 | mV | typical, sigma of 30 samples | 3.1839 | 3.1839 | met on the schematic |
+| VREF after power-up calibration, typical | at least 0.99, at most 1.01 | 1.0053 | V | typical | 1.0053 | 1.0053 | met on the schematic |
+| VREF after power-up calibration, every corner | at least 0.97, at most 1.03 | 1.0064 | V | slow | 1.0015 | 1.0064 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final (transistors with logic) | at most 150 | 138.34 | us | slow | 126.39 | 138.34 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, after calibration (extracted core) | at most 30 | 10.026 | ppm/C | fast | 2.5349 | 10.026 | met on the schematic |
+| Stretch: box temperature coefficient at typical after extraction | at most 8 | 2.5349 | ppm/C | typical | 2.5349 | 2.5349 | met on the schematic (stretch) |
+| VREF sigma at 27 C over mismatch after calibration; 3 sigma at most 10 mV (transistors) | at most 3.3333 | 3.2311 | mV | typical, sigma of 30 samples | 3.2311 | 3.2311 | met on the schematic |
 | VREF supply rejection at 1 kHz (extracted core) | at least 50 |  | dB |  |  |  | not measured |
 | Stretch: VREF supply rejection at 100 kHz | at least 30 |  | dB |  |  |  | not measured (stretch) |
 | VREF noise density at 10 kHz (transistors, .noise) | at most 1 |  | uV/rtHz |  |  |  | not measured |
-| Supply current excluding delivered bias, from a transient | at most 40 | 26.749 | uA | typical | 26.749 | 26.749 | met on the schematic |
-| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
-| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
-| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
-| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11663 | % | slow | 0.11663 | 0.11663 | met on the schematic |
-| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048299 | % | slow | 0.048299 | 0.048299 | met on the schematic |
-| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048299 | % | slow | 0.048299 | 0.048299 | met on the schematic |
-| PTAT loop phase margin at both ends of the temperature range | at least 45 | 61.203 | deg | fast temp=85 | 61.203 | 70.905 | met on the schematic |
-| CTAT loop phase margin at both ends of the temperature range | at least 45 | 64.35 | deg | fast temp=-40 | 64.35 | 75.699 | met on the schematic |
-| TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.578 | deg | fast temp=85 | 78.578 | 81.026 | met on the schematic |
-| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 34.812 | us | slow | 31.755 | 34.812 | met on the schematic |
+| Supply current excluding delivered bias, from a transient | at most 40 | 26.958 | uA | typical | 26.958 | 26.958 | met on the schematic |
+| Sink 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11675 | % | slow | 0.11675 | 0.11675 | met on the schematic |
+| Sink 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11675 | % | slow | 0.11675 | 0.11675 | met on the schematic |
+| Sink 2 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11675 | % | slow | 0.11675 | 0.11675 | met on the schematic |
+| Sink 3 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.11675 | % | slow | 0.11675 | 0.11675 | met on the schematic |
+| Source 0 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048348 | % | slow | 0.048348 | 0.048348 | met on the schematic |
+| Source 1 within 1% of its mid-compliance value from 0.5 V to VDD - 0.7 V | at most 1 | 0.048348 | % | slow | 0.048348 | 0.048348 | met on the schematic |
+| PTAT loop phase margin at both ends of the temperature range | at least 45 | 62.112 | deg | fast temp=85 | 62.112 | 71.917 | met on the schematic |
+| CTAT loop phase margin at both ends of the temperature range | at least 45 | 64.326 | deg | fast temp=-40 | 64.326 | 75.716 | met on the schematic |
+| TlnT loop phase margin at 85 C, where its current flows | at least 45 | 78.574 | deg | fast temp=85 | 78.574 | 81.024 | met on the schematic |
+| End of a 1 us supply ramp to VREF within 1% of final | at most 50 | 41.787 | us | slow | 36.288 | 41.787 | met on the schematic |
 | End of a 1 ms supply ramp to VREF within 1% of final | at most 50 | 0 | us | typical | 0 | 0 | met on the schematic |
-| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.55878 | mV | fast | 0.157 | 0.55878 | met on the schematic |
+| Largest model VREF error against the transistors, -40 to 85 C | at most 1 | 0.77741 | mV | fast | 0.24345 | 0.77741 | met on the schematic |
 | Self-checking bench around the model: failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Router violations after the stock OpenROAD flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Setup slack, slow corner, 5% derate | at least 0 | 99.402 | ns | typical | 99.402 | 99.402 | met |
-| Hold slack, slow corner, 5% derate | at least 0 | 0.243 | ns | typical | 0.243 | 0.243 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.231 | ns | typical | 0.231 | 0.231 | met |
 | Setup slack, fast corner, 5% derate | at least 0 | 99.752 | ns | typical | 99.752 | 99.752 | met |
-| Hold slack, fast corner, 5% derate | at least 0 | 0.074 | ns | typical | 0.074 | 0.074 | met |
-| Supply ramp start to calibration done and VREF within 0.1% of final, at -40 C and 3.6 V (transistors with logic) | at most 150 | 138.71 | us | slow temp=-40 vdd=3.6 vddd=1.32 | 114.52 | 138.71 | met on the schematic |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.068 | ns | typical | 0.068 | 0.068 | met |
+| Supply ramp start to calibration done and VREF within 0.1% of final, at -40 C and 3.6 V (transistors with logic) | at most 150 | 138.52 | us | slow temp=-40 vdd=3.6 vddd=1.32 | 117.97 | 138.52 | met on the schematic |
+| VREF box temperature coefficient, -40 to 85 C, with the code from a power-up calibration at -40 C and at 85 C (extracted core) | at most 30 | 19.326 | ppm/C | slow temp=85 | 2.5349 | 19.326 | met on the schematic |
 
 Two rows are not met, and stand in `signoff/pending` with their runs and causes, so the
 verdict is `SIGNOFF OPEN`, not a sign-off. psrr_1k and noise_10k have no figure at fast: the
 operating point after the calibration (`benches/hold.ng`) fails there on this netlist, although
 tc's, from the same nodeset, goes through. Typical and slow are met.
 
-The spread row is met in this run at 3.184 mV sigma (994.69 to 1008.22 mV over the 30 samples,
-codes -9 to +5). The start-up cell gained a device, and ngspice draws every later device's
-mismatch in turn, so these are other dice than the 3.586 mV of the run on d9d509d. The row stays
-near its limit on any draws: the search ends 0 to 2 codes below its ideal code, and the npn and
-mirror mismatch are over their budgets (`doc/mc.rst`).
+The spread row is met at 3.231 mV sigma (997.42 to 1010.57 mV over the 30 samples, codes -9 to
++5). It stays near its limit on any draws: the search ends 0 to 2 codes below its ideal code
+from a few millivolts of offset, and the npn and mirror mismatch are over their budgets
+(`doc/mc.rst`).
+
+The row tc_calibration_temperature runs tc with the power-up calibration at -40 C and at 85 C
+at every corner, since the chip calibrates once at whatever temperature it powers up at. Its
+worst case is slow calibrated at 85 C, 19.33 ppm/C on code -1, where the same die calibrated at
+-40 C ends on code 0 and 8.20 ppm/C (`doc/notes/dac-msb-shortfall.rst`).
 
 In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
 cell's extraction), the unit tests gave 147 passed, 0 failed, the block benches 16 passed, 0
-failed and 8 listed misses, the three planted faults were caught, and `.ci/run` ended with 165
+failed and 4 listed misses, the three planted faults were caught, and `.ci/run` ended with 169
 passed, 0 failed. The stretch row at 100
 kHz stays missed, which gates nothing. The lock check reads N/A in a clone with nothing beside
 it, where there is no ../shared/lock to compare with. The datasheet (`doc/datasheet.md`) is
@@ -99,30 +104,30 @@ generated from that run's report.
 ### CI time
 
 Each row below is one bench's runs in the `.ci/run` of the table above, from the file times of
-their run folders; signoff runs eight at once. Two to five other simulations and, for a few
-minutes, the block benches of another tree ran beside it for most of the spec group.
+their run folders; signoff runs eight at once. Nothing else ran beside it.
 
 | Bench or step | Runs | Longest run | Span in the run | Sum of runs |
 |---|---|---|---|---|
 | build, unit tests, block benches, layout rules, core.toml | | | 1.4 min | |
-| powerup | 6 | 297 s | 1718 s | 1424 s |
-| tc | 3 | 413 s | 413 s | 1214 s |
-| spread | 30 | 338 s | 1244 s | 6934 s |
-| psrr | 3 | 495 s | 578 s | 1045 s |
-| noise | 3 | 432 s | 576 s | 958 s |
-| compliance | 1 | 290 s | 290 s | 290 s |
-| iq | 1 | 205 s | 205 s | 205 s |
-| loop | 6 | 41 s | 102 s | 196 s |
-| startup | 3 | 105 s | 115 s | 297 s |
-| model | 3 | 174 s | 194 s | 517 s |
-| logic | 1 | 3 s | 3 s | 3 s |
-| flow | 1 | 101 s | 101 s | 101 s |
-| spec group of hanvex.toml | | | 28.7 min (1720 s), 04:40 to 05:08 UTC | 13184 s |
-| planted faults (3) and the verdict | | | 4.7 min (282 s) | |
-| whole .ci/run | | | 34.8 min (2085 s) | |
+| powerup | 6 | 166 s | 1155 s | 939 s |
+| tc | 9 | 209 s | 1356 s | 1755 s |
+| spread | 30 | 163 s | 768 s | 4627 s |
+| psrr | 3 | 492 s | 530 s | 819 s |
+| noise | 3 | 651 s | 750 s | 989 s |
+| compliance | 1 | 211 s | 211 s | 211 s |
+| iq | 1 | 153 s | 153 s | 153 s |
+| loop | 6 | 25 s | 81 s | 136 s |
+| startup | 3 | 75 s | 87 s | 213 s |
+| model | 3 | 151 s | 165 s | 434 s |
+| logic | 1 | 2 s | 2 s | 2 s |
+| flow | 1 | 61 s | 61 s | 61 s |
+| spec group of hanvex.toml | | | 23.6 min (1416 s), 06:48 to 07:12 UTC | 10339 s |
+| planted faults (3) and the verdict | | | 4.7 min (280 s) | |
+| whole .ci/run | | | 29.6 min (1777 s) | |
 
-The powerup rows count both sets of runs, the three corners and the three at -40 C and 3.6 V.
-The 30 spread samples are more than half of the simulation time. Each is a calibration
+The powerup rows count the three corners and the three runs at -40 C and 3.6 V, and the tc rows
+the three corners and the six runs calibrated at -40 C and at 85 C.
+The 30 spread samples are nearly half of the simulation time. Each is a calibration
 transient of some 12000 time points, about half of them in the search and the release, where
 the latch and the level shifters switch at three clock edges in each bit and ngspice takes
 about 300 points each, holding trtol at 1 in a circuit with XSPICE devices. Against CI on 55707ec, which ran out of its
@@ -133,16 +138,16 @@ for a core that came up, so that the CTAT fault costs the 1 us ramp alone, and t
 one a processor (`doc/notes/ci-time-trtol-and-steps.rst`). xtrtol 7, a sine clock and merged
 cascodes saved more but each stopped a run or lost an operating point, and a start of the
 calibration benches from the settled core was fragile
-(`doc/notes/calibration-from-operating-point.rst`). CI stays over its aim of 30 minutes
-(`signoff/pending`, ci_time).
+(`doc/notes/calibration-from-operating-point.rst`). This run took 29.6 minutes against the aim
+of 30 with nothing beside it. The run on 8db78e2, with up to five other simulations beside it,
+took 34.8 minutes.
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
-The curve is the typical tc run of `.ci/run` on 362d67c (trim -1, 2.62 ppm/C), 0.33 mV from
-end to end, within 29 uV of the points of the CI run on 35843d2 on the short segments. The
-T·lnT current starts near 24 C (24.075 C) and bends the hot half back down. The plot is drawn by
-`tools/plot_tc.py` (matplotlib, from PyPI) from `doc/data/tc_typical.dat`, which is that run's
-two sweep files merged and sorted.
+The curve is the typical tc run of `.ci/run` on a8374b7 (trim -1, 2.53 ppm/C), 0.32 mV from
+end to end. The T·lnT current starts near 23 C (22.60 C) and bends the hot half back down. The
+plot is drawn by `tools/plot_tc.py` (matplotlib, from PyPI) from `doc/data/tc_typical.dat`,
+which is that run's two sweep files merged and sorted.
 
 ## Getting started
 
