@@ -192,8 +192,7 @@ today. "Later" means the run is planned and its item stands in ``signoff/pending
      - ota_trim's NX held to NY while kicking, so it cannot wind up against the preset.
      - Runs now: ``powerup``, row ready_time_cold_high_supply.
    * - R28
-     - The one-device MSB fell 1.2 LSB short; a fast die calibrated at -40 C took code 0,
-       30.9 ppm/C.
+     - One 2u/50u MSB fell 1.2 LSB short; fast calibrated at -40 C took code 0, 30.9 ppm/C.
      - blocks tc
-     - MSB as two copies of T4's unit, and one fixed unit into NY, so code 0 is zero trim.
-     - Runs now: ``tc``, row tc_calibration_temperature; ``model``.
+     - MSB as two T4 units, a fixed unit into NY, search eight cycles after CAL.
+     - Runs now: row tc_calibration_temperature.
