@@ -524,8 +524,8 @@ broken.
 Results
 ~~~~~~~
 
-``signoff run signoff/core.toml``, after ``make clean build layout`` on commit aec9580, ended in
-``SIGNOFF PASS`` in 29 s.
+``signoff run signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit 46065c7 ended in
+``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -536,46 +536,23 @@ Results
    * - DRC (the kit's deck, front and back end, and its maximal deck)
      - no violation
    * - LVS
-     - 61 devices and 19 ports match, after fingers and RZ's segments are merged and the
+     - 70 devices and 20 ports match, after fingers and RZ's segments are merged and the
        dummies dropped
    * - Wiring in the extraction
-     - 1660 fF
+     - 2048 fF
    * - Bounding box
-     - 212.1 by 197.4 um, from (-6.55, -79.72) to (205.56, 117.665), 41,867 um²
+     - 218.0 by 295.0 um, 64,327 um²
    * - ``make rules``
-     - 17 N+ areas, the worst point 11.12 um from a substrate tie, no LU.b or wide-metal
+     - 19 N+ areas, the worst point 11.12 um from a substrate tie, no LU.b or wide-metal
        violation
    * - Row ota_offset (follower, code 0)
-     - 0.281 mV at slow, -0.048 to 0.281 mV over the three corners, limit ±0.5 mV
+     - -0.0042 mV at slow, -0.0042 to -0.0040 mV over the three corners, limit ±0.5 mV
 
 The follower bench also prints the DAC's step, averaged over the 63 codes of the range. It
-reads -0.96 mV per code at typical, -0.85 at slow and -1.05 at fast (the offset falls as the
-code rises), against the 0.5 mV that the architecture plans for.
+reads -0.490 mV per code at typical, -0.426 at slow (-40 C) and -0.544 at fast (85 C), against
+the 0.5 mV at 27 C that the architecture plans for (the offset falls as the code rises). The
+step grows with temperature, though more slowly than absolute temperature between -40 and 85 C.
 
-With ota_trim extracted and the other cells still on their schematics, the whole circuit at
-typical gave these figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - Extraction
-     - Schematic
-   * - PTAT loop phase margin, -40 and 85 C (deg)
-     - 58.6 and 56.0
-     - 58.9 and 56.4
-   * - CTAT loop phase margin, -40 and 85 C (deg)
-     - 70.5 and 71.3
-     - 70.5 and 71.3
-   * - T·lnT loop phase margin, 85 C (deg)
-     - 82.8
-     - 82.8
-   * - powerup: VREF (V), ready_us, trim code
-     - 1.0005, 145.5, -1
-     - 1.0005, 143.4, -1
-
-The figures are from ``signoff sim signoff/hanvex.toml loop --corner typical`` and
-``signoff sim signoff/hanvex.toml powerup --corner typical``, with and without
-``--schematic``. On the extraction CAL_DONE rose two clock cycles later (133.5 us against
-131.5 us), which leaves 4.5 us of the 150 us row.
+The whole circuit's rows with ota_trim and res_array extracted are in the README's results,
+from the same run. The comparison of the extraction with the schematic in the whole circuit
+was made on an earlier ota_trim and has not been repeated.

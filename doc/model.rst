@@ -99,8 +99,9 @@ difference as vref_err_mv. The model_agreement row holds it to 1 mV at every cor
 The VBE fit leaves 25 to 29 uV and the DAC curve 13 to 14 uV at the amplifier's input. The MSB
 is two copies of T4's unit, so its error is a few hundredths of an LSB; the one 2u/50u device
 before it fell 1.2 LSB short (doc/notes/dac-msb-shortfall.rst). The model's search ends on code
-0 at every corner and the transistors' on -1 (the tc runs in that note). vref_err_mv compares
-the two at fixed codes, so it does not include that difference.
+0 at every corner (the model bench in .ci/run on a8374b7), and the transistors' on -1 at
+typical and fast and on 0 at slow (tc in the same run). vref_err_mv compares the two at fixed
+codes, so it does not include that difference.
 
 The planted circuit fault tests/faults/npn_array_qb_unit_as_dummy.patch wires one QB unit like a
 dummy. It changes the layout's plan as well as the schematic, so that npn_array's extraction

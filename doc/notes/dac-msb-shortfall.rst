@@ -13,8 +13,8 @@ The error does not track the lower bits over temperature, so the step from -1 to
 the temperature of the calibration. At the fast corner a power-up at 85 C ended on code -1 and
 one at -40 C on code 0, where the search's own reading was equally good for both. Code 0 gave
 30.93 ppm/C against the tc row's 30 (the row tc_calibration_temperature; ``signoff sim
-signoff/hanvex.toml tc --corner fast --at temp=-40`` on the circuit of 1b19694). One code is
-about 18 ppm/C of box TC at that corner.
+signoff/hanvex.toml tc --corner fast --at temp=-40`` on the circuit of 1b19694). With that DAC
+the step from code -1 to 0 moved the box TC by about 18 ppm/C at that corner.
 
 Fix
 ---
@@ -76,8 +76,10 @@ two. tc gives, in .ci/run on a8374b7 (ota_trim and res_array extracted):
      - 12.49 ppm/C, code -1
 
 The "before" figures are ``signoff sim signoff/hanvex.toml tc --corner C --at temp=T`` on the
-circuit of 1b19694. One code moves the box TC by about 11 ppm/C at slow and fast, so the worst
-case is now the slow die calibrated hot, with 10.7 ppm/C to spare.
+circuit of 1b19694. One code moves the box TC by about 11 ppm/C at slow and fast (slow 8.20 and
+19.33 ppm/C at codes 0 and -1 in the run above; fast 21.55 and 10.03 ppm/C at codes 0 and -1 in
+DC runs of the held circuit on 2026-12-28), so the worst case is now the slow die calibrated
+hot, with 10.7 ppm/C to spare.
 
 tc's sweeps
 -----------

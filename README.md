@@ -84,8 +84,8 @@ operating point after the calibration (`benches/hold.ng`) fails there on this ne
 tc's, from the same nodeset, goes through. Typical and slow are met.
 
 The spread row is met at 3.231 mV sigma (997.42 to 1010.57 mV over the 30 samples, codes -9 to
-+5). It stays near its limit on any draws: the search ends 0 to 2 codes below its ideal code
-from a few millivolts of offset, and the npn and mirror mismatch are over their budgets
++5). It stays near its limit on any draws: the search ends one to two codes below its ideal code at
+12 mV of offset (`trim_search_short`), and the npn and mirror mismatch are over their budgets
 (`doc/mc.rst`).
 
 The row tc_calibration_temperature runs tc with the power-up calibration at -40 C and at 85 C
