@@ -106,8 +106,9 @@ foreach {tag line gate units length caption} $lines {
 
 # Amplifier bias line
 text -950 $y 0.3 "Amplifier bias line"
-text -950 [expr {$y + 40}] 0.2 "two cascoded PTAT units into an NMOS mirror, which pulls the 2u/20u PMOS diode VBA;
-every amplifier tail, load and DAC unit is a 1u/20u multiple on it"
+text -950 [expr {$y + 40}] 0.2 "two cascoded PTAT units into an NMOS mirror of gain two, which pulls two 2u/20u PMOS diodes VBA;
+every amplifier tail, load and DAC unit is a 1u/20u multiple on it. The line carries about 3800 um2 of gate, 3250 of it
+in ota_trim's DAC, and at 1 uA it settles in time for the search at ss, 85 C and 3.0 V (at 0.5 uA it was still falling at 60 us)"
 incr y 150
 mos pmos MBA1 -900 $y 1 20 sba1 VGP VDD VDD
 mos pmos MBA1C -900 [expr {$y + 100}] 1 2 nba VCP sba1 VDD
@@ -115,7 +116,9 @@ mos pmos MBA2 -700 $y 1 20 sba2 VGP VDD VDD
 mos pmos MBA2C -700 [expr {$y + 100}] 1 2 nba VCP sba2 VDD
 mos nmos MNBA1 -900 [expr {$y + 250}] 1 10 nba nba VSS VSS
 mos nmos MNBA2 -700 [expr {$y + 250}] 1 10 VBA nba VSS VSS
+mos nmos MNBA3 -500 [expr {$y + 250}] 1 10 VBA nba VSS VSS
 mos pmos MBAD -500 $y 2 20 VBA VBA VDD VDD
+mos pmos MBAD2 -300 $y 2 20 VBA VBA VDD VDD
 
 # Copies: prefix, output, gate line, cascode line, units, caption
 set groups {

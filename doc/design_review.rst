@@ -5,7 +5,8 @@ The plan was reviewed before design work, by reading and hand calculation, and a
 reading of the plan and the specification added two cases (S1, S2). After the first circuit
 its netlists and signoff run were read again and the revised plan reviewed once more, which
 added R10 to R16. The first drawn circuit's CI time added R25, a power-up at -40 C and 3.6 V
-added R27, and a power-up at -40 C at the fast corner added R28. Each finding is below with its
+added R27, a power-up at -40 C at the fast corner added R28, and one at 85 C and 3.0 V at the
+slow corner added R29. Each finding is below with its
 fix and the run that covers it. "Runs now" means a bench or test in the repository that CI runs
 today. "Later" means the run is planned and its item stands in ``signoff/pending``.
 
@@ -196,3 +197,8 @@ today. "Later" means the run is planned and its item stands in ``signoff/pending
      - blocks tc
      - MSB as two T4 units, a fixed unit into NY, search eight cycles after CAL.
      - Runs now: row tc_calibration_temperature.
+   * - R29
+     - DAC gate on VBA slowed the line: 155.0 us ready at ss, 85 C, 3.0 V.
+     - blocks ready_time
+     - VBA pulled at 1 uA by two diodes (doc/notes/bias-line-slow-start.rst).
+     - Runs now: row ready_time_hot_low_supply.
