@@ -26,6 +26,12 @@ same signoff sim runs gave 122.5 and 130.5 us at fast and typical at 85 C and 3.
 typical at -40 C and 3.6 V, where bg_ok at slow is the slowest of all, 41.42 us after VDD
 passed 2.5 V; the model's start-up delay is 42 us to stay above it.
 
+Left open. At ss, -40 C and 3.6 V the faster line costs time: the kick fires three times before
+the core holds, against twice before, so bg_ok rises at 48.4 us against 42.5 us and the ready
+time is 144.3 us against 138.5 us (instrumented copies of both runs, with the kick and bg_ok
+delay nodes plotted, 2026-12-28). It stays under the limit, with 5.7 us to spare, and stands in
+``signoff/pending`` as kick_refire_cold.
+
 Tried and left out, each the same run with one change:
 
 .. list-table::

@@ -17,7 +17,7 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │     │          by a degenerated NMOS transconductor (gate gp, gc, gt); PMOS cascode     │
        │     │          copies into the core, into R4 ──────────────────────────────────────────┼── VREF
        │     │          and into IREF ──▶ bias ─────────────────────────────────────────────────┼── IBN[3:0], IBP[1:0]
-       │     │          amplifier bias line VBA (two PTAT copies): every tail, load, DAC unit   │
+       │     │          amplifier bias line VBA (four PTAT units): every tail, load, DAC unit   │
        │     │                │ gp                │ gc                │ gt                      │
        │     │        ota_trim (PTAT, DAC,   ota (CTAT)          ota (TlnT)                     │
        │     │         hold cap on gp)            │                   │                        │
@@ -87,6 +87,18 @@ The spread row is met at 3.231 mV sigma (997.42 to 1010.57 mV over the 30 sample
 +5). It stays near its limit on any draws: the search ends one to two codes below its ideal code at
 12 mV of offset (`trim_search_short`), and the npn and mirror mismatch are over their budgets
 (`doc/mc.rst`).
+
+Since that run the amplifier bias line VBA is pulled at 1 uA instead of 0.5 uA, and the row
+ready_time_hot_low_supply runs powerup at 85 C, 3.0 V and VDDD 1.08 V at each process corner,
+where the slow corner had taken 155.02 us on 647022a (`doc/notes/bias-line-slow-start.rst`).
+`signoff sim signoff/hanvex.toml powerup` on 8c6657c gave these ready times, the table's rows
+not yet rerun by `.ci/run`:
+
+| Where | typical | slow | fast |
+|---|---|---|---|
+| the corner's own supply and temperature | 124.04 us | 131.19 us | 119.66 us |
+| -40 C, 3.6 V | 131.52 us | 144.26 us | 118.52 us |
+| 85 C, 3.0 V | 130.47 us | 139.92 us | 122.52 us |
 
 The row tc_calibration_temperature runs tc with the power-up calibration at -40 C and at 85 C
 at every corner, since the chip calibrates once at whatever temperature it powers up at. Its
