@@ -78,10 +78,12 @@ extraction of its own (`doc/layout.rst`), which the benches do not use yet (`sig
 | Supply ramp start to calibration done and VREF within 0.1% of final, at -40 C and 3.6 V (transistors with logic) | at most 150 | 138.52 | us | slow temp=-40 vdd=3.6 vddd=1.32 | 117.97 | 138.52 | met on the schematic |
 | VREF box temperature coefficient, -40 to 85 C, with the code from a power-up calibration at -40 C and at 85 C (extracted core) | at most 30 | 19.326 | ppm/C | slow temp=85 | 2.5349 | 19.326 | met on the schematic |
 
-Two rows are not met, and stand in `signoff/pending` with their runs and causes, so the
-verdict is `SIGNOFF OPEN`, not a sign-off. psrr_1k and noise_10k have no figure at fast: the
-operating point after the calibration (`benches/hold.ng`) fails there on this netlist, although
-tc's, from the same nodeset, goes through. Typical and slow are met.
+In that run two rows were not met, psrr_1k and noise_10k, which had no figure at fast: the
+operating point after the calibration (`benches/hold.ng`) failed there, so the verdict was
+`SIGNOFF OPEN`, not a sign-off. With VBA at 1 uA that operating point went through at fast in
+the psrr and noise runs of the `.ci/run` on 8c6657c, which gave 53.48 dB at 1 kHz (limit 50)
+and 0.4822 uV/rtHz at 10 kHz (limit 1), so both rows have left `signoff/pending`; that
+`.ci/run` had not ended when this was written.
 
 The spread row is met at 3.231 mV sigma (997.42 to 1010.57 mV over the 30 samples, codes -9 to
 +5). It stays near its limit on any draws: the search ends one to two codes below its ideal code at
