@@ -93,8 +93,9 @@ The spread row is met at 3.231 mV sigma (997.42 to 1010.57 mV over the 30 sample
 Since that run the amplifier bias line VBA is pulled at 1 uA instead of 0.5 uA, and the row
 ready_time_hot_low_supply runs powerup at 85 C, 3.0 V and VDDD 1.08 V at each process corner,
 where the slow corner had taken 155.02 us on 647022a (`doc/notes/bias-line-slow-start.rst`).
-`signoff sim signoff/hanvex.toml powerup` on 8c6657c gave these ready times, the table's rows
-not yet rerun by `.ci/run`:
+`signoff sim signoff/hanvex.toml powerup` on 8c6657c gave these ready times, and the powerup
+runs of the unfinished `.ci/run` on 8c6657c the same nine figures; the table above is still
+a8374b7's:
 
 | Where | typical | slow | fast |
 |---|---|---|---|
