@@ -17,14 +17,29 @@ its final value, and the loop's recovery after cal fell was longer. The kick's p
 (doc/notes/bias-line-at-start.rst) ends with the kick, so after it the line's own current sets
 how fast it falls.
 
-Fix. The NMOS mirror that pulls VBA has a gain of two and VBA is two 2u/20u diodes, so the line
-carries 1 uA at the same gate voltage and every amplifier and DAC current is unchanged. In the
+Fix. The NMOS mirror that pulls VBA has a gain of two (MNBA2, two 1u/10u units) and VBA's diode
+is two 2u/20u units (MBAD), so the line carries 1 uA at the same gate voltage and every amplifier
+and DAC current is unchanged. In the
 powerup bench at ss, 85 C and 3.0 V bg_ok rises at 36.2 us with VREF at 0.97 V and the ready
 time is 139.9 us (instrumented copies of the powerup run on the same netlists, 2026-12-28). The
 same signoff sim runs gave 122.5 and 130.5 us at fast and typical at 85 C and 3.0 V, 131.2 and
 124.0 us at the slow and typical corners, and 118.5, 144.3 and 131.5 us at fast, slow and
 typical at -40 C and 3.6 V, where bg_ok at slow is the slowest of all, 41.42 us after VDD
 passed 2.5 V; the model's start-up delay is 42 us to stay above it.
+
+Written first as two more devices (MNBA3 and MBAD2) beside MNBA2 and MBAD, the same circuit
+failed three rows in the ``.ci/run`` on 8c6657c. The operating points of tc at fast, of tc at
+typical calibrated at 85 C and of loop at fast and 85 C found no solution, and the tc run at
+85 C hung in the solver's transient operating point until its 60 minute limit, since hold.ng's
+test did not see the failed op (it now does, and removes the circuit at once). vref_spread gave
+3.474 mV sigma against at most 3.333: each new device takes the next draws of every sample's
+mismatch, so every device after them in the netlist drew new values, on a row that stays near
+its limit on any draws (3.231 mV on a8374b7). The loop deck at fast and 85 C with the two
+devices found no operating point even from a nodeset of 223 of its nodes taken from the solved
+circuit, and found it from all 927; with the units as m = 2 it is found in 9 s. signoff sim on
+the m = 2 form gave tc 10.026 ppm/C, psrr 53.48 dB and noise 0.4822 uV/rtHz at fast, tc 2.535
+ppm/C at typical calibrated at 85 C, and phase margins of 57.5, 64.9 and 78.6 degrees at fast
+and 85 C (2026-12-28).
 
 Left open. At ss, -40 C and 3.6 V the faster line costs time: the kick fires three times before
 the core holds, against twice before, so bg_ok rises at 48.4 us against 42.5 us and the ready
