@@ -15,12 +15,12 @@ proc text {x y size body} {
     puts $out "T {$body} $x $y 0 0 $size $size {}"
 }
 
-# MOS with junction areas for a 0.34 um diffusion; m parallel units of w by l
-proc mos {type name x y w l drain gate source body {m 1}} {
+# MOS with junction areas for a 0.34 um diffusion
+proc mos {type name x y w l drain gate source body} {
     global out
     set area [format %g [expr {$w * 0.34}]]p
     set perimeter [format %g [expr {2 * ($w + 0.34)}]]u
-    puts $out "C {sg13g2_pr/sg13_hv_$type.sym} $x $y 0 0 {name=$name l=${l}u w=${w}u ng=1 m=$m model=sg13_hv_$type spiceprefix=X
+    puts $out "C {sg13g2_pr/sg13_hv_$type.sym} $x $y 0 0 {name=$name l=${l}u w=${w}u ng=1 m=1 model=sg13_hv_$type spiceprefix=X
 as=$area ad=$area ps=$perimeter pd=$perimeter
 format=\"@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd\"}"
     if {$type eq "pmos"} {
@@ -106,17 +106,16 @@ foreach {tag line gate units length caption} $lines {
 
 # Amplifier bias line
 text -950 $y 0.3 "Amplifier bias line"
-text -950 [expr {$y + 40}] 0.2 "two cascoded PTAT units into an NMOS mirror of gain two (two 1u/10u units), which pulls a PMOS diode of two 2u/20u units, VBA;
-every amplifier tail, load and DAC unit is a 1u/20u multiple on it. The line carries about 3800 um2 of gate, 3250 of it
-in ota_trim's DAC, and at 1 uA it settles in time for the search at ss, 85 C and 3.0 V (at 0.5 uA it was still falling at 60 us)"
+text -950 [expr {$y + 40}] 0.2 "two cascoded PTAT units into an NMOS mirror, which pulls the 2u/20u PMOS diode VBA;
+every amplifier tail, load and DAC unit is a 1u/20u multiple on it"
 incr y 150
 mos pmos MBA1 -900 $y 1 20 sba1 VGP VDD VDD
 mos pmos MBA1C -900 [expr {$y + 100}] 1 2 nba VCP sba1 VDD
 mos pmos MBA2 -700 $y 1 20 sba2 VGP VDD VDD
 mos pmos MBA2C -700 [expr {$y + 100}] 1 2 nba VCP sba2 VDD
 mos nmos MNBA1 -900 [expr {$y + 250}] 1 10 nba nba VSS VSS
-mos nmos MNBA2 -700 [expr {$y + 250}] 1 10 VBA nba VSS VSS 2
-mos pmos MBAD -500 $y 2 20 VBA VBA VDD VDD 2
+mos nmos MNBA2 -700 [expr {$y + 250}] 1 10 VBA nba VSS VSS
+mos pmos MBAD -500 $y 2 20 VBA VBA VDD VDD
 
 # Copies: prefix, output, gate line, cascode line, units, caption
 set groups {

@@ -200,5 +200,5 @@ today. "Later" means the run is planned and its item stands in ``signoff/pending
    * - R29
      - DAC gate on VBA slowed the line: 155.0 us ready at ss, 85 C, 3.0 V.
      - blocks ready_time
-     - VBA pulled at 1 uA by two diodes (doc/notes/bias-line-slow-start.rst).
-     - Runs now: row ready_time_hot_low_supply.
+     - Open: VBA at 1 uA met it but spread grew to 3.58 mV (doc/notes/bias-line-slow-start.rst).
+     - Runs now: row ready_time_hot_low_supply, pending.

@@ -16,7 +16,7 @@ ports, with the supplies and outputs as reals, and runs the real calibration log
 
 During a search the model's latch compares node C with node A at equal density (or node A with
 itself when TEST_SHORT is set), with the DAC's half-LSB search shift, and decides on the strobe.
-bg_ok rises a fixed 42 us after VDD passes 2.5 V with VDDD up and PD low, the powerup
+bg_ok rises a fixed 41 us after VDD passes 2.5 V with VDDD up and PD low, the powerup
 bench's slowest bg_ok over the crossings of the ranges, rounded up.
 
 Parameters

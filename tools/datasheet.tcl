@@ -639,6 +639,36 @@ foreach corner $corner_names {
 }
 say "From a supply ramp, the core's start and the release of RST_N come first."
 say "In the powerup bench (10 us supply ramp, RST_N released at 12 us, the whole circuit on transistors with the logic through d_cosim) the time from the start of the ramp to CAL_DONE with VREF within 0.1% of its final value was [join $ready {, }], against at most 150 us."
+# the same bench at the two crossings of supply and temperature that the corners leave out, held
+# to the ready_time row's limit
+set ready_max ""
+foreach spec $specs {
+    if {[dict get $spec name] eq "ready_time"} {
+        set ready_max [dict get $spec max]
+    }
+}
+foreach {row where} {
+    ready_time_cold_high_supply "-40 C, VDD 3.6 V and VDDD 1.32 V"
+    ready_time_hot_low_supply "85 C, VDD 3.0 V and VDDD 1.08 V"
+} {
+    set times {}
+    set over {}
+    foreach corner $corner_names {
+        if {![dict exists $figures [list $row $corner]]} {
+            lappend times "not measured at $corner"
+            continue
+        }
+        set value [lindex [dict get $figures [list $row $corner]] 0 1]
+        lappend times "[number $value] us at $corner"
+        if {$ready_max ne "" && $value > $ready_max} {
+            lappend over $corner
+        }
+    }
+    say "At $where, each corner with its own process and passives, it was [join $times {, }] (row $row)."
+    foreach corner $over {
+        say "A power-up at $where at the $corner corner takes longer than the $ready_max us of the row, and the row stands unmet in signoff/pending."
+    }
+}
 say "CAL_DONE can rise before VREF is within 0.1% of its final value, and the times above count the later of the two."
 say ""
 

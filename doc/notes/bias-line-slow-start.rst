@@ -17,37 +17,30 @@ its final value, and the loop's recovery after cal fell was longer. The kick's p
 (doc/notes/bias-line-at-start.rst) ends with the kick, so after it the line's own current sets
 how fast it falls.
 
-Fix. The NMOS mirror that pulls VBA has a gain of two (MNBA2, two 1u/10u units) and VBA's diode
-is two 2u/20u units (MBAD), so the line carries 1 uA at the same gate voltage and every amplifier
-and DAC current is unchanged. In the
-powerup bench at ss, 85 C and 3.0 V bg_ok rises at 36.2 us with VREF at 0.97 V and the ready
-time is 139.9 us (instrumented copies of the powerup run on the same netlists, 2026-12-28). The
-same signoff sim runs gave 122.5 and 130.5 us at fast and typical at 85 C and 3.0 V, 131.2 and
-124.0 us at the slow and typical corners, and 118.5, 144.3 and 131.5 us at fast, slow and
-typical at -40 C and 3.6 V, where bg_ok at slow is the slowest of all, 41.42 us after VDD
-passed 2.5 V; the model's start-up delay is 42 us to stay above it.
+Not fixed. The row ready_time_hot_low_supply stands unmet in ``signoff/pending`` with the
+circuit as it was, VBA at 0.5 uA. Every change that met the limit broke another row or a
+promise, and the changes that kept both did not meet it (table below).
 
-Written first as two more devices (MNBA3 and MBAD2) beside MNBA2 and MBAD, the same circuit
-failed three rows in the ``.ci/run`` on 8c6657c. The operating points of tc at fast, of tc at
-typical calibrated at 85 C and of loop at fast and 85 C found no solution, and the tc run at
-85 C hung in the solver's transient operating point until its 60 minute limit, since hold.ng's
-test did not see the failed op (it now does, and removes the circuit at once). vref_spread gave
-3.474 mV sigma against at most 3.333: each new device takes the next draws of every sample's
-mismatch, so every device after them in the netlist drew new values, on a row that stays near
-its limit on any draws (3.231 mV on a8374b7). The loop deck at fast and 85 C with the two
-devices found no operating point even from a nodeset of 223 of its nodes taken from the solved
-circuit, and found it from all 927; with the units as m = 2 it is found in 9 s. signoff sim on
-the m = 2 form gave tc 10.026 ppm/C, psrr 53.48 dB and noise 0.4822 uV/rtHz at fast, tc 2.535
-ppm/C at typical calibrated at 85 C, and phase margins of 57.5, 64.9 and 78.6 degrees at fast
-and 85 C (2026-12-28).
+The change that met it was a VBA mirror of gain two with a second diode, so the line carried
+1 uA at the same gate voltage and every amplifier and DAC current was unchanged. bg_ok then rose
+at 36.2 us with VREF at 0.97 V and the ready time at ss, 85 C and 3.0 V was 139.9 us
+(instrumented copies of the powerup run, 2026-12-28); signoff sim on 8c6657c gave 118.5 to 144.3 us at
+the three corners and both crossings, the longest at ss, -40 C and 3.6 V, where the kick fired
+three times against twice. But it broke vref_spread. With MNBA2 and MBAD as m = 2 units, so that
+every other device took the draws of a8374b7, the spread bench of the ``.ci/run`` on 551cea2
+gave 3.578 mV sigma against 3.231 on a8374b7 (at most 3.333). The same six seeds rerun with the
+line at 0.5 uA gave VREF 1 us before cal rose of 1012.9 to 1059.8 mV against 980.1 to 1019.2 mV
+at 1 uA, and three of the six ended on other codes (-9 against -6, -1 against 1, 3 against 4).
+At 0.5 uA the search meets a core that has not settled even at typical and 27 C, and the spread
+row is met with those codes; on a settled core the codes and VREF after calibration spread
+wider. Written first as two more devices (MNBA3, MBAD2), the same circuit also took new draws
+for every device after them, gave 3.474 mV, and left the operating points of tc at fast, of tc
+at typical calibrated at 85 C and of the loop deck at fast and 85 C without a solution in the
+``.ci/run`` on 8c6657c. The tc run at 85 C then hung in its sweep until the 60 minute limit,
+since hold.ng's test took an empty vector for a pass; the test now sees a failed operating
+point and removes the circuit at once.
 
-Left open. At ss, -40 C and 3.6 V the faster line costs time: the kick fires three times before
-the core holds, against twice before, so bg_ok rises at 48.4 us against 42.5 us and the ready
-time is 144.3 us against 138.5 us (instrumented copies of both runs, with the kick and bg_ok
-delay nodes plotted, 2026-12-28). It stays under the limit, with 5.7 us to spare, and stands in
-``signoff/pending`` as kick_refire_cold.
-
-Tried and left out, each the same run with one change:
+Tried and left out, each the same powerup run with one change:
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +60,9 @@ Tried and left out, each the same run with one change:
    * - bg_ok delay capacitor CDLY 25u by 25u against 36u by 36u
      - 136.92 us
      - bg_ok rose at VREF 0.39 V, so it no longer says that the core is alive (design review R7)
-   * - VBA mirror of gain three, three diodes
+   * - VBA mirror of gain two, a second diode (1 uA)
+     - 139.9 us
+     - vref_spread 3.578 mV sigma (at most 3.333), see above
+   * - VBA mirror of gain three, three diodes (1.5 uA)
      - 135.91 us
-     - met with gain two, for 0.5 uA less supply current
+     - settles the core before the search as the gain of two does; spread not run

@@ -17,7 +17,7 @@ by a small state machine at 1 MHz, finds the trim code through a clocked latch.
        │     │          by a degenerated NMOS transconductor (gate gp, gc, gt); PMOS cascode     │
        │     │          copies into the core, into R4 ──────────────────────────────────────────┼── VREF
        │     │          and into IREF ──▶ bias ─────────────────────────────────────────────────┼── IBN[3:0], IBP[1:0]
-       │     │          amplifier bias line VBA (four PTAT units): every tail, load, DAC unit   │
+       │     │          amplifier bias line VBA (two PTAT copies): every tail, load, DAC unit   │
        │     │                │ gp                │ gc                │ gt                      │
        │     │        ota_trim (PTAT, DAC,   ota (CTAT)          ota (TlnT)                     │
        │     │         hold cap on gp)            │                   │                        │
