@@ -38,7 +38,7 @@ runs one way and each loop can be broken and measured alone.
 ## Results
 
 The table is signoff's own (`spec/table.md`), from `signoff run signoff/hanvex.toml` inside
-`.ci/run` on a clean clone of commit a8374b7, on 2026-12-28, on this machine with its eight
+`.ci/run` on a clean clone of commit 4eea419, on 2026-12-28, on this machine with its eight
 cores. In that run ota_trim and res_array were simulated from their extraction (capacitance
 only) and every other cell from its schematic, which signoff marks "on the schematic". The model
 row compares the real-number model with the transistors (`doc/model.rst`). npn_array has an
@@ -76,32 +76,34 @@ extraction of its own (`doc/layout.rst`), which the benches do not use yet (`sig
 | Setup slack, fast corner, 5% derate | at least 0 | 99.752 | ns | typical | 99.752 | 99.752 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.068 | ns | typical | 0.068 | 0.068 | met |
 | Supply ramp start to calibration done and VREF within 0.1% of final, at -40 C and 3.6 V (transistors with logic) | at most 150 | 138.52 | us | slow temp=-40 vdd=3.6 vddd=1.32 | 117.97 | 138.52 | met on the schematic |
+| Supply ramp start to calibration done and VREF within 0.1% of final, at 85 C and 3.0 V (transistors with logic) | at most 150 | 155.02 | us | slow temp=85 vdd=3.0 vddd=1.08 | 133.82 | 155.02 | missed on the schematic |
 | VREF box temperature coefficient, -40 to 85 C, with the code from a power-up calibration at -40 C and at 85 C (extracted core) | at most 30 | 19.326 | ppm/C | slow temp=85 | 2.5349 | 19.326 | met on the schematic |
 
-In that run two rows were not met, psrr_1k and noise_10k, which had no figure at fast: the
-operating point after the calibration (`benches/hold.ng`) failed there, so the verdict was
-`SIGNOFF OPEN`, not a sign-off. With VBA at 1 uA that operating point went through at fast in
-the psrr and noise runs of the `.ci/run` on 8c6657c, which gave 53.48 dB at 1 kHz (limit 50)
-and 0.4822 uV/rtHz at 10 kHz (limit 1), so both rows have left `signoff/pending`; that
-`.ci/run` had not ended when this was written.
+Three rows are not met, and stand in `signoff/pending` with their runs and causes, so the
+verdict is `SIGNOFF OPEN`, not a sign-off. psrr_1k and noise_10k have no figure at fast: the
+operating point after the calibration (`benches/hold.ng`) finds no solution there, and hold.ng
+then removes the circuit, so the run ends at once. Typical and slow gave 52.77 and 52.73 dB at
+1 kHz and 0.4685 and 0.4353 uV/rtHz at 10 kHz. ready_time_hot_low_supply, the powerup bench at
+85 C, VDD 3.0 V and VDDD 1.08 V with each corner's process and passives, takes 155.02 us at
+slow against at most 150 (`doc/notes/bias-line-slow-start.rst`). The amplifier bias line VBA,
+at 0.5 uA into about 3800 um2 of gate, is still falling when the search starts there. With the
+line at 1 uA the same run took 139.9 us, but on the same mismatch draws vref_spread rose to
+3.578 mV sigma (at most 3.333): the search then meets a settled core and ends on other codes.
+So the line stays at 0.5 uA and the row stands unmet. The powerup runs of that `.ci/run` gave
+these ready times:
+
+| Where | typical | slow | fast |
+|---|---|---|---|
+| the corner's own supply and temperature | 131.13 us | 138.34 us | 126.39 us |
+| -40 C, 3.6 V | 125.80 us | 138.52 us | 117.97 us |
+| 85 C, 3.0 V | 143.27 us | 155.02 us | 133.82 us |
 
 The spread row is met at 3.231 mV sigma (997.42 to 1010.57 mV over the 30 samples, codes -9 to
 +5). It stays near its limit on any draws: the search ends one to two codes below its ideal code at
 12 mV of offset (`trim_search_short`), and the npn and mirror mismatch are over their budgets
-(`doc/mc.rst`).
-
-Since that run the amplifier bias line VBA is pulled at 1 uA instead of 0.5 uA, and the row
-ready_time_hot_low_supply runs powerup at 85 C, 3.0 V and VDDD 1.08 V at each process corner,
-where the slow corner had taken 155.02 us on 647022a (`doc/notes/bias-line-slow-start.rst`).
-`signoff sim signoff/hanvex.toml powerup` on 8c6657c gave these ready times, and the powerup
-runs of the unfinished `.ci/run` on 8c6657c the same nine figures; the table above is still
-a8374b7's:
-
-| Where | typical | slow | fast |
-|---|---|---|---|
-| the corner's own supply and temperature | 124.04 us | 131.19 us | 119.66 us |
-| -40 C, 3.6 V | 131.52 us | 144.26 us | 118.52 us |
-| 85 C, 3.0 V | 130.47 us | 139.92 us | 122.52 us |
+(`doc/mc.rst`). It is also met on a search that starts before the core has settled: 1 us before
+cal rises VREF is 1012.9 to 1069.2 mV over the samples, and a core settled by then gave the wider
+spread above.
 
 The row tc_calibration_temperature runs tc with the power-up calibration at -40 C and at 85 C
 at every corner, since the chip calibrates once at whatever temperature it powers up at. Its
@@ -109,10 +111,10 @@ worst case is slow calibrated at 85 C, 19.33 ppm/C on code -1, where the same di
 -40 C ends on code 0 and 8.20 ppm/C (`doc/notes/dac-msb-shortfall.rst`).
 
 In that run `signoff/core.toml` ended in `SIGNOFF PASS` (DRC, LVS and one row on each drawn
-cell's extraction), the unit tests gave 147 passed, 0 failed, the block benches 16 passed, 0
+cell's extraction), the unit tests gave 147 passed, 0 failed, the block benches 20 passed, 0
 failed and 4 listed misses, the three planted faults were caught, and `.ci/run` ended with 169
-passed, 0 failed. The stretch row at 100
-kHz stays missed, which gates nothing. The lock check reads N/A in a clone with nothing beside
+passed, 0 failed. The stretch row at 100 kHz is missed where it has a figure (18.75 and 19.87 dB
+at typical and slow), which gates nothing. The lock check reads N/A in a clone with nothing beside
 it, where there is no ../shared/lock to compare with. The datasheet (`doc/datasheet.md`) is
 generated from that run's report.
 
@@ -123,25 +125,25 @@ their run folders; signoff runs eight at once. Nothing else ran beside it.
 
 | Bench or step | Runs | Longest run | Span in the run | Sum of runs |
 |---|---|---|---|---|
-| build, unit tests, block benches, layout rules, core.toml | | | 1.4 min | |
-| powerup | 6 | 166 s | 1155 s | 939 s |
-| tc | 9 | 209 s | 1356 s | 1755 s |
-| spread | 30 | 163 s | 768 s | 4627 s |
-| psrr | 3 | 492 s | 530 s | 819 s |
-| noise | 3 | 651 s | 750 s | 989 s |
-| compliance | 1 | 211 s | 211 s | 211 s |
-| iq | 1 | 153 s | 153 s | 153 s |
-| loop | 6 | 25 s | 81 s | 136 s |
-| startup | 3 | 75 s | 87 s | 213 s |
-| model | 3 | 151 s | 165 s | 434 s |
-| logic | 1 | 2 s | 2 s | 2 s |
-| flow | 1 | 61 s | 61 s | 61 s |
-| spec group of hanvex.toml | | | 23.6 min (1416 s), 06:48 to 07:12 UTC | 10339 s |
-| planted faults (3) and the verdict | | | 4.7 min (280 s) | |
-| whole .ci/run | | | 29.6 min (1777 s) | |
+| build, unit tests, block benches, layout rules, core.toml | | | 2.2 min | |
+| powerup | 9 | 351 s | 2574 s | 2969 s |
+| tc | 9 | 429 s | 2848 s | 3555 s |
+| spread | 30 | 342 s | 1644 s | 9887 s |
+| psrr | 3 | 686 s | 761 s | 1383 s |
+| noise | 3 | 686 s | 909 s | 1431 s |
+| compliance | 1 | 462 s | 462 s | 462 s |
+| iq | 1 | 331 s | 331 s | 331 s |
+| loop | 6 | 54 s | 167 s | 281 s |
+| startup | 3 | 178 s | 207 s | 504 s |
+| model | 3 | 309 s | 344 s | 881 s |
+| logic | 1 | 3 s | 3 s | 3 s |
+| flow | 1 | 104 s | 104 s | 104 s |
+| spec group of hanvex.toml | | | 47.5 min (2848 s), 19:51 to 20:38 UTC | 21791 s |
+| planted faults (3) and the verdict | | | 7.0 min (418 s) | |
+| whole .ci/run | | | 56.7 min (3401 s) | |
 
-The powerup rows count the three corners and the three runs at -40 C and 3.6 V, and the tc rows
-the three corners and the six runs calibrated at -40 C and at 85 C.
+The powerup rows count the three corners and the six runs at -40 C and 3.6 V and at 85 C and
+3.0 V, and the tc rows the three corners and the six runs calibrated at -40 C and at 85 C.
 The 30 spread samples are nearly half of the simulation time. Each is a calibration
 transient of some 12000 time points, about half of them in the search and the release, where
 the latch and the level shifters switch at three clock edges in each bit and ngspice takes
@@ -153,9 +155,11 @@ for a core that came up, so that the CTAT fault costs the 1 us ramp alone, and t
 one a processor (`doc/notes/ci-time-trtol-and-steps.rst`). xtrtol 7, a sine clock and merged
 cascodes saved more but each stopped a run or lost an operating point, and a start of the
 calibration benches from the settled core was fragile
-(`doc/notes/calibration-from-operating-point.rst`). This run took 29.6 minutes against the aim
-of 30 with nothing beside it. The run on 8db78e2, with up to five other simulations beside it,
-took 34.8 minutes.
+(`doc/notes/calibration-from-operating-point.rst`). This run took 56.7 minutes with nothing
+beside it, against the aim of 30. Its netlists are those of a8374b7, whose `.ci/run` took 29.6
+minutes on 2026-12-28 at 06:48 UTC, and besides three more powerup runs it ran the same decks,
+but each run took about twice as long (the longest spread sample 342 s against 163 s), so the
+same work ran at about half the speed. The aim of 30 minutes is missed at that speed.
 
 ![VREF against temperature at typical](doc/plots/vref_tc_typical.png)
 
