@@ -90,7 +90,7 @@ class Plots:
                 skipped.append((corner, f"the deck of this run writes no {name}"))
                 continue
             if corner not in self.figures.get(row, {}):
-                skipped.append((corner, f"the run gave no {row} figure"))
+                skipped.append((corner, f"the report holds no {row} figure for it"))
                 continue
             path = run / name
             if not path.is_file():
@@ -105,6 +105,12 @@ class Plots:
             return (f"the {bench} runs of this report are older than the wrdata line that writes {name} "
                     f"in benches/{bench}.sp, so the next CI run gives this plot")
         return f"benches/{bench}.sp writes no {name}"
+
+    def none_read(self, bench, name, skipped):
+        """Why no file NAME was read: every run left out for a reason of its own, or an older deck."""
+        if skipped and not any(why.startswith("the deck of this run writes no") for _, why in skipped):
+            return "no run could be read: " + "; ".join(f"the {corner} run: {why}" for corner, why in skipped)
+        return self.not_written(bench, name)
 
     def made(self, name, caption):
         path = self.folder / f"{name}.png"
@@ -153,7 +159,7 @@ class Plots:
         files, skipped = self.data("psrr", "psrr.dat", "psrr_1k")
         self.skipped("psrr", skipped)
         if not files:
-            self.missing("psrr", self.not_written("psrr", "psrr.dat"))
+            self.missing("psrr", self.none_read("psrr", "psrr.dat", skipped))
             return
         figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
         for corner, path in files.items():
