@@ -16,8 +16,10 @@ ports, with the supplies and outputs as reals, and runs the real calibration log
 
 During a search the model's latch compares node C with node A at equal density (or node A with
 itself when TEST_SHORT is set), with the DAC's half-LSB search shift, and decides on the strobe.
-bg_ok rises a fixed 41 us after VDD passes 2.5 V with VDDD up and PD low, the powerup
-bench's slowest bg_ok over the crossings of the ranges, rounded up.
+bg_ok rises a fixed 41 us after VDD passes 2.5 V with VDDD up and PD low. That was the powerup
+bench's slowest bg_ok over the crossings of the ranges, rounded up (40.34 us, ss at -40 C and
+3.6 V, doc/notes/start-up-windup-cold.rst); the nine powerup runs of the ``.ci/run`` on 833cacf
+gave at most 35.59 us (the same corner), so the model is never ready early.
 
 Parameters
 ----------

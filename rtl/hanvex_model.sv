@@ -77,10 +77,11 @@ module hanvex_model #(
   parameter real IBP_D_0 = 1.31, parameter real IBP_D_1 = 0.0, parameter real IBP_D_2 = 0.0,
 
   // Start-up: VDD above which the core starts, and the delay from then (or
-  // from PD falling) to bg_ok. 41 us is the powerup bench's slowest bg_ok over
+  // from PD falling) to bg_ok. 41 us was the powerup bench's slowest bg_ok over
   // the crossings of the ranges (40.34 us after VDD passed 2.5 V, ss at -40 C
-  // and 3.6 V, doc/notes/start-up-windup-cold.rst), rounded up, so the model
-  // is never ready early. 2.5 V lies below the 3.0 V supply minimum; 0.8 V is
+  // and 3.6 V, doc/notes/start-up-windup-cold.rst), rounded up; it stays above
+  // the slowest of the .ci/run on 833cacf (35.59 us, the same corner), so the
+  // model is never ready early. 2.5 V lies below the 3.0 V supply minimum; 0.8 V is
   // where the 1.2 V logic is taken to run. START_NS stays a whole number of
   // 1 MHz clock periods, on which the logic bench relies.
   parameter real VDD_START    = 2.5,

@@ -6,7 +6,9 @@ at the slow corner's transistors and passives at 85 C, VDD 3.0 V and VDDD 1.08 V
 time of 155.02 us against the limit of 150 us (133.82 at fast and 143.27 at typical at the same
 temperature and supply; the circuit before the DAC change gave 142.92 at slow). bg_ok rose at
 40.6 us with VREF at 0.66 V, cal fell at 112.5 us, VREF swung 173 mV above its final value,
-fell 7 mV below it at 136 us and was within 0.1% only at 155 us.
+fell 7 mV below it at 136 us and was within 0.1% only at 155 us (instrumented copies of the
+powerup run on 647022a, 2026-12-28; the row's run in the ``.ci/run`` on 4eea419 gave the same
+155.02 us).
 
 Cause. The amplifier bias line VBA carries about 3800 um2 of gate, 3250 of it in ota_trim's
 DAC, and the fixed unit added 800 of it. It was pulled by one 2u/20u diode at two PTAT units,
@@ -24,12 +26,12 @@ promise, and the changes that kept both did not meet it (table below).
 The change that met it was a VBA mirror of gain two with a second diode, so the line carried
 1 uA at the same gate voltage and every amplifier and DAC current was unchanged. bg_ok then rose
 at 36.2 us with VREF at 0.97 V and the ready time at ss, 85 C and 3.0 V was 139.9 us
-(instrumented copies of the powerup run, 2026-12-28); signoff sim on 8c6657c gave 118.5 to 144.3 us at
-the three corners and both crossings, the longest at ss, -40 C and 3.6 V, where the kick fired
+(instrumented copies of the powerup run, 2026-12-28); signoff sim on 8c6657c gave 118.5 to
+144.3 us at the three corners and both crossings, the longest at ss, -40 C and 3.6 V, where the kick fired
 three times against twice. But it broke vref_spread. With MNBA2 and MBAD as m = 2 units, so that
 every other device took the draws of a8374b7, the spread bench of the ``.ci/run`` on 551cea2
 gave 3.578 mV sigma against 3.231 on a8374b7 (at most 3.333). The same six seeds rerun with the
-line at 0.5 uA gave VREF 1 us before cal rose of 1012.9 to 1059.8 mV against 980.1 to 1019.2 mV
+line at 0.5 uA (copies of those spread runs with the mirror of 647022a, 2026-12-28) gave VREF 1 us before cal rose of 1012.9 to 1059.8 mV against 980.1 to 1019.2 mV
 at 1 uA, and three of the six ended on other codes (-9 against -6, -1 against 1, 3 against 4).
 At 0.5 uA the search meets a core that has not settled even at typical and 27 C, and the spread
 row is met with those codes; on a settled core the codes and VREF after calibration spread

@@ -87,8 +87,9 @@ then removes the circuit, so the run ends at once. Typical and slow gave 52.77 a
 85 C, VDD 3.0 V and VDDD 1.08 V with each corner's process and passives, takes 155.02 us at
 slow against at most 150 (`doc/notes/bias-line-slow-start.rst`). The amplifier bias line VBA,
 at 0.5 uA into about 3800 um2 of gate, is still falling when the search starts there. With the
-line at 1 uA the same run took 139.9 us, but on the same mismatch draws vref_spread rose to
-3.578 mV sigma (at most 3.333): the search then meets a settled core and ends on other codes.
+line at 1 uA an instrumented copy of that run took 139.9 us (2026-12-28), but on the same
+mismatch draws the spread bench of the `.ci/run` on 551cea2 gave 3.578 mV sigma (at most
+3.333): the search then meets a settled core and ends on other codes.
 So the line stays at 0.5 uA and the row stands unmet. The powerup runs of that `.ci/run` gave
 these ready times:
 
